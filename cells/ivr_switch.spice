@@ -1,0 +1,62 @@
+* ivr_switch: steering of the 2Io sink, and the three pin channels with force and sense gates.
+*
+* q = 1 (discharge): the sink's drain isink is joined to the timing node tn, so tn falls at
+*   (2Io - Io)/C while Io keeps charging it; q = 0: isink is joined to the dump node instead, a PMOS
+*   diode from VDD that holds it near the window (about VDD - 0.8 V), so the sink never stops and its
+*   cascode never collapses. Both steering gates are transmission gates driven by q and qb from the
+*   latch: around mid-rail both conduct a little (make before break).
+* Channels SENS, REF, DUM: each has a force gate tn-pin (carries the current) and a sense gate
+*   pin-ts (carries none: the comparators' gates only), one-hot by sel_*. The force gate's
+*   on-resistance is outside the sensed loop, so it leaves no term in K (design review R1). The three
+*   channels are identical, side by side, so REF and DUM differ only by what is outside their pins (R4).
+*   DUM is brought out to its own pin, with REF's pad and route but no capacitor: with - without is the
+*   10 pF alone, REF's pin stray cancelling DUM's (second review, case 1).
+* Cint: 2 pF of kit MIM on tn bounds the ramp to about 0.1 V/us with DUM selected, keeping the
+*   comparator overshoot small.
+* Ports: VDD VSS q qb isink tn ts sel_sens sel_ref sel_dum sens ref dum
+.subckt ivr_switch VDD VSS q qb isink tn ts sel_sens sel_ref sel_dum sens ref dum
+* --- steering pair. W=1 L=0.5: Ron ~10 kOhm is plenty for 1 uA; L=0.5 keeps the off leakage into tn
+* --- well under 1 nA at ff 85 C; small gates keep the injected charge per edge near 2 fC (4 ns of Io).
+XMSN isink q tn VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSP isink qb tn VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDN isink qb dump VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDP isink q dump VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* --- dump load: PMOS diode at 2Io = 1 uA; W/L = 1/4 puts it at about Vsg 0.8-1.0 V, so the dump node
+* --- sits inside the window's range and isink moves little when the sink is steered.
+XMDL dump dump VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* --- channel SENS
+XISB sel_sens selb_sens VDD VSS ivr_switch_inv
+XFSN tn sel_sens sens VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFSP tn selb_sens sens VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSSN ts sel_sens sens VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSSP ts selb_sens sens VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* --- channel REF (same devices, same orientation)
+XIRB sel_ref selb_ref VDD VSS ivr_switch_inv
+XFRN tn sel_ref ref VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFRP tn selb_ref ref VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSRN ts sel_ref ref VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSRP ts selb_ref ref VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* --- channel DUM (same devices, same orientation)
+XIDB sel_dum selb_dum VDD VSS ivr_switch_inv
+XFDN tn sel_dum dum VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFDP tn selb_dum dum VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSDN ts sel_dum dum VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSDP ts selb_dum dum VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* --- Cint: 31.5 x 31.5 um of MIM, 2.0 pF (2 fF/um2); top plate (c0) on tn
+XCINT tn VSS sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
+* --- wire loads (schematic estimate; left out of LVS) ---
+* tn: route along the three force gates and Cint's bottom-plate side; ts: the three sense gates to
+* the two comparators; each pin: its route to the pad side.
+CWTN tn VSS 30f
+CWTS ts VSS 15f
+CWIS isink VSS 10f
+CWSE sens VSS 10f
+CWRE ref VSS 10f
+CWDU dum VSS 10f
+.ends ivr_switch
+
+* Local gate-drive inverter for a channel select (minimum-size: it drives two small gates).
+.subckt ivr_switch_inv a y VDD VSS
+XP y a VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XN y a VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends ivr_switch_inv

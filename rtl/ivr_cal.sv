@@ -1,0 +1,203 @@
+// ivr_cal: start-up calibration of the invaric converter.
+//
+// After reset it holds the Io trim at its top code (fastest charge of a discharged pin) with SENS
+// selected, waits WAIT_CYC cycles (the reference's 50 us twice, the ladder taps' 60 us), then trims Io
+// by 6-bit successive approximation. Each trial at a code selects REF, lets one period pass, counts two
+// periods, selects DUM, lets one period pass and counts two: D = REF - DUM in half-counts of the clock
+// (both clock edges count), which is K * 10 pF. A bit stays set while D > TARGET - H. A confirming
+// trial at the chosen code follows; then SENS is selected again, one OUT edge is awaited, the clock is
+// gated and valid rises. Channel switches and code changes happen just after an OUT rising edge, so the
+// discarded period is a whole one.
+//
+// Flags: cal_err when the confirming trial is off TARGET by more than 2 %, or when an OUT edge does not
+// come within TIMEOUT_CYC cycles during a trial or after SENS is selected again (open or shorted
+// REF/DUM/SENS, no oscillation). A missing edge in the very first wait for an edge restarts the wait
+// (the supply or reference may not have been ready). Either way the clock stops: no hang.
+`timescale 1ns/1ps
+module ivr_cal #(
+    parameter int WAIT_CYC    = 800,   // 100 us at 8 MHz
+    parameter int TIMEOUT_CYC = 2048,  // 256 us: longer than any period the trim range can give
+    parameter int HOLDOFF_CYC = 8,     // 1 us after a switch before the counters arm (< shortest period)
+    parameter int TARGET      = 384,   // 12 us a period, 2 periods, 62.5 ns half-counts
+    parameter int H           = 4,     // search threshold: centres the bracket over m = 0.70 ... 1.35
+    parameter int ERR_TOL     = 7      // confirm: |D - TARGET| <= 7 half-counts (2 % of 384 = 7.68)
+) (
+    input  logic       clk,      // 8 MHz
+    input  logic       rst_n,    // from the system's power-on reset: high only once VDD >= 1.62 V
+    input  logic       osc,      // OUT of the analog core: rises when the sensed pin reaches VH
+    output logic [6:0] seg,      // thermometer segments of 8 units (trim[5:3])
+    output logic [2:0] bin,      // binary units 1, 2, 4 (trim[2:0])
+    output logic [5:0] trim,     // read-back of the code in use
+    output logic       sel_sens,
+    output logic       sel_ref,
+    output logic       sel_dum,
+    output logic       valid,
+    output logic       cal_err
+);
+    // ---- reset: asynchronous assert, synchronous release
+    logic rst_s1, rst_s2;
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) {rst_s2, rst_s1} <= 2'b00;
+        else        {rst_s2, rst_s1} <= {rst_s1, 1'b1};
+    wire rst_i = rst_s2;  // active-low internal reset
+
+    // ---- clock gate (stops the logic once calibration has ended)
+    logic run_en;
+    logic gclk;
+    ivr_icg u_icg (.clk(clk), .en(run_en), .gclk(gclk));
+
+    // ---- period counters, one in each clock-edge domain
+    logic arm;
+    logic [11:0] cnt_p, cnt_n;
+    logic done_p, done_n, rise_p;
+    ivr_cal_ctr #(.NEG(0)) u_ctr_p (.clk(gclk), .rst_n(rst_i), .osc(osc), .arm(arm),
+                                     .cnt(cnt_p), .done(done_p), .rise(rise_p));
+    ivr_cal_ctr #(.NEG(1)) u_ctr_n (.clk(gclk), .rst_n(rst_i), .osc(osc), .arm(arm),
+                                     .cnt(cnt_n), .done(done_n), .rise());
+    logic done_n_q;  // negedge result seen on the posedge, half a cycle later
+    always_ff @(posedge gclk or negedge rst_i)
+        if (!rst_i) done_n_q <= 1'b0; else done_n_q <= done_n;
+
+    // ---- control
+    typedef enum logic [3:0] {
+        S_WAIT,      // settle after reset, SENS selected, top code
+        S_EDGE0,     // first edge on REF (R7: time-out restarts the wait)
+        S_REF,       // REF selected: holdoff, then counters armed over 1 discard + 2 counted periods
+        S_DUM,       // DUM selected: the same
+        S_DECIDE,
+        S_SENS,      // SENS selected again: wait one OUT edge
+        S_END
+    } state_t;
+    state_t st;
+
+    logic [11:0] tmr;           // wait, holdoff and time-out timer (restarts at each OUT edge)
+    logic [5:0]  code, result;
+    logic [2:0]  bitn;          // bit under trial, 6 = confirming trial
+    logic [12:0] dref;          // REF half-counts
+    logic signed [13:0] d;      // REF - DUM
+    logic [1:0]  sel;           // 0 SENS, 1 REF, 2 DUM
+
+    always_ff @(posedge gclk or negedge rst_i) begin
+        if (!rst_i) begin
+            st <= S_WAIT; tmr <= '0; code <= 6'd63; result <= '0; bitn <= 3'd5;
+            dref <= '0; d <= '0; sel <= 2'd0; arm <= 1'b0;
+            valid <= 1'b0; cal_err <= 1'b0; run_en <= 1'b1;
+        end else begin
+            case (st)
+            S_WAIT: begin
+                sel <= 2'd0; code <= 6'd63; arm <= 1'b0;
+                if (tmr == 12'(WAIT_CYC - 1)) begin
+                    tmr <= '0; sel <= 2'd1; code <= 6'd32; result <= '0; bitn <= 3'd5;
+                    st <= S_EDGE0;
+                end else tmr <= tmr + 12'd1;
+            end
+            S_EDGE0: begin  // REF at the first trial code: its first edge starts the trial
+                if (rise_p) begin tmr <= '0; st <= S_REF; end
+                else if (tmr == 12'(TIMEOUT_CYC - 1)) begin tmr <= '0; st <= S_WAIT; end
+                else tmr <= tmr + 12'd1;
+            end
+            S_REF, S_DUM: begin
+                if (!arm) begin
+                    if (tmr == 12'(HOLDOFF_CYC - 1)) begin arm <= 1'b1; tmr <= '0; end
+                    else tmr <= tmr + 12'd1;
+                end else if (done_p && done_n_q) begin
+                    arm <= 1'b0; tmr <= '0;
+                    if (st == S_REF) begin
+                        dref <= 13'(cnt_p) + 13'(cnt_n);
+                        sel <= 2'd2; st <= S_DUM;      // switch just after REF's last counted edge
+                    end else begin
+                        d <= 14'(dref) - 14'(cnt_p) - 14'(cnt_n);
+                        st <= S_DECIDE;
+                    end
+                end else if (rise_p) tmr <= '0;
+                else if (tmr == 12'(TIMEOUT_CYC - 1)) begin  // no OUT edge for 256 us: open or short
+                    cal_err <= 1'b1; arm <= 1'b0; sel <= 2'd0; st <= S_END;
+                end else tmr <= tmr + 12'd1;
+            end
+            S_DECIDE: begin  // still just after DUM's last counted edge
+                tmr <= '0;
+                if (bitn == 3'd6) begin
+                    if (d > TARGET + ERR_TOL || d < TARGET - ERR_TOL) cal_err <= 1'b1;
+                    sel <= 2'd0; st <= S_SENS;
+                end else begin
+                    logic [5:0] keep;
+                    keep = (d > TARGET - H) ? code : (code & ~(6'd1 << bitn));
+                    if (bitn == 3'd0) begin
+                        result <= keep; code <= keep; bitn <= 3'd6;
+                    end else begin
+                        result <= keep; code <= keep | (6'd1 << (bitn - 3'd1)); bitn <= bitn - 3'd1;
+                    end
+                    sel <= 2'd1; st <= S_REF;
+                end
+            end
+            S_SENS: begin  // R11: SENS must oscillate before valid
+                if (rise_p && tmr > 12'(HOLDOFF_CYC)) begin
+                    valid <= ~cal_err; st <= S_END;
+                end else if (tmr == 12'(TIMEOUT_CYC - 1)) begin
+                    cal_err <= 1'b1; st <= S_END;
+                end else tmr <= tmr + 12'd1;
+            end
+            S_END: run_en <= 1'b0;
+            default: st <= S_END;
+            endcase
+        end
+    end
+
+    assign trim     = code;
+    assign bin      = code[2:0];
+    for (genvar k = 0; k < 7; k++) begin : g_seg
+        assign seg[k] = (code[5:3] > 3'(k));
+    end
+    assign sel_sens = (sel == 2'd0);
+    assign sel_ref  = (sel == 2'd1);
+    assign sel_dum  = (sel == 2'd2);
+endmodule
+
+// One clock-edge domain's period counter. While arm is low it is cleared. Once armed, it counts the
+// OUT rising edges seen through its own two-flop synchroniser: after the first edge (the end of the
+// discarded period) it counts clock cycles until the third (two periods), then holds done.
+module ivr_cal_ctr #(parameter bit NEG = 0) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        osc,
+    input  logic        arm,
+    output logic [11:0] cnt,
+    output logic        done,
+    output logic        rise
+);
+    logic s1, s2, s3;
+    logic [1:0] ne;
+    wire ck = NEG ? ~clk : clk;
+    always_ff @(posedge ck or negedge rst_n) begin
+        if (!rst_n) begin
+            {s3, s2, s1} <= 3'b000; ne <= '0; cnt <= '0;
+        end else begin
+            {s3, s2, s1} <= {s2, s1, osc};
+            if (!arm) begin
+                ne <= '0; cnt <= '0;
+            end else begin
+                if (rise && ne != 2'd3) ne <= ne + 2'd1;
+                if ((ne == 2'd1 || ne == 2'd2) && cnt != 12'hfff)  // rise #1 to rise #3
+                    cnt <= cnt + 12'd1;
+            end
+        end
+    end
+    assign rise = s2 & ~s3;
+    assign done = (ne == 2'd3);
+endmodule
+
+// Clock gate: a latch transparent while clk is low and an AND, as the kit's integrated clock-gating
+// cell sky130_fd_sc_hd__dlclkp does; the flow maps it to that cell.
+module ivr_icg (
+    input  logic clk,
+    input  logic en,
+    output logic gclk
+);
+`ifdef IVR_KIT_ICG
+    sky130_fd_sc_hd__dlclkp_1 u_icg (.CLK(clk), .GATE(en), .GCLK(gclk));
+`else
+    logic en_l;
+    always_latch if (!clk) en_l = en;
+    assign gclk = clk & en_l;
+`endif
+endmodule
