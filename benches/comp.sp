@@ -15,7 +15,7 @@ ivr_comp bench -- delay vs ramp slope (hi and lo roles), offset, input range, su
 * ramp slopes S = 0.5 uA / C  (V/s)
 .param s1={0.5u/2.3p} s2={0.5u/5.6p} s3={0.5u/12.3p} s4={0.5u/15.6p} s5={0.5u/105.6p}
 * slow ramp for the systematic offset (0.5 mV/us, from 10 mV away)
-.param sofs=500 dofs=0.01
+.param sofs=500 dofs=0.01 tofs=40u
 
 VDD vdd 0 {vdd}
 VSS vss 0 0
@@ -73,10 +73,10 @@ Xl3 vdd vss lp ln3 lo3 lq3 lodut
 Xl4 vdd vss lp ln4 lo4 lq4 lodut
 Xl5 vdd vss lp ln5 lo5 lq5 lodut
 
-* ---- systematic offset: slow ramps (0.5 mV/us) ----
-Vho hpo 0 PWL(0 {vh-dofs} {tx-dofs/sofs} {vh-dofs} {tx+dofs/sofs} {vh+dofs})
+* ---- systematic offset: slow ramps (0.5 mV/us, +-10 mV, through the threshold at 40 us) ----
+Vho hpo 0 PWL(0 {vh-dofs} {tofs-dofs/sofs} {vh-dofs} {tofs+dofs/sofs} {vh+dofs})
 Xho vdd vss hpo hn hoo hqo hidut
-Vlo lno 0 PWL(0 {vl+dofs} {tx-dofs/sofs} {vl+dofs} {tx+dofs/sofs} {vl-dofs})
+Vlo lno 0 PWL(0 {vl+dofs} {tofs-dofs/sofs} {vl+dofs} {tofs+dofs/sofs} {vl-dofs})
 Xlo vdd vss lp lno loo lqo lodut
 
 * ---- static supply current: one comparator alone on its own supply, inputs 0.1 V apart ----
@@ -126,11 +126,14 @@ echo "op_vdd_v = $&v(vdd)"
 echo "op_tail_v = $&v(xst.tail)"
 echo "op_out_hi_static_v = $&v(sbo)"
 echo "op_out_lo_static_v = $&v(sao)"
-tran 0.2n 71.5u 0 5n
+tran 0.1n 71.5u 0 0.25n
 let half = v(vdd)[0]/2
 let txx = 70e-6
 let tst = 60e-6
 * ---- delays: input pin crossing the threshold (pin inn), out crossing VDD/2 ----
+foreach nm tih1 tih2 tih3 tih4 tih5 toh1 toh2 toh3 toh4 toh5 til1 til2 til3 til4 til5 tol1 tol2 tol3 tol4 tol5 tofh tofl
+  let $nm = -1
+end
 let tdh1 = -1
 let tdh2 = -1
 let tdh3 = -1
@@ -192,7 +195,9 @@ echo "dtd_r6_lo_ns = $&r6l"
 echo "dtd_r6_ns = $&dtd"
 * ---- no second toggle: every out must stay high after its first rise ----
 let nbad = 0
-let tf = -1
+foreach nm tfh1 tfh2 tfh3 tfh4 tfh5 tfl1 tfl2 tfl3 tfl4 tfl5 tfho tflo
+  let $nm = -1
+end
 meas tran tfh1 when v(ho1)=$&half fall=1 td=$&tst
 meas tran tfh2 when v(ho2)=$&half fall=1 td=$&tst
 meas tran tfh3 when v(ho3)=$&half fall=1 td=$&tst
@@ -203,12 +208,21 @@ meas tran tfl2 when v(lo2)=$&half fall=1 td=$&tst
 meas tran tfl3 when v(lo3)=$&half fall=1 td=$&tst
 meas tran tfl4 when v(lo4)=$&half fall=1 td=$&tst
 meas tran tfl5 when v(lo5)=$&half fall=1 td=$&tst
-meas tran tfho when v(hoo)=$&half fall=1 td=$&tst
-meas tran tflo when v(loo)=$&half fall=1 td=$&tst
-echo "(a failed 'fall' measurement above means no second toggle)"
+meas tran tfho when v(hoo)=$&half fall=1 td=25u
+meas tran tflo when v(loo)=$&half fall=1 td=25u
+foreach nm tfh1 tfh2 tfh3 tfh4 tfh5 tfl1 tfl2 tfl3 tfl4 tfl5 tfho tflo
+  if $nm > 0
+    let nbad = nbad + 1
+  end
+end
+let tgok = 0
+if nbad = 0
+  let tgok = 1
+end
+echo "single_toggle_ok = $&tgok"
 * ---- systematic offset from the slow ramps: inp - inn at out = VDD/2 ----
-meas tran tofh when v(hoo)=$&half rise=1 td=$&tst
-meas tran tofl when v(loo)=$&half rise=1 td=$&tst
+meas tran tofh when v(hoo)=$&half rise=1 td=25u
+meas tran tofl when v(loo)=$&half rise=1 td=25u
 meas tran vofh find v(xho.inp) at=tofh
 meas tran vofhn find v(xho.inn) at=tofh
 meas tran vofl find v(xlo.inn) at=tofl

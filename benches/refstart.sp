@@ -1,6 +1,5 @@
 * refstart -- ivr_ref + ivr_ladder start-up: VDD ramps of 10 us and 1 ms from 0 V
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
 .param vdd=1.8
 .include cells/ivr_ref.spice
 .include cells/ivr_ladder.spice

@@ -3,12 +3,13 @@
 * Cascoded PMOS copy of Iref (96 mirror units W=2 L=16 at vbp, cascode 12 x W=4 L=1 at vbpc =
 * W/L 1/2 per unit as the contract's rule; the same device as the 8-unit cascodes elsewhere so
 * that ivr_ref's vbpc suits both) into Rw + R_L in series to VSS:
-*   vh = Iref*(Rw + R_L) ~ 1.02 V, vl = Iref*R_L ~ 0.73 V at 27 C tt, window Iref*Rw ~ 0.29 V.
+*   vh = I*(Rw + R_L) ~ 1.02 V, vl = I*R_L ~ 0.73 V at 27 C tt (I = vbp diode current ~0.49 uA),
+*   window I*Rw ~ 0.29 V; 0.85/1.19 V at 85 C, 0.61/0.86 V at -20 C.
 * Resistors: the shared res_xhigh_po unit (w=1.41 l=101.5, ~150 kOhm), Rw = 4 units,
-* R_L = 10 units, interdigitated with ivr_ref's Rref unit in one array (common centroid,
+* R_L = 10 units, interdigitated with ivr_ref's two Rref units in one array (common centroid,
 * dummies at the ends), so VH-VL = Iref*Rw tracks Rref over process and temperature.
 * Each tap decoupled by a 45 x 45 um MIM (~4.1 pF) to VSS.
-* Supply current: Iref (~0.5 uA).
+* Supply current: one vbp-diode current (~0.49 uA at tt).
 *
 * Ports: VDD VSS vbp vbpc vh vl
 .subckt ivr_ladder VDD VSS vbp vbpc vh vl

@@ -9,11 +9,12 @@
 *   Resistor unit: res_xhigh_po w=1.41 l=101.5 (~150 kOhm), the same unit as ivr_ladder's Rw
 *   (4 units) and R_L (10 units); all 16 units sit interdigitated in one common-centroid array
 *   with end dummies, so VH-VL = I*Rw tracks Rref over process and temperature.
-* vbp: the contract's diode, 96 mirror units (pfet W=2 L=16) carrying ~0.93*Iref, outside the
-*   core loop: the 50 pF of mirror gates on vbp settle with the diode's own gm (first order)
-*   and do not slow the core (the core settles in a few us).
+* vbp: the contract's diode, 96 mirror units (pfet W=2 L=16), carrying ~0.96*Iref (its sink Mv
+*   sits at 0.19 V drain against M1's 0.63 V), outside the core loop: the 50 pF of mirror gates
+*   on vbp settle with the diode's own gm and do not slow the core (the core settles in a few us).
 * vbpc, vbnc: composite-diode cascode biases (see below).
-* Supply current at tt: Iref + 0.52*Iref + 0.93*Iref + 2*Iref/8 + start-up ~ 1.35 uA.
+* Supply current: Iref + 0.52*Iref + 0.96*Iref + 2*Iref/8 + start-up (~40 nA) = 1.43 uA at tt,
+*   1.22 uA at ss -20 C, 1.67-1.70 uA at 85 C (Iref is PTAT over a falling resistor).
 *
 * Ports: VDD VSS vbp vbpc vbn
 .subckt ivr_ref VDD VSS vbp vbpc vbn
@@ -34,14 +35,14 @@ XRref0 nr rr1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=101.5
 XRref1 rr1 VSS VSS sky130_fd_pr__res_xhigh_po w=1.41 l=101.5
 
 * ---- vbp: the contract's diode (96 mirror units) fed by Mv, an M1 copy, under an NMOS cascode Mvc
-*      (Mv's drain held at ~0.14 V whatever VDD does: the bare L=4 copy moved 6 %/V)
+*      (Mv's drain held at ~0.19 V whatever VDD does: the bare L=4 copy moved 6 %/V)
 XP2 vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=16 m=96 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMv mvd vbn VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMvc vbp vbnc mvd VSS sky130_fd_pr__nfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMvc vbp vbnc mvd VSS sky130_fd_pr__nfet_01v8 W=32 L=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * NMOS cascode bias vbnc: core PMOS copy (6/48 of P1c, ~Iref/8) into a composite NMOS diode
-*   (Nca long, in triode, under Ncb): vbnc ~0.66 V at tt
+*   (Nca long, in triode, under Ncb): vbnc ~0.70 V at tt
 XPn vbnc vbx VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNca yc vbnc VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNca yc vbnc VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XNcb vbnc vbnc yc VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ---- cascode bias vbpc: Iref/8 sink (W/L 1/16 against M1's 1/2) into a composite PMOS diode
@@ -89,7 +90,7 @@ XNe12 ne12 vbn ne13 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 
 XNe13 ne13 vbn ne14 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNe14 ne14 vbn ne15 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNe15 ne15 vbn VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Cdet2 (~20 fF MIM) and Cdet (~50 fF) keep d2, d low while VDD ramps with no current
+* Cdet2 (~20 fF MIM) and Cdet (~50 fF) hold d2, d low at power-up, before any current flows
 XCdet2 d2 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XPi2 st2 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNi2 st2 d2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

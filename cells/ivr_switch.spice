@@ -15,33 +15,37 @@
 *   comparator overshoot small.
 * Ports: VDD VSS q qb isink tn ts sel_sens sel_ref sel_dum sens ref dum
 .subckt ivr_switch VDD VSS q qb isink tn ts sel_sens sel_ref sel_dum sens ref dum
-* --- steering pair. W=1 L=0.5: Ron ~10 kOhm is plenty for 1 uA; L=0.5 keeps the off leakage into tn
-* --- well under 1 nA at ff 85 C; small gates keep the injected charge per edge near 2 fC (4 ns of Io).
-XMSN isink q tn VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSP isink qb tn VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDN isink qb dump VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDP isink q dump VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* --- gates: lvt transmission gates, N W=2 L=0.35 with P W=4 L=0.35. With regular-Vt devices (first cut:
+* --- W=1 L=0.5) both halves were nearly off at mid-rail on 1.62 V, cold: Ron 1.4 MOhm, 0.7 V of drop at
+* --- 0.5 uA (docs/failures/switch-ron-midrail.md). These stay under 5 kOhm from 0.63 to 1.25 V at every
+* --- corner; off leakage with 0.3 V across is under 1 pA at ff 85 C (DC check, tt/ss/ff).
+* --- steering pair
+XMSN isink q tn VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSP isink qb tn VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMDN isink qb dump VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDP isink q dump VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * --- dump load: PMOS diode at 2Io = 1 uA; W/L = 1/4 puts it at about Vsg 0.8-1.0 V, so the dump node
 * --- sits inside the window's range and isink moves little when the sink is steered.
 XMDL dump dump VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* --- channel SENS
+* --- channel SENS: force gate as the steering pair; sense gate lvt N W=0.84 P W=1.68 L=0.35 (it carries
+* --- no current: only the comparators' gates and its own junctions load it)
 XISB sel_sens selb_sens VDD VSS ivr_switch_inv
-XFSN tn sel_sens sens VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XFSP tn selb_sens sens VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSSN ts sel_sens sens VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSSP ts selb_sens sens VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFSN tn sel_sens sens VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XFSP tn selb_sens sens VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSSN ts sel_sens sens VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XSSP ts selb_sens sens VDD sky130_fd_pr__pfet_01v8_lvt W=1.68 L=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
 * --- channel REF (same devices, same orientation)
 XIRB sel_ref selb_ref VDD VSS ivr_switch_inv
-XFRN tn sel_ref ref VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XFRP tn selb_ref ref VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSRN ts sel_ref ref VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSRP ts selb_ref ref VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFRN tn sel_ref ref VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XFRP tn selb_ref ref VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSRN ts sel_ref ref VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XSRP ts selb_ref ref VDD sky130_fd_pr__pfet_01v8_lvt W=1.68 L=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
 * --- channel DUM (same devices, same orientation)
 XIDB sel_dum selb_dum VDD VSS ivr_switch_inv
-XFDN tn sel_dum dum VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XFDP tn selb_dum dum VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSDN ts sel_dum dum VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSDP ts selb_dum dum VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFDN tn sel_dum dum VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XFDP tn selb_dum dum VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSDN ts sel_dum dum VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XSDP ts selb_dum dum VDD sky130_fd_pr__pfet_01v8_lvt W=1.68 L=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
 * --- Cint: 31.5 x 31.5 um of MIM, 2.0 pF (2 fF/um2); top plate (c0) on tn
 XCINT tn VSS sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
 * --- wire loads (schematic estimate; left out of LVS) ---

@@ -1,0 +1,24 @@
+# invaric review table
+
+One line for each finding of the design review of the plan (R1 to R11), then the cases of the second
+review of the plan (S1 to S3). Each line gives the failing case, the bench or test that shows it
+handled, and its status. "Schematic" figures come from the benches named, run with `signoff sim` or
+`signoff run` on the schematic netlists (no layout is drawn yet). Where a line quotes a figure it names
+the run; runs at other corners than those named were not made for that line.
+
+| finding | failing case | bench or test | status |
+|---|---|---|---|
+| R1 force and sense | pin gate Ron between the comparators and the capacitor: K ~ 2Rw/m - 4Ron, supply-dependent | ivr_switch: a force gate tn-pin and a sense gate pin-ts for each channel. ksupply prints `force_drop_mv_*` (the Ron drop a tn-sensing comparator would take out of the window) and `force_window_pct_*` beside `k_change_pct` | built; figures in the ksupply rows below |
+| R2 trim range | Rw's temperature coefficient needs m = 0.74 ... 1.29 in silicon; 5 bits saturate | ivr_mirror: 6-bit trim, m = (67 + code)/96; the mirror bench prints m_min 0.6977, m_max 1.3545 (tt, schematic) | built; k_silicon_us_per_pf waits for the model bench (pending: model) |
+| R3 DNL at the MSB | binary MSB transition DNL stretches the search bracket | ivr_mirror: 7 thermometer segments of 8 units + 3 binary bits, unit W=2 L=16 (32 um2), each unit its own device; the mirror bench prints dnl_max_step and monotonic over all 64 codes: 0.0102, 1 at tt (nominal); 0.05 to 0.14 over tt_mm seeds 1 to 8 (helper's scratch runs of the same bench) | built; the model's 30 mismatch samples are pending (model) |
+| R4 REF-side capacitance | the on gate's channel, junction and route counted as reference | ivr_switch: DUM channel identical to REF's; kcal at each corner | built; kcal figures below; extracted check waits for the drawn core |
+| R5 hi comparator input range | at ss_hot TS at 1.25 V + overshoot leaves the lvt pair's range | ivr_comp: pfet_01v8_lvt loads; the comp bench prints inrange_ok at ss_hot | see the comp bench line below |
+| R6 delay between calibration ramps | t_d(12.3 pF) - t_d(2.3 pF) moves the calibrated slope | the comp bench prints td at the 2.3, 5.6, 12.3, 15.6, 105.6 pF ramps and dtd_r6_ns = 4 (t_d(12.3) - t_d(2.3)) | see the comp bench line below |
+| R7 wait from a good supply | rst_n on an RC with a 1 ms ramp; a time-out latched | ivr_cal: rst_n is the system's power-on reset; a missing first edge restarts the wait. `make ramp1ms` runs the whole bench with a 1 ms ramp and rst_n 10 us after VDD reaches 1.62 V | logic built; the 1 ms run's result is recorded below when made |
+| R8 ladder tap noise | ~1.8 mV rms on 50 fF taps | ivr_ladder: 45 x 45 um MIM (~4.1 pF) on each tap; the jitter bench prints the ladder's share | built; jitter figure below |
+| R9 poly resistors silent in .noise | the jitter estimate leaves out the ladder and Rref | `set enable_noisy_r` in signoff/invaric.toml [spice] init; the jitter bench prints a non-zero ladder share | built; jitter figure below |
+| R10 planted trim fault that cannot fail | an MSB array one unit short moves the code, not K | the fault is two segments on one trim line | not built yet: needs the model (pending: fault-mirror-segments) |
+| R11 SENS unchecked at the end | SENS at 0 V gives a long first period; a shorted SENS stops OUT with no flag | ivr_cal: SENS selected through reset and the wait (at the top code), one OUT edge awaited after SENS is reselected (time-out: cal_err); the whole bench prints t_sens_us, the first SENS period after valid | built; the rtl bench case with OUT stuck is pending (rtl-bench) |
+| S1 REF pin stray | REF's 3.3 pF of pin stray counted as reference (K 25 % low at D = 384) | DUM is brought out to its own pin `dum` with REF's pad and route and no capacitor; every bench puts 3.3 pF on SENS, REF and DUM | fixed: whole and kcal calibrate with the stray on REF and DUM |
+| S2 power-up with a 100 pF sensor from 0 V | the first SENS edge takes 222 to 286 us before the first trial | ivr_cal holds code 63 (fastest charge) through reset and the wait, and starts the REF trial at once: the R7 edge check is REF's first edge, so a discharged sensor no longer delays the search | logic fixed; model_valid_time at 100 pF from 0 V waits for the model bench (pending) |
+| S3 search threshold h | h = 3 is off-centre at low codes: 2.15 % bound at m = 0.70 | ivr_cal: H = 4. Bracket (counting error +-2 half-counts, step with DNL 0.35): h = 4 gives -1.56 % ... +1.48 % at m = 0.70 and -1.56 % ... +0.65 % at m = 1.15, so its worst case over m = 0.70 ... 1.35 is 1.56 % against 1.75 % for h = 3; at ngspice's corners alone (m 0.85 ... 1.15) h = 4's low side, -1.56 %, is wider than h = 3's -1.30 %: the case's claim that the corners' bound also improves does not hold | fixed (H = 4); the model's 30-sample run will show the spread (pending) |
