@@ -28,7 +28,7 @@ cal: rtl
 
 # design review R7: the whole circuit with a 1 ms supply ramp, rst_n from a delayed supply-good (tt)
 ramp1ms: rtl
-	signoff sim signoff/invaric.toml whole --corner tt --at tramp=1m,tstop=2m
+	signoff sim signoff/invaric.toml whole --corner tt --at "tramp=1m tstop=1.9m"
 
 tcltest:
 	tclsh tests/period.test | tee build/tcltest.log
