@@ -1,12 +1,14 @@
 ivr_comp bench -- delay vs ramp slope (hi and lo roles), offset, input range, supply current, latch s=r=1
-* Corner of this deck: tt, 1.80 V, 27 C. For another corner change the .lib section,
-* .temp and the corner .param line (vdd, vh, vl, ib):
-*   ss     : .lib ss, .temp -20, vdd=1.62 vh=0.89 vl=0.63 ib=0.42u
-*   ss_hot : .lib ss, .temp 85,  vdd=1.62 vh=1.25 vl=0.90 ib=0.60u
-*   ff     : .lib ff, .temp 85,  vdd=1.98 vh=1.25 vl=0.90 ib=0.60u
+* signoff sets the corner (models, temperature, vdd). The thresholds and the bias stand-in follow
+* the temperature as the PTAT reference makes them: vh = 1.05 V, vl = 0.75 V, ib = 0.5 uA at 27 C,
+* each times T/300.15 K (B sources read the deck's temperature): 0.89/0.63 V at -20 C, 1.25/0.89 V
+* at 85 C.
+* Run from the repo root: ngspice -b benches/comp.sp  (one thread; ~30 min, because
+* tmax = 0.25 ns is held over 71.5 us so that the delays resolve to ~0.1 ns)
+* Stimulus: every ramp starts 0.3 V (the VH - VL window) from its threshold and
+* crosses it at tx = 70 us, with slope S = 0.5 uA / C for C = 2.3 .. 105.6 pF.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.param vdd=1.8 vh=1.05 vl=0.75 ib=0.5u
+.param vdd=1.8
 .include cells/ivr_comp.spice
 .include cells/ivr_latch.spice
 
@@ -19,11 +21,14 @@ ivr_comp bench -- delay vs ramp slope (hi and lo roles), offset, input range, su
 
 VDD vdd 0 {vdd}
 VSS vss 0 0
+* the thresholds at the deck's temperature: every threshold-relative source hangs on these
+BVHT vhref 0 V=1.05*(temper+273.15)/300.15
+BVLT vlref 0 V=0.75*(temper+273.15)/300.15
 
 * ---- bias stand-in for ivr_ref: ideal PTAT current into an nfet_01v8 W=2 L=4 diode ----
 * one diode per comparator so that no kick-back couples the instances
 .subckt vbnsrc vdd vss vbn
-Ib vdd vbn {ib}
+Bib vdd vbn I=0.5u*(temper+273.15)/300.15
 XD vbn vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends vbnsrc
 
@@ -48,12 +53,12 @@ Cqb qb vss 30f
 .ends lodut
 
 * ---- hi role: inp = TS rising through vh, inn = vh ----
-Vhn hn 0 {vh}
-Vh1 hp1 0 PWL(0 {vh-dwin} {tx-dwin/s1} {vh-dwin} {tx} {vh} {tx+dover/s1} {vh+dover})
-Vh2 hp2 0 PWL(0 {vh-dwin} {tx-dwin/s2} {vh-dwin} {tx} {vh} {tx+dover/s2} {vh+dover})
-Vh3 hp3 0 PWL(0 {vh-dwin} {tx-dwin/s3} {vh-dwin} {tx} {vh} {tx+dover/s3} {vh+dover})
-Vh4 hp4 0 PWL(0 {vh-dwin} {tx-dwin/s4} {vh-dwin} {tx} {vh} {tx+dover/s4} {vh+dover})
-Vh5 hp5 0 PWL(0 {vh-dwin} {tx-dwin/s5} {vh-dwin} {tx} {vh} {tx+dover/s5} {vh+dover})
+Vhn hn vhref 0
+Vh1 hp1 vhref PWL(0 {-dwin} {tx-dwin/s1} {-dwin} {tx} 0 {tx+dover/s1} {dover})
+Vh2 hp2 vhref PWL(0 {-dwin} {tx-dwin/s2} {-dwin} {tx} 0 {tx+dover/s2} {dover})
+Vh3 hp3 vhref PWL(0 {-dwin} {tx-dwin/s3} {-dwin} {tx} 0 {tx+dover/s3} {dover})
+Vh4 hp4 vhref PWL(0 {-dwin} {tx-dwin/s4} {-dwin} {tx} 0 {tx+dover/s4} {dover})
+Vh5 hp5 vhref PWL(0 {-dwin} {tx-dwin/s5} {-dwin} {tx} 0 {tx+dover/s5} {dover})
 Xh1 vdd vss hp1 hn ho1 hq1 hidut
 Xh2 vdd vss hp2 hn ho2 hq2 hidut
 Xh3 vdd vss hp3 hn ho3 hq3 hidut
@@ -61,12 +66,12 @@ Xh4 vdd vss hp4 hn ho4 hq4 hidut
 Xh5 vdd vss hp5 hn ho5 hq5 hidut
 
 * ---- lo role: inp = vl, inn = TS falling through vl ----
-Vlp lp 0 {vl}
-Vl1 ln1 0 PWL(0 {vl+dwin} {tx-dwin/s1} {vl+dwin} {tx} {vl} {tx+dover/s1} {vl-dover})
-Vl2 ln2 0 PWL(0 {vl+dwin} {tx-dwin/s2} {vl+dwin} {tx} {vl} {tx+dover/s2} {vl-dover})
-Vl3 ln3 0 PWL(0 {vl+dwin} {tx-dwin/s3} {vl+dwin} {tx} {vl} {tx+dover/s3} {vl-dover})
-Vl4 ln4 0 PWL(0 {vl+dwin} {tx-dwin/s4} {vl+dwin} {tx} {vl} {tx+dover/s4} {vl-dover})
-Vl5 ln5 0 PWL(0 {vl+dwin} {tx-dwin/s5} {vl+dwin} {tx} {vl} {tx+dover/s5} {vl-dover})
+Vlp lp vlref 0
+Vl1 ln1 vlref PWL(0 {dwin} {tx-dwin/s1} {dwin} {tx} 0 {tx+dover/s1} {-dover})
+Vl2 ln2 vlref PWL(0 {dwin} {tx-dwin/s2} {dwin} {tx} 0 {tx+dover/s2} {-dover})
+Vl3 ln3 vlref PWL(0 {dwin} {tx-dwin/s3} {dwin} {tx} 0 {tx+dover/s3} {-dover})
+Vl4 ln4 vlref PWL(0 {dwin} {tx-dwin/s4} {dwin} {tx} 0 {tx+dover/s4} {-dover})
+Vl5 ln5 vlref PWL(0 {dwin} {tx-dwin/s5} {dwin} {tx} 0 {tx+dover/s5} {-dover})
 Xl1 vdd vss lp ln1 lo1 lq1 lodut
 Xl2 vdd vss lp ln2 lo2 lq2 lodut
 Xl3 vdd vss lp ln3 lo3 lq3 lodut
@@ -74,16 +79,16 @@ Xl4 vdd vss lp ln4 lo4 lq4 lodut
 Xl5 vdd vss lp ln5 lo5 lq5 lodut
 
 * ---- systematic offset: slow ramps (0.5 mV/us, +-10 mV, through the threshold at 40 us) ----
-Vho hpo 0 PWL(0 {vh-dofs} {tofs-dofs/sofs} {vh-dofs} {tofs+dofs/sofs} {vh+dofs})
+Vho hpo vhref PWL(0 {-dofs} {tofs-dofs/sofs} {-dofs} {tofs+dofs/sofs} {dofs})
 Xho vdd vss hpo hn hoo hqo hidut
-Vlo lno 0 PWL(0 {vl+dofs} {tofs-dofs/sofs} {vl+dofs} {tofs+dofs/sofs} {vl-dofs})
+Vlo lno vlref PWL(0 {dofs} {tofs-dofs/sofs} {dofs} {tofs+dofs/sofs} {-dofs})
 Xlo vdd vss lp lno loo lqo lodut
 
 * ---- static supply current: one comparator alone on its own supply, inputs 0.1 V apart ----
 VDDA vdda 0 {vdd}
 VDDB vddb 0 {vdd}
-Vsa1 sa1 0 {vh-0.1}
-Vsb1 sb1 0 {vh+0.1}
+Vsa1 sa1 vhref {-0.1}
+Vsb1 sb1 vhref {0.1}
 Xba vdd vss nba vbnsrc
 Xbb vdd vss nbb vbnsrc
 Xsa vdda vss nba sa1 hn sao ivr_comp
@@ -92,7 +97,7 @@ Csa sao vss 5f
 Csb sbo vss 5f
 
 * ---- tail headroom: lo comparator with both inputs at vl (inn 1 mV above) ----
-Vtn tn 0 {vl+1m}
+Vtn tn vlref {1m}
 Xbt vdd vss nbt vbnsrc
 Xst vdd vss nbt lp tn sto ivr_comp
 Cst sto vss 5f
@@ -116,7 +121,7 @@ Cltqb ltqb vss 30f
 .save v(hoo) v(loo) v(ro) v(hq1) v(lq1) v(ltq) v(ltqb) v(xst.tail)
 .save v(xh1.inp) v(xh1.inn) v(xh2.inp) v(xh3.inp) v(xh4.inp) v(xh5.inp) v(xho.inp) v(xho.inn)
 .save v(xl1.inp) v(xl1.inn) v(xl2.inn) v(xl3.inn) v(xl4.inn) v(xl5.inn) v(xlo.inp) v(xlo.inn)
-.save i(vdda) i(vddb) v(vdd)
+.save i(vdda) i(vddb) v(vdd) v(sao) v(sbo)
 
 .control
 set num_threads=1
