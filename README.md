@@ -30,7 +30,31 @@ First cut, schematic view (no layout is drawn yet), every analog block as transi
 names the run that made it; "CI" is `signoff run signoff/invaric.toml` as `make test` runs it, whose
 figures are in build/signoff/invaric/report.json. Rows not met stand in signoff/pending.
 
-RESULTS_TABLE
+Run: `signoff run signoff/invaric.toml` on commit 0515e4a (schematic, 2026-12-25), the same
+configuration that CI runs; the function rows are the whole circuit with its logic acting in ngspice.
+
+| row | figure | limit | tt | ss | ss_hot | ff | status |
+|---|---|---|---|---|---|---|---|
+| function_tt, function | whole.k_us_per_pf | 1.176 ... 1.224 us/pF | 1.1927 | 1.1910 | 1.1987 | 1.1990 | met |
+| (whole, printed) | t_valid_us; code | | 724.5; 30 | 724.8; 45 | 726.6; 44 | 706.2; 15 | |
+| (whole, printed) | t_sens_us, first SENS period after valid at 47 pF (R11) | | 62.50 | 62.44 | 62.85 | 62.61 | |
+| k_cal | kcal.k_us_per_pf | 1.176 ... 1.224 us/pF | 1.1904 | 1.1881 | 1.2834 | 0.5863 | pending: extra OUT edge at slow ramps |
+| linearity | kcal.lin_pct_fs | <= 0.25 % | 0.041 | 0.048 | 8.30 | 37.80 | pending: the same |
+| offset | kcal.t0_us | <= 10 us | 6.23 | 6.29 | 5.89 | 6.14 | met |
+| (goal) | kcal.k_pretrim_us_per_pf | reported | 0.501 | 1.3855 | 1.3855 | 1.0210 | tt's is a glitched period |
+| k_supply | ksupply.k_change_pct | <= 0.3 % | 140 | 99 | 141 | 0.123 | pending: the same edge in the 1.80 V, 100 pF runs |
+| power | power.p_uw | <= 36 uW | 17.83 | | | | met |
+| ref_startup | refstart.t_settle_us | <= 50 us | 41.9 | 58.8 | 89.6 | 31.7 | pending at ss, ss_hot |
+| jitter (stretch) | jitter.sigma_ns | <= 100 ns | 630 | 647 | 731 | 654 | missed, gates nothing |
+| (ksupply, printed) | K at 1.62 / 1.98 V, code 29 (us/pF) | | 1.2036 / 1.2021 | 1.3855 / 1.3840 | 1.3855 / 1.3837 | 1.0223 / 1.0210 | the clean runs: 0.11 to 0.14 % apart |
+| (ksupply, printed) | force_drop_mv at 1.62 V (R1) | | 1.08 | 0.89 | 1.31 | 1.27 | left out of K by the sense gates |
+| mirror_dnl, mirror_monotonic, comp_r6, comp_inrange | own rows (R3, R5, R6) | | | | | | added after this run: CI's first figures |
+| model rows, logic bench, flow | | | | | | | not built yet (pending) |
+
+Known design failure: at slow ramps (100 pF) the hi comparator's set pulse is sometimes a runt that
+leaves the latch half-flipped, and OUT gives an extra edge (docs/failures/runt-set-pulse-at-slow-ramps.md).
+The calibration runs on the faster REF and DUM ramps: in this run it ended valid, with no cal_err,
+at every corner in both the whole and the kcal bench.
 
 ## Set-up
 
