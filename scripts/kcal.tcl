@@ -46,7 +46,8 @@ wrdata cal.dat out sel_ref sel_dum sel_sens valid cal_err t5 t4 t3 t2 t1 t0 vdd
 close $f
 # The calibration run co-simulates Icarus through d_cosim, whose start-up was once seen to hang in a
 # futex wait with 1 s of CPU time (docs/failures/dcosim-startup-hang.md). A watchdog reads the run's CPU
-# time: still under 10 s after 120 s of wall time (a healthy run is then past 100 s) counts as that
+# time: still under 10 s after 120 s of wall time (a healthy run has used tens of seconds by then,
+# even on a loaded machine) counts as that
 # hang, and the run is killed and started again, at most 3 attempts in all, each one printed. Any other
 # failure, or a third hang, fails the bench.
 proc cpu_seconds {pid} {
