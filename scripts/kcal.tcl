@@ -44,53 +44,18 @@ wrdata cal.dat out sel_ref sel_dum sel_sens valid cal_err t5 t4 t3 t2 t1 t0 vdd
 .endc
 .end"
 close $f
-# The calibration run co-simulates Icarus through d_cosim, whose start-up was once seen to hang in a
-# futex wait with 1 s of CPU time (docs/failures/dcosim-startup-hang.md). A watchdog reads the run's CPU
-# time: still under 10 s after 120 s of wall time (a healthy run has used tens of seconds by then,
-# even on a loaded machine) counts as that
-# hang, and the run is killed and started again, at most 3 attempts in all, each one printed. Any other
-# failure, or a third hang, fails the bench.
-proc cpu_seconds {pid} {
-    if {[catch {open /proc/$pid/stat} f]} { return -1 }
-    set stat [read $f]; close $f
-    set fields [split [string range $stat [expr {[string last ")" $stat] + 2}] end] " "]
-    return [expr {([lindex $fields 11] + [lindex $fields 12]) / 100.0}]
-}
-set watch_polls 60   ;# 2 s each: the check comes after 120 s
-proc ngspice_watched {name} {
+# The calibration run co-simulates Icarus through d_cosim. A run of it was once seen to stall at its
+# start inside d_cosim (docs/failures/dcosim-startup-hang.md); a watchdog that started it in the
+# background stalled far more often, so it runs in the foreground, as signoff runs the whole deck.
+proc ngspice {name} {
     global dir
-    for {set attempt 1} {$attempt <= 3} {incr attempt} {
-        file delete -force $name.rc $name.pid
-        exec sh -c "ngspice -b $name.sp > $name.log 2>&1 & echo \$! > $name.pid; wait \$!; echo \$? > $name.rc" &
-        set polls 0
-        while {![file exists $name.rc]} {
-            after 2000
-            incr polls
-            if {$polls == $::watch_polls && [file exists $name.pid]} {
-                set f [open $name.pid]; set pid [string trim [read $f]]; close $f
-                set cpu [cpu_seconds $pid]
-                if {$cpu >= 0 && $cpu < 10} {
-                    puts "kcal: attempt $attempt of $name: $cpu s of CPU after [expr {2 * $::watch_polls}] s: d_cosim start-up hang, killed"
-                    catch {exec kill -9 $pid}
-                    while {![file exists $name.rc]} { after 500 }
-                    file rename -force $name.log $name.hang$attempt.log
-                    break
-                }
-            }
-        }
-        if {[file exists $name.hang$attempt.log]} { continue }
-        set f [open $name.rc]; set rc [string trim [read $f]]; close $f
-        if {$rc ne "0"} {
-            puts stderr "kcal: ngspice $name exited $rc (see $dir/$name.log)"
-            exit 1
-        }
-        return
+    if {[catch {exec ngspice -b $name.sp > $name.log 2>@1} msg]} {
+        puts stderr "kcal: ngspice $name failed: $msg (see $dir/$name.log)"
+        exit 1
     }
-    puts stderr "kcal: ngspice $name hung at start-up in 3 attempts"
-    exit 1
 }
 cd $dir
-ngspice_watched cal
+ngspice cal
 set r [calfig::figures cal.dat]
 set code [dict get $r code]
 puts "code = $code"

@@ -10,7 +10,13 @@ simulation on its own coroutine stack, handing control back and forth); the deck
 same as in the runs that worked. A Verilator build of the same logic (vlnggen) was tried as a way
 round it and gave no output changes in a 150 us test deck; that was not pursued further in the time.
 
-Fix, partial: the kcal command runs its calibration under a watchdog (scripts/kcal.tcl): still under 10
-s of CPU after 120 s counts as this hang, and the run is killed and started again, at most 3 attempts,
-each printed. The whole bench is a plain deck that signoff runs itself, so it has no such guard yet: a
-hang there still costs a run. Still open.
+Tried: a watchdog in the kcal command that started the calibration run in the background (sh -c
+"... &") and killed and restarted a run still under 10 s of CPU after 120 s. In the next clean-clone
+CI run, 9 of 10 such background starts stalled at ss, ss_hot and ff (1.3 to 2.2 s of CPU at 120 s),
+while the four whole decks that signoff started beside them ran normally. A background start gives
+ngspice /dev/null as its standard input, which may matter here; that was not tested apart. The
+watchdog was taken out: kcal starts its calibration in the foreground again, as in the 12 of 13
+runs that worked.
+
+Still open: no guard against the stall in either bench. Next: find the stall's cause in the shim (a
+run under gdb when it stalls), or a Verilator build of the logic once its port order is understood.
