@@ -31,6 +31,7 @@ ramp1ms: rtl
 	signoff sim signoff/invaric.toml whole --corner tt --at "tramp=1m tstop=1.9m"
 
 tcltest:
+	@mkdir -p build
 	tclsh tests/period.test | tee build/tcltest.log
 
 # make test: builds from source, runs the tcltest suite, then signoff run on each configuration,

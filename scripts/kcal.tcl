@@ -102,7 +102,7 @@ set running {}
 while {[llength $pending] || [llength $running]} {
     while {[llength $running] < $jobs && [llength $pending]} {
         set name [lindex $pending 0]; set pending [lrange $pending 1 end]
-        set pid [exec sh -c "ngspice -b $name.sp > $name.log 2>&1; echo \$? > $name.rc" &]
+        exec sh -c "ngspice -b $name.sp > $name.log 2>&1; echo \$? > $name.rc" &
         lappend running $name
     }
     after 500
