@@ -56,6 +56,10 @@ leaves the latch half-flipped, and OUT gives an extra edge (docs/failures/runt-s
 The calibration runs on the faster REF and DUM ramps: in this run it ended valid, with no cal_err,
 at every corner in both the whole and the kcal bench.
 
+Known open problem of the benches: a co-simulated calibration run can stall at its start inside
+ngspice's d_cosim with Icarus (docs/failures/dcosim-startup-hang.md); a stall holds the run until the
+bench's time-out.
+
 ## Set-up
 
 Two commands on a fresh machine of this kind (the kit under $PDK_ROOT, ngspice, Icarus Verilog and
