@@ -44,18 +44,58 @@ wrdata cal.dat out sel_ref sel_dum sel_sens valid cal_err t5 t4 t3 t2 t1 t0 vdd
 .endc
 .end"
 close $f
-# The calibration run co-simulates Icarus through d_cosim. A run of it was once seen to stall at its
-# start inside d_cosim (docs/failures/dcosim-startup-hang.md); a watchdog that started it in the
-# background stalled far more often, so it runs in the foreground, as signoff runs the whole deck.
-proc ngspice {name} {
+# The calibration run co-simulates Icarus through d_cosim, whose start can stall in a futex wait with
+# 1 to 2 s of CPU time (docs/failures/dcosim-startup-hang.md). A watchdog reads the run's CPU time:
+# still under 10 s after 120 s of wall time (a healthy run has used tens of seconds by then, even on a
+# loaded machine) counts as that stall; the run is killed and started again, at most 3 attempts, each
+# one printed. ngspice is started by Tcl itself, with the standard input that a foreground run has
+# (an earlier version that started it through sh's '&', which gives it /dev/null, stalled far more
+# often). A run that ends is judged by its record, which calfig reads strictly.
+proc cpu_seconds {pid} {
+    if {[catch {open /proc/$pid/stat} f]} { return -1 }
+    set stat [read $f]; close $f
+    set fields [split [string range $stat [expr {[string last ")" $stat] + 2}] end] " "]
+    return [expr {([lindex $fields 11] + [lindex $fields 12]) / 100.0}]
+}
+proc running {pid} {
+    # a finished child stays a zombie until it is reaped: read its state
+    if {[catch {open /proc/$pid/stat} f]} { return 0 }
+    set stat [read $f]; close $f
+    return [expr {[string index [string range $stat [expr {[string last ")" $stat] + 2}] end] 0] ne "Z"}]
+}
+set watch_polls 60   ;# 2 s each: the check comes after 120 s
+proc ngspice_watched {name} {
     global dir
-    if {[catch {exec ngspice -b $name.sp > $name.log 2>@1} msg]} {
-        puts stderr "kcal: ngspice $name failed: $msg (see $dir/$name.log)"
-        exit 1
+    for {set attempt 1} {$attempt <= 3} {incr attempt} {
+        set pid [exec ngspice -b $name.sp > $name.log 2>@1 &]
+        set polls 0
+        set stalled 0
+        while {[running $pid]} {
+            after 2000
+            incr polls
+            if {$polls == $::watch_polls} {
+                set cpu [cpu_seconds $pid]
+                if {$cpu >= 0 && $cpu < 10} {
+                    puts "kcal: attempt $attempt of $name: $cpu s of CPU after [expr {2 * $::watch_polls}] s: d_cosim start-up stall, killed"
+                    catch {exec kill -9 $pid}
+                    set stalled 1
+                    break
+                }
+            }
+        }
+        catch {exec true}   ;# lets Tcl reap the finished child
+        if {$stalled} {
+            file rename -force $name.log $name.stall$attempt.log
+            continue
+        }
+        return
     }
+    puts stderr "kcal: ngspice $name stalled at start-up in 3 attempts"
+    exit 1
 }
 cd $dir
-ngspice cal
+ngspice_watched cal
+if {![file exists cal.dat]} { puts stderr "kcal: the calibration run wrote no record (see $dir/cal.log)"; exit 1 }
 set r [calfig::figures cal.dat]
 set code [dict get $r code]
 puts "code = $code"

@@ -18,5 +18,15 @@ ngspice /dev/null as its standard input, which may matter here; that was not tes
 watchdog was taken out: kcal starts its calibration in the foreground again, as in the 12 of 13
 runs that worked.
 
-Still open: no guard against the stall in either bench. Next: find the stall's cause in the shim (a
-run under gdb when it stalls), or a Verilator build of the logic once its port order is understood.
+A third clean-clone run (08:25), with the foreground start, had two of its four kcal calibrations
+stalled after 12 minutes (2 s of CPU each). That run shared the machine with leftovers of the two runs
+before it (their kcal runs, started from a relative deck path, outlived the kill), so 14 simulations
+ran on 8 cores: the stall looks more frequent under load.
+
+Fix, partial (scripts/kcal.tcl): the watchdog is back, with ngspice started by Tcl itself (so its
+standard input is a foreground run's), killed and restarted after 120 s with under 10 s of CPU, at most
+3 attempts. Tested on a stand-in deck that sleeps and on a short d_cosim deck, not yet on a real stall.
+
+Still open: the whole deck, which signoff starts itself, has no guard; the cause in the shim is not
+found (next: a run under gdb when it stalls, or a Verilator build of the logic once its port order is
+understood).
