@@ -30,7 +30,11 @@ set f [open [file join $dir cal.sp] w]
 puts $f [deck_head "calibration from power-up"]
 puts $f ".param csens=47p tramp=10u trst=10u"
 puts $f ".include $root/benches/inc/calib.inc"
-puts $f ".model ivr_cal d_cosim simulation=\"ivlng\" sim_args=\[\"$root/build/rtl/ivr_cal_cosim.vvp\"\]"
+# the logic is reached through a link in the run folder, as signoff itself does for a deck's d_cosim
+# (the whole deck's runs, started that way, never stalled)
+file delete -force [file join $dir cosim_cal]
+file link -symbolic [file join $dir cosim_cal] [file join $root build rtl ivr_cal_cosim.vvp]
+puts $f ".model ivr_cal d_cosim simulation=\"ivlng\" sim_args=\[\"./cosim_cal\"\]"
 puts $f ".tran 10n 1200u"
 puts $f ".control
 set num_threads=1
