@@ -23,10 +23,16 @@ stalled after 12 minutes (2 s of CPU each). That run shared the machine with lef
 before it (their kcal runs, started from a relative deck path, outlived the kill), so 14 simulations
 ran on 8 cores: the stall looks more frequent under load.
 
-Fix, partial (scripts/kcal.tcl): the watchdog is back, with ngspice started by Tcl itself (so its
-standard input is a foreground run's), killed and restarted after 120 s with under 10 s of CPU, at most
-3 attempts. Tested on a stand-in deck that sleeps and on a short d_cosim deck, not yet on a real stall.
+Cause, probable: the kcal decks named the compiled logic by its absolute path in sim_args, while
+signoff rewrites a plain deck's d_cosim sim_args to a link in the run folder (./cosimNNNN) -- and the
+whole decks, started that way, never stalled in 16 runs. Why a long absolute path or a file shared by
+concurrent runs stalls the shim was not found.
 
-Still open: the whole deck, which signoff starts itself, has no guard; the cause in the shim is not
-found (next: a run under gdb when it stalls, or a Verilator build of the logic once its port order is
-understood).
+Fix (scripts/kcal.tcl): the calibration deck reaches the logic through its own link, ./cosim_cal, in
+the run folder, as signoff does. In the next clean-clone run (08:42) all four kcal calibrations and all
+four whole decks were past 3 minutes of CPU with none stalled; that run was stopped unfinished at the
+session's end. The watchdog stays as a second guard: ngspice started by Tcl itself (a foreground run's
+standard input), killed and restarted after 120 s with under 10 s of CPU, at most 3 attempts; tested
+on a stand-in deck that sleeps and on a short d_cosim deck, not on a real stall.
+
+Still open until a whole CI run confirms it.
