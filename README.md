@@ -56,9 +56,10 @@ leaves the latch half-flipped, and OUT gives an extra edge (docs/failures/runt-s
 The calibration runs on the faster REF and DUM ramps: in this run it ended valid, with no cal_err,
 at every corner in both the whole and the kcal bench.
 
-Known open problem of the benches: a co-simulated calibration run can stall at its start inside
-ngspice's d_cosim with Icarus (docs/failures/dcosim-startup-hang.md); a stall holds the run until the
-bench's time-out.
+Known problem of the benches, fixed but not yet confirmed by a complete CI run: kcal's co-simulated
+calibration could stall at its start inside ngspice's d_cosim with Icarus; it now reaches the logic
+through a link in its run folder, as signoff does for decks, under a watchdog
+(docs/failures/dcosim-startup-hang.md).
 
 ## Set-up
 
