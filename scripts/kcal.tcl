@@ -55,17 +55,21 @@ close $f
 # one printed. ngspice is started by Tcl itself, with the standard input that a foreground run has
 # (an earlier version that started it through sh's '&', which gives it /dev/null, stalled far more
 # often). A run that ends is judged by its record, which calfig reads strictly.
-proc cpu_seconds {pid} {
-    if {[catch {open /proc/$pid/stat} f]} { return -1 }
+proc stat_fields {pid} {
+    # the fields of /proc/PID/stat after the command name: {} once the process is gone
+    if {[catch {open /proc/$pid/stat} f]} { return {} }
     set stat [read $f]; close $f
-    set fields [split [string range $stat [expr {[string last ")" $stat] + 2}] end] " "]
+    return [split [string range $stat [expr {[string last ")" $stat] + 2}] end] " "]
+}
+proc cpu_seconds {pid} {
+    set fields [stat_fields $pid]
+    if {$fields eq {}} { return -1 }
     return [expr {([lindex $fields 11] + [lindex $fields 12]) / 100.0}]
 }
 proc running {pid} {
-    # a finished child stays a zombie until it is reaped: read its state
-    if {[catch {open /proc/$pid/stat} f]} { return 0 }
-    set stat [read $f]; close $f
-    return [expr {[string index [string range $stat [expr {[string last ")" $stat] + 2}] end] 0] ne "Z"}]
+    # a finished child stays a zombie (state Z) until it is reaped
+    set fields [stat_fields $pid]
+    return [expr {$fields ne {} && [lindex $fields 0] ne "Z"}]
 }
 set watch_polls 60   ;# 2 s each: the check comes after 120 s
 proc ngspice_watched {name} {
