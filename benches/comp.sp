@@ -136,7 +136,7 @@ let half = v(vdd)[0]/2
 let txx = 70e-6
 let tst = 60e-6
 * ---- delays: input pin crossing the threshold (pin inn), out crossing VDD/2 ----
-foreach nm tih1 tih2 tih3 tih4 tih5 toh1 toh2 toh3 toh4 toh5 til1 til2 til3 til4 til5 tol1 tol2 tol3 tol4 tol5 tofh tofl
+foreach nm tih1 tih2 tih3 tih4 tih5 toh1 toh2 toh3 toh4 toh5 til1 til2 til3 til4 til5 tol1 tol2 tol3 tol4 tol5
   let $nm = -1
 end
 let tdh1 = -1
@@ -198,36 +198,79 @@ end
 echo "dtd_r6_hi_ns = $&r6h"
 echo "dtd_r6_lo_ns = $&r6l"
 echo "dtd_r6_ns = $&dtd"
-* ---- no second toggle: every out must stay high after its first rise ----
+* ---- no second toggle: every out stays above VDD/2 from 20 ns after its first rise to the
+* end of the run (a minimum over that span: no measure here is expected to find nothing) ----
 let nbad = 0
-foreach nm tfh1 tfh2 tfh3 tfh4 tfh5 tfl1 tfl2 tfl3 tfl4 tfl5 tfho tflo
-  let $nm = -1
+meas tran tofh when v(hoo)=$&half rise=1 td=25u
+meas tran tofl when v(loo)=$&half rise=1 td=25u
+let tend = 71.5e-6 - 1e-9
+let tf0 = toh1 + 20e-9
+meas tran vm0 min v(ho1) from=$&tf0 to=$&tend
+if vm0 < $&half
+  let nbad = nbad + 1
 end
-meas tran tfh1 when v(ho1)=$&half fall=1 td=$&tst
-meas tran tfh2 when v(ho2)=$&half fall=1 td=$&tst
-meas tran tfh3 when v(ho3)=$&half fall=1 td=$&tst
-meas tran tfh4 when v(ho4)=$&half fall=1 td=$&tst
-meas tran tfh5 when v(ho5)=$&half fall=1 td=$&tst
-meas tran tfl1 when v(lo1)=$&half fall=1 td=$&tst
-meas tran tfl2 when v(lo2)=$&half fall=1 td=$&tst
-meas tran tfl3 when v(lo3)=$&half fall=1 td=$&tst
-meas tran tfl4 when v(lo4)=$&half fall=1 td=$&tst
-meas tran tfl5 when v(lo5)=$&half fall=1 td=$&tst
-meas tran tfho when v(hoo)=$&half fall=1 td=25u
-meas tran tflo when v(loo)=$&half fall=1 td=25u
-foreach nm tfh1 tfh2 tfh3 tfh4 tfh5 tfl1 tfl2 tfl3 tfl4 tfl5 tfho tflo
-  if $nm > 0
-    let nbad = nbad + 1
-  end
+let tf1 = toh2 + 20e-9
+meas tran vm1 min v(ho2) from=$&tf1 to=$&tend
+if vm1 < $&half
+  let nbad = nbad + 1
+end
+let tf2 = toh3 + 20e-9
+meas tran vm2 min v(ho3) from=$&tf2 to=$&tend
+if vm2 < $&half
+  let nbad = nbad + 1
+end
+let tf3 = toh4 + 20e-9
+meas tran vm3 min v(ho4) from=$&tf3 to=$&tend
+if vm3 < $&half
+  let nbad = nbad + 1
+end
+let tf4 = toh5 + 20e-9
+meas tran vm4 min v(ho5) from=$&tf4 to=$&tend
+if vm4 < $&half
+  let nbad = nbad + 1
+end
+let tf5 = tol1 + 20e-9
+meas tran vm5 min v(lo1) from=$&tf5 to=$&tend
+if vm5 < $&half
+  let nbad = nbad + 1
+end
+let tf6 = tol2 + 20e-9
+meas tran vm6 min v(lo2) from=$&tf6 to=$&tend
+if vm6 < $&half
+  let nbad = nbad + 1
+end
+let tf7 = tol3 + 20e-9
+meas tran vm7 min v(lo3) from=$&tf7 to=$&tend
+if vm7 < $&half
+  let nbad = nbad + 1
+end
+let tf8 = tol4 + 20e-9
+meas tran vm8 min v(lo4) from=$&tf8 to=$&tend
+if vm8 < $&half
+  let nbad = nbad + 1
+end
+let tf9 = tol5 + 20e-9
+meas tran vm9 min v(lo5) from=$&tf9 to=$&tend
+if vm9 < $&half
+  let nbad = nbad + 1
+end
+let tf10 = tofh + 20e-9
+meas tran vm10 min v(hoo) from=$&tf10 to=$&tend
+if vm10 < $&half
+  let nbad = nbad + 1
+end
+let tf11 = tofl + 20e-9
+meas tran vm11 min v(loo) from=$&tf11 to=$&tend
+if vm11 < $&half
+  let nbad = nbad + 1
 end
 let tgok = 0
 if nbad = 0
   let tgok = 1
 end
+echo "single_toggle_nbad = $&nbad"
 echo "single_toggle_ok = $&tgok"
-* ---- systematic offset from the slow ramps: inp - inn at out = VDD/2 ----
-meas tran tofh when v(hoo)=$&half rise=1 td=25u
-meas tran tofl when v(loo)=$&half rise=1 td=25u
+* ---- systematic offset from the slow ramps: inp - inn at out = VDD/2 (tofh, tofl above) ----
 meas tran vofh find v(xho.inp) at=tofh
 meas tran vofhn find v(xho.inn) at=tofh
 meas tran vofl find v(xlo.inn) at=tofl
