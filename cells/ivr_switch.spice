@@ -24,9 +24,12 @@ XMSN isink q tn VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.
 XMSP isink qb tn VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMDN isink qb dump VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMDP isink q dump VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* --- dump load: PMOS diode at 2Io = 1 uA; W/L = 1/4 puts it at about Vsg 0.8-1.0 V, so the dump node
-* --- sits inside the window's range and isink moves little when the sink is steered.
-XMDL dump dump VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* --- dump load: lvt PMOS diode at 2Io = 1 uA, W/L = 1/4: it holds the parked sink's drain at 0.95 V
+* --- (tt, 27 C, 1.8 V; 0.87 V ss, 1.03 V ff; 0.90 V at -20 C, 1.01 V at 85 C, DC runs of the diode
+* --- alone), near VH, so isink moves little when it joins tn at the VH crossing. The first cut's
+* --- regular-Vt diode held it at 0.50 V: the jump of isink's capacitance (the sink's cascode) took
+* --- 0.17 pC from tn at each VH crossing, 1.6 mV on a 100 pF sensor.
+XMDL dump dump VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * --- channel SENS: force gate as the steering pair; sense gate lvt N W=0.84 P W=1.68 L=0.35 (it carries
 * --- no current: only the comparators' gates and its own junctions load it)
 XISB sel_sens selb_sens VDD VSS ivr_switch_inv

@@ -2,6 +2,10 @@
 * 8 MHz clock, sensor and reference pins, ivr_core, and ivr_cal in Icarus by d_cosim.
 * Included by benches/whole.sp and by the kcal bench's calibration deck. Parameters it needs:
 * vdd, csens (sensor), tramp (VDD ramp), trst (rst_n after VDD is good).
+* ---- time-step control: trtol = 1 (ngspice's default is 7). With 7, steps of 10 to 20 ns were
+* ---- accepted across the latch's sub-ns regeneration at slow ramps, and about one edge in a few
+* ---- hundred came out wrong (docs/failures/runt-set-pulse-at-slow-ramps.md)
+.option trtol=1
 * ---- supply: a ramp to {vdd} through the source's 0.5 Ohm, decoupled on the board
 VSUP vsup 0 pwl(0 0 {tramp} {vdd})
 RSUP vsup vdd 0.5

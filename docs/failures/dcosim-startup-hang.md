@@ -35,4 +35,6 @@ session's end. The watchdog stays as a second guard: ngspice started by Tcl itse
 standard input), killed and restarted after 120 s with under 10 s of CPU, at most 3 attempts; tested
 on a stand-in deck that sleeps and on a short d_cosim deck, not on a real stall.
 
-Still open until a whole CI run confirms it.
+Confirmed by the next complete CI run on a clean clone (commit 44494ef, 4134 s, on the CI machine):
+the kcal bench printed its figures at all four corners and no run timed out. Whether the watchdog had
+to restart a calibration there is not known: CI printed only the figures.

@@ -2,21 +2,33 @@
 
 Seen: in the kcal bench of `signoff run` (schematic), some fixed-code runs measured half the period:
 T(100 pF) = 63.7 us at tt, code 29, and 63.2 us at ff, code 15 (about 126 us expected); T(22 pF) =
-16.7 us at ss_hot. A probe run (tt, code 29, 100 pF, /tmp, s, r and OUT saved) showed, at one VH
-crossing in four, the hi comparator's output s rising for 15 ns and falling back; OUT followed it up
-and down, then rose again 0.55 us later with no full s pulse. Once, OUT rose with s never crossing
-VDD/2. A runt on s left the latch half-flipped, and it settled the wrong way.
+16.7 us at ss_hot. A probe run (tt, code 29, 100 pF, s, r and OUT saved) showed, at one VH crossing in
+four, the hi comparator's output s rising and falling back, and OUT rising again 0.55 us later with no
+full s pulse; once OUT rose with s never crossing VDD/2.
 
-Cause, from a second probe run (same deck, latch nodes saved): s rises over about 20 ns, because the
-comparator has only about 0.2 mV of overdrive when it trips; the latch's nodes follow it (qi = s, qbi
-falling) and q starts to turn the steering switch on before the latch has regenerated. The switch joins
-the sink's drain, which sat at the dump node's lower voltage, to the timing node: charge sharing pulls
-TS down by about 2 mV within 20 ns (TS - VH went from +0.24 to -1.76 mV), s falls back, and the latch
-is left at qi = 0.86 V, qbi = 0.87 V, metastable, for about 0.5 us. The faster REF, DUM and 47 pF ramps
-have more overdrive than the kick and were not seen to fail.
+First reading (wrong): a runt on s, from the timing node being pulled down when the steering switch
+joins the sink to it, leaves the latch half-flipped.
 
-Fix: not made yet. Ways, for the next issue: let the latch regenerate before the switch moves (a real
-delay of some tens of ns between the latch and the steering gates: a fixed offset of the period, which
-calibration takes out); keep the sink's drain near the timing node's voltage while parked (a dump node
-at the window's level); or a few mV of hysteresis in ivr_comp, larger than the kick. The rows it
-breaks stand in signoff/pending.
+Cause, from probe runs of the same deck (tt, code 29, 100 pF, 400 us, each edge checked for an s or r
+edge before it):
+- **The simulator, first.** The benches ran with ngspice's default time-step control (trtol = 7) and a
+  20 ns output step. Across the latch's regeneration (well under 1 ns) it accepted steps of 10 to
+  17 ns, and the latch came out in either state. The same deck with the step held to 1 ns (13 CPU-min)
+  gave no extra edge and no edge without its s or r; the latch set within 2 ns of s, before the switch
+  moved. With trtol = 1, the runs that had failed (tt code 29 at 100 pF, ff code 15 at 100 pF) gave
+  126.78 and 125.87 us, against 126.8 us from the 1 ns run.
+- **A real kick, second.** The dump node's regular-Vt PMOS diode held the parked sink's drain at
+  0.50 V, not near the window as its comment said; joining it to the timing node at VH took about
+  0.17 pC (tn fell 50 mV, the 100 pF pin 1.6 mV). The latch had already set, so this cost no edge, but
+  it shifted each period by about 0.3 us and depends on VDD.
+
+Fix:
+- Every bench that runs the latch (benches/inc/calib.inc, benches/inc/fixed.inc) sets
+  `.option trtol=1`.
+- ivr_switch's dump diode is now a pfet_01v8_lvt W=1 L=4, which holds the parked drain at 0.95 V at
+  tt (0.87 V ss, 1.03 V ff): tn now dips about 5 mV at VH, not 50 mV.
+
+Still open: even with trtol = 1, a few edges per run came a few ns before their s or r edge (the
+latch's state settled by Newton at a large step, ahead of the input). These move an edge by ns in a
+period of 127 us, and the periods agree with the 1 ns run to 0.03 %. A 1 ns step everywhere would cost
+about 20 times the run time.
