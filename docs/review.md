@@ -8,12 +8,12 @@ the run; runs at other corners than those named were not made for that line.
 
 | finding | failing case | bench or test | status |
 |---|---|---|---|
-| R1 force and sense | pin gate Ron between the comparators and the capacitor: K ~ 2Rw/m - 4Ron, supply-dependent | ivr_switch: a force gate tn-pin and a sense gate pin-ts for each channel. ksupply prints `force_drop_mv_*` (the Ron drop a tn-sensing comparator would take out of the window) and `force_window_pct_*` beside `k_change_pct` | built: force_drop_mv_162 = 1.08 (tt), 0.89 (ss), 1.31 (ss_hot), 1.27 mV (ff), schematic, signoff run on commit 0515e4a; the first cut's regular-Vt gates had 153 mV (docs/failures/switch-ron-midrail.md) |
+| R1 force and sense | pin gate Ron between the comparators and the capacitor: K ~ 2Rw/m - 4Ron, supply-dependent | ivr_switch: a force gate tn-pin and a sense gate pin-ts for each channel. ksupply prints `force_drop_mv_*` (the Ron drop a tn-sensing comparator would take out of the window) and `force_window_pct_*` beside `k_change_pct` | built: force_drop_mv_162 = 1.05 (tt), 0.87 (ss), 1.28 (ss_hot), 1.22 mV (ff), and k_change_pct 0.127, 0.194, 0.087, 0.020 % (limit 0.3), schematic, signoff sim of ksupply on commit c516854; the first cut's regular-Vt gates had 153 mV (docs/failures/switch-ron-midrail.md) |
 | R2 trim range | Rw's temperature coefficient needs m = 0.74 ... 1.29 in silicon; 5 bits saturate | ivr_mirror: 6-bit trim, m = (67 + code)/96; the mirror bench prints m_min 0.6977, m_max 1.3545 (tt, schematic) | built; k_silicon_us_per_pf waits for the model bench (pending: model) |
 | R3 DNL at the MSB | binary MSB transition DNL stretches the search bracket | ivr_mirror: 7 thermometer segments of 8 units + 3 binary bits, unit W=2 L=16 (32 um2), each unit its own device; the mirror bench prints dnl_max_step and monotonic over all 64 codes: 0.0102, 1 at tt (nominal); 0.05 to 0.14 over tt_mm seeds 1 to 8 (helper's scratch runs of the same bench) | built; the model's 30 mismatch samples are pending (model) |
-| R4 REF-side capacitance | the on gate's channel, junction and route counted as reference | ivr_switch: DUM channel identical to REF's; kcal at each corner | built; kcal: K 1.1904 (tt), 1.1881 (ss) on the schematic; ss_hot and ff hit by the extra OUT edge (pending); the extracted check waits for the drawn core |
-| R5 hi comparator input range | at ss_hot TS at 1.25 V + overshoot leaves the lvt pair's range | ivr_comp: pfet_01v8_lvt loads; the comp bench prints inrange_ok at ss_hot | own row comp_inrange (ss_hot); inrange_ok = 1 at all four corners in the helper's runs of benches/comp.sp (tt as committed, the others with the corner edited in by hand) |
-| R6 delay between calibration ramps | t_d(12.3 pF) - t_d(2.3 pF) moves the calibrated slope | the comp bench prints td at the 2.3, 5.6, 12.3, 15.6, 105.6 pF ramps and dtd_r6_ns = 4 (t_d(12.3) - t_d(2.3)); own row comp_r6 <= 30 ns | open: 28.7 ns at tt, 32.2 (ss), 30.2 (ss_hot), 36.9 (ff) in the helper's runs; pending. kcal at tt and ss, where no extra edge struck, gives K 1.1904 and 1.1881 against the calibration's 1.1927 and 1.1910 (signoff run) |
+| R4 REF-side capacitance | the on gate's channel, junction and route counted as reference | ivr_switch: DUM channel identical to REF's; kcal at each corner | built; kcal: K 1.1902 (tt), 1.1879 (ss), 1.1883 (ss_hot), 1.1894 us/pF (ff), linearity 0.036 to 0.135 %, schematic, signoff sim on commit c516854 (the extra OUT edges were the simulator's time steps: docs/failures/runt-set-pulse-at-slow-ramps.md); the extracted check waits for the drawn core |
+| R5 hi comparator input range | at ss_hot TS at 1.25 V + overshoot leaves the lvt pair's range | ivr_comp: pfet_01v8_lvt loads; the comp bench prints inrange_ok at ss_hot | own row comp_inrange (ss_hot): inrange_ok = 1 at ss_hot, ss and ff, schematic, signoff sim of benches/comp.sp on commits 0eb4105 and c516854 (the comparator is unchanged between them); 1 at tt in the helper's run |
+| R6 delay between calibration ramps | t_d(12.3 pF) - t_d(2.3 pF) moves the calibrated slope | the comp bench prints td at the 2.3, 5.6, 12.3, 15.6, 105.6 pF ramps and dtd_r6_ns = 4 (t_d(12.3) - t_d(2.3)); own row comp_r6 <= 30 ns | open: 32.2 (ss), 30.36 (ss_hot), 36.84 ns (ff), schematic, signoff sim; 28.7 at tt in the helper's run; pending. The effect it guards is inside K: kcal's K is 1.1879 to 1.1902 us/pF at the four corners (signoff sim on commit c516854) |
 | R7 wait from a good supply | rst_n on an RC with a 1 ms ramp; a time-out latched | ivr_cal: rst_n is the system's power-on reset; a missing first edge restarts the wait. `make ramp1ms` runs the whole bench with a 1 ms ramp and rst_n 10 us after VDD reaches 1.62 V | logic built; no result yet: `make ramp1ms`'s first attempt hit the bench's 60-minute time-out (now 150 minutes), and a second was stopped unfinished to give the cores to CI; listed in signoff/pending (r7-ramp1ms) |
 | R8 ladder tap noise | ~1.8 mV rms on 50 fF taps | ivr_ladder: 45 x 45 um MIM (~4.1 pF) on each tap; the jitter bench prints the ladder's share | built; the jitter bench prints the ladder's share: 16 % (tt) of sigma_v^2 for the vh tap, 0.69 mV rms; jitter 630 ns at tt against the stretch 100 ns (signoff run) |
 | R9 poly resistors silent in .noise | the jitter estimate leaves out the ladder and Rref | `set enable_noisy_r` in signoff/invaric.toml [spice] init; the jitter bench prints a non-zero ladder share | built: the tap contributions are non-zero (0.43 to 0.80 mV rms over the corners, signoff run) |
