@@ -7,14 +7,17 @@
 *   Iref = r*n*VT*ln(4*r)/Rref with r = 48/25, about 0.51 uA at 27 C tt (PTAT over a resistor
 *   of TC about -2.5e-3/K: 0.44 uA at -20 C, 0.60 uA at 85 C).
 *   Resistor unit: res_xhigh_po w=1.41 l=101.5 (~150 kOhm), the same unit as ivr_ladder's Rw
-*   (4 units) and R_L (10 units); all 16 units sit interdigitated in one common-centroid array
+*   (2 units) and R_L (5 units); all 9 units sit interdigitated in one common-centroid array
 *   with end dummies, so VH-VL = I*Rw tracks Rref over process and temperature.
-* vbp: the contract's diode, 96 mirror units (pfet W=2 L=16), carrying ~0.96*Iref (its sink Mv
-*   sits at 0.19 V drain against M1's 0.63 V), outside the core loop: the 50 pF of mirror gates
-*   on vbp settle with the diode's own gm and do not slow the core (the core settles in a few us).
+* vbp: the contract's diode, 384 mirror units (pfet W=2 L=16, the per-unit current of a 96-unit
+*   diode at Iref), carrying ~3.84*Iref from 4 Mv units (their drain at 0.19 V against M1's
+*   0.63 V), outside the core loop. vbp's ~110 pF of mirror gates settle with the diode's gm: at
+*   Iref (96 units) the time constant was ~7 us and the reference missed its 50 us start-up at ss
+*   and ss_hot; four times the current gives four times the gm for ~1.5x the gate load
+*   (docs/failures/ref-startup-slow.md).
 * vbpc, vbnc: composite-diode cascode biases (see below).
-* Supply current: Iref + 0.52*Iref + 0.96*Iref + 2*Iref/8 + start-up (~40 nA) = 1.43 uA at tt,
-*   1.22 uA at ss -20 C, 1.67-1.70 uA at 85 C (Iref is PTAT over a falling resistor).
+* Supply current: Iref + 0.52*Iref + 3.84*Iref + 2*Iref/8 + start-up (~40 nA) = about 5.6*Iref,
+*   2.9 uA at tt by these ratios (Iref is PTAT over a falling resistor).
 *
 * Ports: VDD VSS vbp vbpc vbn
 .subckt ivr_ref VDD VSS vbp vbpc vbn
@@ -34,11 +37,11 @@ XM2_3 vbx vbn nr VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=
 XRref0 nr rr1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=101.5
 XRref1 rr1 VSS VSS sky130_fd_pr__res_xhigh_po w=1.41 l=101.5
 
-* ---- vbp: the contract's diode (96 mirror units) fed by Mv, an M1 copy, under an NMOS cascode Mvc
+* ---- vbp: the contract's diode (384 mirror units) fed by Mv, 4 M1 copies, under an NMOS cascode Mvc
 *      (Mv's drain held at ~0.19 V whatever VDD does: the bare L=4 copy moved 6 %/V)
-XP2 vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=16 m=96 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMv mvd vbn VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMvc vbp vbnc mvd VSS sky130_fd_pr__nfet_01v8 W=32 L=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XP2 vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=16 m=384 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMv mvd vbn VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMvc vbp vbnc mvd VSS sky130_fd_pr__nfet_01v8 W=32 L=1 m=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * NMOS cascode bias vbnc: core PMOS copy (6/48 of P1c, ~Iref/8) into a composite NMOS diode
 *   (Nca long, in triode, under Ncb): vbnc ~0.70 V at tt
 XPn vbnc vbx VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -69,8 +72,8 @@ XPi st d VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 
 XNi st d VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMs vbx st VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ---- start-up 2, vbp/vbpc: Cdet2 holds d2 low -> st2 high -> Mb pulls the 50 pF vbp net down
-*      (~6 uA) and Ms2 pulls vbpc down (cascodes fully on). When the vbp diode carries ~1/4 of
+* ---- start-up 2, vbp/vbpc: Cdet2 holds d2 low -> st2 high -> Mb pulls the ~110 pF vbp net down
+*      (~12 uA) and Ms2 pulls vbpc down (cascodes fully on). When the vbp diode carries ~1/4 of
 *      its final current, Pdet2 (24 mirror units, Iref/4 wanted) beats Ndet2 (16 series M1
 *      units, ~Iref/16): d2 high, st2 low; Mv finishes the approach. Running: ~Iref/16 (~30 nA).
 XPdet2 d2 vbp VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=16 m=24 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -94,8 +97,9 @@ XNe15 ne15 vbn VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 p
 XCdet2 d2 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XPi2 st2 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNi2 st2 d2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* Mb: L=8 limits the pull to ~6 uA so vbp lands near its value without a large undershoot
-XMb vbp st2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Mb: W=0.84 L=8 pulls ~12 uA; the 4x vbp diode takes its undershoot back within a few us (half
+* this pull, or a quarter, settled later: docs/failures/ref-startup-slow.md)
+XMb vbp st2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMs2 vbpc st2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * --- wire loads (schematic estimate; left out of LVS) ---
