@@ -27,39 +27,47 @@ the system's power-on reset, high only once VDD >= 1.62 V), VALID, CAL_ERR, TRIM
 ## Results
 
 First cut, schematic view (no layout is drawn yet), every analog block as transistors. Each figure
-names the run that made it; "CI" is `signoff run signoff/invaric.toml` as `make test` runs it, whose
+names the run that made it. "CI" is `signoff run signoff/invaric.toml` as `make test` runs it; its
 figures are in build/signoff/invaric/report.json. Rows not met stand in signoff/pending.
 
-Run: `signoff run signoff/invaric.toml` on commit 0515e4a (schematic, 2026-12-25), the same
-configuration that CI runs; the function rows are the whole circuit with its logic acting in ngspice.
+Run: `.ci/run` on a clean clone of commit a016d35 (`signoff run signoff/invaric.toml`, schematic,
+2026-12-25, on this machine), the configuration that CI runs. It took 7156 s of wall time because it
+shared the cores with the CI run of the commit before (87c53ed, 4760 s) for most of it. The function
+rows come from the whole circuit with its logic acting in ngspice. The same run judged the planted
+fault tests/faults/startup_gate_wrong_node.patch as caught (faults: 1 of 1).
 
 | row | figure | limit | tt | ss | ss_hot | ff | status |
 |---|---|---|---|---|---|---|---|
-| function_tt, function | whole.k_us_per_pf | 1.176 ... 1.224 us/pF | 1.1927 | 1.1910 | 1.1987 | 1.1990 | met |
-| (whole, printed) | t_valid_us; code | | 724.5; 30 | 724.8; 45 | 726.6; 44 | 706.2; 15 | |
-| (whole, printed) | t_sens_us, first SENS period after valid at 47 pF (R11) | | 62.50 | 62.44 | 62.85 | 62.61 | |
-| k_cal | kcal.k_us_per_pf | 1.176 ... 1.224 us/pF | 1.1904 | 1.1881 | 1.2834 | 0.5863 | pending: extra OUT edge at slow ramps |
-| linearity | kcal.lin_pct_fs | <= 0.25 % | 0.041 | 0.048 | 8.30 | 37.80 | pending: the same |
-| offset | kcal.t0_us | <= 10 us | 6.23 | 6.29 | 5.89 | 6.14 | met |
-| (goal) | kcal.k_pretrim_us_per_pf | reported | 0.501 | 1.3855 | 1.3855 | 1.0210 | tt's is a glitched period |
-| k_supply | ksupply.k_change_pct | <= 0.3 % | 140 | 99 | 141 | 0.123 | pending: the same edge in the 1.80 V, 100 pF runs |
-| power | power.p_uw | <= 36 uW | 17.83 | | | | met |
-| ref_startup | refstart.t_settle_us | <= 50 us | 41.9 | 58.8 | 89.6 | 31.7 | pending at ss, ss_hot |
-| jitter (stretch) | jitter.sigma_ns | <= 100 ns | 630 | 647 | 731 | 654 | missed, gates nothing |
-| (ksupply, printed) | K at 1.62 / 1.98 V, code 29 (us/pF) | | 1.2036 / 1.2021 | 1.3855 / 1.3840 | 1.3855 / 1.3837 | 1.0223 / 1.0210 | the clean runs: 0.11 to 0.14 % apart |
-| (ksupply, printed) | force_drop_mv at 1.62 V (R1) | | 1.08 | 0.89 | 1.31 | 1.27 | left out of K by the sense gates |
-| mirror_dnl, mirror_monotonic, comp_r6, comp_inrange | own rows (R3, R5, R6) | | | | | | added after this run: CI's first figures |
-| model rows, logic bench, flow | | | | | | | not built yet (pending) |
+| function_tt, function | whole.k_us_per_pf | 1.176 ... 1.224 us/pF | 1.1940 | 1.1908 | 1.1995 | 1.1928 | met |
+| (whole, printed) | t_valid_us; code |  | 741.1; 30 | 752.3; 45 | 746.6; 44 | 701.5; 16 |  |
+| (whole, printed) | t_sens_us, first SENS period after valid at 47 pF (R11) |  | 62.96 | 63.04 | 63.29 | 62.68 |  |
+| k_cal | kcal.k_us_per_pf | 1.176 ... 1.224 us/pF | 1.1892 | 1.1862 | 1.1951 | 1.1888 | met |
+| linearity | kcal.lin_pct_fs | <= 0.25 % | 0.020 | 0.039 | 0.039 | 0.019 | met |
+| offset | kcal.t0_us | <= 10 us | 6.91 | 7.10 | 6.80 | 6.66 | met |
+| (goal) | kcal.k_pretrim_us_per_pf (code 29) | reported | 1.2017 | 1.3837 | 1.3816 | 1.0268 | printed by kcal; signoff's goal check does not see it (pending, tool:) |
+| k_supply | ksupply.k_change_pct | <= 0.3 % | 0.016 | 0.046 | 0.007 | 0.100 | met |
+| power | power.p_uw | <= 36 uW | 21.35 |  |  |  | met (tt only, as the row states) |
+| ref_startup | refstart.t_settle_us | <= 50 us | 29.2 | 42.8 | 45.3 | 19.7 | met |
+| jitter (stretch) | jitter.sigma_ns | <= 100 ns | 665 | 675 | 768 | 700 | missed, gates nothing (stretch row; pending) |
+| (ksupply, printed) | K at 1.62 / 1.98 V, code 29 (us/pF) |  | 1.2018 / 1.2016 | 1.3837 / 1.3830 | 1.3816 / 1.3816 | 1.0257 / 1.0268 |  |
+| (ksupply, printed) | force_drop_mv at 1.62 V (R1) |  | 1.06 | 0.88 | 1.26 | 1.22 | left out of K by the sense gates |
+| comp_r6 (own, R6) | comp.dtd_r6_ns | <= 30 ns | 28.7 | 32.2 | 30.4 | 36.8 | pending: missed at ss, ss_hot, ff |
+| comp_inrange (own, R5) | comp.inrange_ok | = 1 | 1 | 1 | 1 | 1 | met (row at ss_hot; printed at every corner) |
+| mirror_dnl (own, R3) | mirror.dnl_max_step | <= 0.35 | 0.0102 | 0.0149 | 0.0070 | 0.0088 | met |
+| mirror_monotonic (own, R3) | mirror.monotonic | = 1 | 1 | 1 | 1 | 1 | met |
 
-Known design failure: at slow ramps (100 pF) the hi comparator's set pulse is sometimes a runt that
-leaves the latch half-flipped, and OUT gives an extra edge (docs/failures/runt-set-pulse-at-slow-ramps.md).
-The calibration runs on the faster REF and DUM ramps: in this run it ended valid, with no cal_err,
-at every corner in both the whole and the kcal bench.
+The model, agree, rtl and flow rows and the drawn core are not built yet (signoff/pending).
 
-Known problem of the benches, fixed but not yet confirmed by a complete CI run: kcal's co-simulated
-calibration could stall at its start inside ngspice's d_cosim with Icarus; it now reaches the logic
-through a link in its run folder, as signoff does for decks, under a watchdog
-(docs/failures/dcosim-startup-hang.md).
+Design failures met, each with its note in docs/failures/:
+- **Extra OUT edges at slow ramps.** These halved some 100 pF periods and broke k_cal, linearity and
+  k_supply at several corners. They came from ngspice's default time-step control stepping over the
+  latch's regeneration; the benches that run the latch now set trtol = 1. The same probes showed a
+  real kick from the parked sink at 0.50 V, and the dump diode now holds it near VH
+  (runt-set-pulse-at-slow-ramps.md).
+- **Slow reference start-up at ss and ss_hot.** vbp's diode now carries 4 Iref, and the ladder
+  carries 2 Iref into half the resistance (ref-startup-slow.md).
+- **A co-simulation stall at kcal's start.** kcal now reaches the logic through a link in its run
+  folder (dcosim-startup-hang.md).
 
 ## Set-up
 
