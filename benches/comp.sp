@@ -199,70 +199,22 @@ echo "dtd_r6_hi_ns = $&r6h"
 echo "dtd_r6_lo_ns = $&r6l"
 echo "dtd_r6_ns = $&dtd"
 * ---- no second toggle: every out stays above VDD/2 from 20 ns after its first rise to the
-* end of the run (a minimum over that span: no measure here is expected to find nothing) ----
+* end of the run (a minimum over that span: no measure here is expected to find nothing). The
+* first rise is taken after tst for the ramp outputs, after 25 us for the slow offset ramps. ----
 let nbad = 0
-meas tran tofh when v(hoo)=$&half rise=1 td=25u
-meas tran tofl when v(loo)=$&half rise=1 td=25u
 let tend = 71.5e-6 - 1e-9
-let tf0 = toh1 + 20e-9
-meas tran vm0 min v(ho1) from=$&tf0 to=$&tend
-if vm0 < $&half
-  let nbad = nbad + 1
+foreach n ho1 ho2 ho3 ho4 ho5 lo1 lo2 lo3 lo4 lo5
+  meas tran tr$n when v($n)=$&half rise=1 td=$&tst
 end
-let tf1 = toh2 + 20e-9
-meas tran vm1 min v(ho2) from=$&tf1 to=$&tend
-if vm1 < $&half
-  let nbad = nbad + 1
+foreach n hoo loo
+  meas tran tr$n when v($n)=$&half rise=1 td=25u
 end
-let tf2 = toh3 + 20e-9
-meas tran vm2 min v(ho3) from=$&tf2 to=$&tend
-if vm2 < $&half
-  let nbad = nbad + 1
-end
-let tf3 = toh4 + 20e-9
-meas tran vm3 min v(ho4) from=$&tf3 to=$&tend
-if vm3 < $&half
-  let nbad = nbad + 1
-end
-let tf4 = toh5 + 20e-9
-meas tran vm4 min v(ho5) from=$&tf4 to=$&tend
-if vm4 < $&half
-  let nbad = nbad + 1
-end
-let tf5 = tol1 + 20e-9
-meas tran vm5 min v(lo1) from=$&tf5 to=$&tend
-if vm5 < $&half
-  let nbad = nbad + 1
-end
-let tf6 = tol2 + 20e-9
-meas tran vm6 min v(lo2) from=$&tf6 to=$&tend
-if vm6 < $&half
-  let nbad = nbad + 1
-end
-let tf7 = tol3 + 20e-9
-meas tran vm7 min v(lo3) from=$&tf7 to=$&tend
-if vm7 < $&half
-  let nbad = nbad + 1
-end
-let tf8 = tol4 + 20e-9
-meas tran vm8 min v(lo4) from=$&tf8 to=$&tend
-if vm8 < $&half
-  let nbad = nbad + 1
-end
-let tf9 = tol5 + 20e-9
-meas tran vm9 min v(lo5) from=$&tf9 to=$&tend
-if vm9 < $&half
-  let nbad = nbad + 1
-end
-let tf10 = tofh + 20e-9
-meas tran vm10 min v(hoo) from=$&tf10 to=$&tend
-if vm10 < $&half
-  let nbad = nbad + 1
-end
-let tf11 = tofl + 20e-9
-meas tran vm11 min v(loo) from=$&tf11 to=$&tend
-if vm11 < $&half
-  let nbad = nbad + 1
+foreach n ho1 ho2 ho3 ho4 ho5 lo1 lo2 lo3 lo4 lo5 hoo loo
+  let tf = tr$n + 20e-9
+  meas tran vm$n min v($n) from=$&tf to=$&tend
+  if vm$n < half
+    let nbad = nbad + 1
+  end
 end
 let tgok = 0
 if nbad = 0
@@ -270,11 +222,11 @@ if nbad = 0
 end
 echo "single_toggle_nbad = $&nbad"
 echo "single_toggle_ok = $&tgok"
-* ---- systematic offset from the slow ramps: inp - inn at out = VDD/2 (tofh, tofl above) ----
-meas tran vofh find v(xho.inp) at=tofh
-meas tran vofhn find v(xho.inn) at=tofh
-meas tran vofl find v(xlo.inn) at=tofl
-meas tran vofln find v(xlo.inp) at=tofl
+* ---- systematic offset from the slow ramps: inp - inn at out = VDD/2 (first rises trhoo, trloo above) ----
+meas tran vofh find v(xho.inp) at=trhoo
+meas tran vofhn find v(xho.inn) at=trhoo
+meas tran vofl find v(xlo.inn) at=trloo
+meas tran vofln find v(xlo.inp) at=trloo
 let ofsh = (vofh - vofhn)*1e3
 let ofsl = (vofln - vofl)*1e3
 echo "offset_mv = $&ofsh"
