@@ -3,8 +3,9 @@
 * q = 1 (discharge): the sink's drain isink is joined to the timing node tn, so tn falls at
 *   (2Io - Io)/C while Io keeps charging it; q = 0: isink is joined to the dump node instead, an lvt
 *   PMOS diode from VDD that holds it near VH (0.95 V at tt), so the sink never stops, its cascode
-*   never collapses, and isink barely moves when it rejoins tn. Both steering gates are transmission gates driven by q and qb from the
-*   latch: around mid-rail both conduct a little (make before break).
+*   never collapses, and isink barely moves when it rejoins tn. Both steering gates are
+*   transmission gates driven by q and qb from the latch: around mid-rail both conduct a little
+*   (make before break).
 * Channels SENS, REF, DUM: each has a force gate tn-pin (carries the current) and a sense gate
 *   pin-ts (carries none: the comparators' gates only), one-hot by sel_*. The force gate's
 *   on-resistance is outside the sensed loop, so it leaves no term in K (design review R1). The three
