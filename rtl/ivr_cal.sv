@@ -2,12 +2,24 @@
 //
 // After reset it holds the Io trim at its top code (fastest charge of a discharged pin) with SENS
 // selected, waits WAIT_CYC cycles (the reference's 50 us twice, the ladder taps' 60 us), then trims Io
-// by 6-bit successive approximation. Each trial at a code selects REF, lets one period pass, counts two
-// periods, selects DUM, lets one period pass and counts two: D = REF - DUM in half-counts of the clock
-// (both clock edges count), which is K * 10 pF. A bit stays set while D > TARGET - H. A confirming
-// trial at the chosen code follows; then SENS is selected again, one OUT edge is awaited, the clock is
-// gated and valid rises. Channel switches and code changes happen just after an OUT rising edge, so the
-// discarded period is a whole one.
+// by 6-bit successive approximation. Each trial at a code selects REF and counts two periods, then
+// selects DUM and counts two: D = REF - DUM in half-counts of the clock (both clock edges count),
+// which is K * 10 pF. A bit stays set while D > TARGET - H. A confirming trial at the chosen code
+// follows; then SENS is selected again, one OUT rising edge is awaited, the clock is gated and valid
+// rises.
+//
+// Which edges are counted (design review S2 and the power-up budget at 100 pF): every switch comes
+// just after a counted edge. REF is counted between OUT falling edges (VL crossings) and left just
+// after one, so its pin is parked near VL while charging; DUM is counted between rising edges (VH
+// crossings) and left just after one, parked near VH while discharging. A switch to REF comes just
+// after a DUM rising edge: the timing node is discharging, REF's pin takes it to about VL + 50 mV,
+// and the first falling edge follows in about 1.5 us; that VL crossing is reached at REF's own slope,
+// so the two periods counted from it are whole ones. A switch to DUM (just after a REF falling edge,
+// charging) is the mirror image. Each channel so waits about 1.5 us for its first counted edge, where
+// a whole period was discarded before; the count of periods is the specification's (two and two).
+// An edge that a switch itself makes (the node jumping through a threshold) comes within the holdoff
+// and is not counted. Code changes come with the switch to REF: the sink's bias (ncp, about 0.7 us)
+// has settled long before the first counted discharge, half a REF period after the first counted edge.
 //
 // Flags: cal_err when the confirming trial is off TARGET by more than 2 %, or when an OUT edge does not
 // come within TIMEOUT_CYC cycles during a trial or after SENS is selected again (open or shorted
@@ -49,11 +61,12 @@ module ivr_cal #(
     // ---- period counters, one in each clock-edge domain
     logic arm;
     logic [11:0] cnt_p, cnt_n;
-    logic done_p, done_n, rise_p;
-    ivr_cal_ctr #(.NEG(0)) u_ctr_p (.clk(gclk), .rst_n(rst_i), .osc(osc), .arm(arm),
-                                     .cnt(cnt_p), .done(done_p), .rise(rise_p));
-    ivr_cal_ctr #(.NEG(1)) u_ctr_n (.clk(gclk), .rst_n(rst_i), .osc(osc), .arm(arm),
-                                     .cnt(cnt_n), .done(done_n), .rise());
+    logic done_p, done_n, rise_p, edge_p;
+    logic fall_cnt;  // 1: count between falling OUT edges (REF), 0: between rising ones (DUM)
+    ivr_cal_ctr #(.NEG(0)) u_ctr_p (.clk(gclk), .rst_n(rst_i), .osc(osc), .arm(arm), .fall(fall_cnt),
+                                     .cnt(cnt_p), .done(done_p), .rise(rise_p), .edge_any(edge_p));
+    ivr_cal_ctr #(.NEG(1)) u_ctr_n (.clk(gclk), .rst_n(rst_i), .osc(osc), .arm(arm), .fall(fall_cnt),
+                                     .cnt(cnt_n), .done(done_n), .rise(), .edge_any());
     logic done_n_q;  // negedge result seen on the posedge, half a cycle later
     always_ff @(posedge gclk or negedge rst_i)
         if (!rst_i) done_n_q <= 1'b0; else done_n_q <= done_n;
@@ -62,8 +75,8 @@ module ivr_cal #(
     typedef enum logic [3:0] {
         S_WAIT,      // settle after reset, SENS selected, top code
         S_EDGE0,     // first edge on REF (R7: time-out restarts the wait)
-        S_REF,       // REF selected: holdoff, then counters armed over 1 discard + 2 counted periods
-        S_DUM,       // DUM selected: the same
+        S_REF,       // REF selected: holdoff, then 2 periods counted between falling edges
+        S_DUM,       // DUM selected: holdoff, then 2 periods counted between rising edges
         S_DECIDE,
         S_SENS,      // SENS selected again: wait one OUT edge
         S_END
@@ -109,7 +122,7 @@ module ivr_cal #(
                         d <= 14'(dref) - 14'(cnt_p) - 14'(cnt_n);
                         st <= S_DECIDE;
                     end
-                end else if (rise_p) tmr <= '0;
+                end else if (edge_p) tmr <= '0;
                 else if (tmr == 12'(TIMEOUT_CYC - 1)) begin  // no OUT edge for 256 us: open or short
                     cal_err <= 1'b1; arm <= 1'b0; sel <= 2'd0; st <= S_END;
                 end else tmr <= tmr + 12'd1;
@@ -148,26 +161,32 @@ module ivr_cal #(
     for (genvar k = 0; k < 7; k++) begin : g_seg
         assign seg[k] = (code[5:3] > 3'(k));
     end
+    assign fall_cnt = (st == S_REF);
     assign sel_sens = (sel == 2'd0);
     assign sel_ref  = (sel == 2'd1);
     assign sel_dum  = (sel == 2'd2);
 endmodule
 
 // One clock-edge domain's period counter. While arm is low it is cleared. Once armed, it counts the
-// OUT rising edges seen through its own two-flop synchroniser: after the first edge (the end of the
-// discarded period) it counts clock cycles until the third (two periods), then holds done.
+// OUT edges of one polarity (falling when fall is 1, else rising) seen through its own two-flop
+// synchroniser: after the first such edge it counts clock cycles until the third (two periods), then
+// holds done. rise and edge_any flag a synchronised rising edge and an edge of either polarity.
 module ivr_cal_ctr #(parameter bit NEG = 0) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        osc,
     input  logic        arm,
+    input  logic        fall,
     output logic [11:0] cnt,
     output logic        done,
-    output logic        rise
+    output logic        rise,
+    output logic        edge_any
 );
     logic s1, s2, s3;
     logic [1:0] ne;
     wire ck = NEG ? ~clk : clk;
+    wire fell = ~s2 & s3;
+    wire hit  = fall ? fell : rise;
     always_ff @(posedge ck or negedge rst_n) begin
         if (!rst_n) begin
             {s3, s2, s1} <= 3'b000; ne <= '0; cnt <= '0;
@@ -176,14 +195,15 @@ module ivr_cal_ctr #(parameter bit NEG = 0) (
             if (!arm) begin
                 ne <= '0; cnt <= '0;
             end else begin
-                if (rise && ne != 2'd3) ne <= ne + 2'd1;
-                if ((ne == 2'd1 || ne == 2'd2) && cnt != 12'hfff)  // rise #1 to rise #3
+                if (hit && ne != 2'd3) ne <= ne + 2'd1;
+                if ((ne == 2'd1 || ne == 2'd2) && cnt != 12'hfff)  // edge #1 to edge #3
                     cnt <= cnt + 12'd1;
             end
         end
     end
-    assign rise = s2 & ~s3;
-    assign done = (ne == 2'd3);
+    assign rise     = s2 & ~s3;
+    assign edge_any = s2 ^ s3;
+    assign done     = (ne == 2'd3);
 endmodule
 
 // Clock gate: a latch transparent while clk is low and an AND, as the kit's integrated clock-gating
