@@ -1,9 +1,12 @@
 # calfig.tcl: reading a calibration record (wrdata of the calib.inc circuit) -- the logic's flags and
-# code, and the periods of its confirming trial. Used by whole_post.tcl and kcal.tcl.
+# code, the periods of its confirming trial, and the OUT edges that have no s or r pulse before them.
+# Used by whole.tcl; tested by tests/period.test on tests/cases/cal_*.dat.
 source [file join [file dirname [info script]] period.tcl]
 namespace eval calfig {}
 
-# calfig::figures FILE -> dict: valid cal_err code t_valid t90 t_ref t_dum k edges (all in seconds, us/pF)
+# calfig::figures FILE -> dict: valid cal_err code t_valid t90 t_ref t_dum k edges unpulsed (seconds,
+# us/pF). The record needs the columns time out sel_ref sel_dum valid cal_err t5 ... t0 vdd, and
+# xcore.s, xcore.r for the unpulsed count.
 proc calfig::figures {file} {
     set d [period::read_wrdata $file]
     set t [period::column $d time]
@@ -23,14 +26,19 @@ proc calfig::figures {file} {
     set code 0
     foreach k {5 4 3 2 1 0} { set code [expr {$code * 2 + [apply $at t$k $tend]}] }
     dict set r code $code
-    set edges [period::crossings $t [period::column $d out] $half rise]
+    set out [period::column $d out]
+    set edges [period::crossings $t $out $half rise]
+    set falls [period::crossings $t $out $half fall]
     dict set r edges $edges
+    dict set r unpulsed [lindex [period::unpulsed $t $out [period::column $d xcore.s] \
+                                     [period::column $d xcore.r] $half] 0]
     set tv [lindex [period::crossings $t [period::column $d valid] $half rise] 0]
     dict set r t_valid $tv
     if {$tv eq ""} { return $r }
     # the confirming trial: the last REF and DUM windows before valid; the logic counts the two
-    # periods before each window's end (it switches just after the third counted edge)
-    foreach ch {ref dum} {
+    # periods before each window's end (it switches just after the third counted edge), REF's between
+    # falling OUT edges and DUM's between rising ones
+    foreach ch {ref dum} ce [list $falls $edges] {
         set up [period::crossings $t [period::column $d sel_$ch] $half rise]
         set dn [period::crossings $t [period::column $d sel_$ch] $half fall]
         set w {}
@@ -38,7 +46,7 @@ proc calfig::figures {file} {
             foreach x $dn { if {$x > $u} { if {$x <= $tv} { set w [list $u $x] }; break } }
         }
         if {$w eq ""} { error "calfig: no sel_$ch window before valid in $file" }
-        set e [period::edges_between $edges {*}$w]
+        set e [period::edges_between $ce {*}$w]
         if {[llength $e] < 3} { error "calfig: sel_$ch window $w holds [llength $e] OUT edges, 3 expected" }
         dict set r t_$ch [period::mean [period::periods [lrange $e end-2 end]]]
     }

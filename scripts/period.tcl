@@ -7,9 +7,13 @@
 # periods EDGES        -> successive differences; an error with fewer than two edges, never zero
 # edges_between EDGES T0 T1 -> the edges with T0 < t <= T1
 # value_at T V TIME    -> V at TIME, interpolated; an error outside the record
+# unpulsed T OUT S R THR -> the OUT edges that have no cause: a rising OUT edge needs a rising
+#                         crossing of S (set) since the OUT edge before it, a falling one a rising
+#                         crossing of R (reset). Returns {count times}. OUT's first edge of the record
+#                         is judged against the record's start.
 # Any malformed line or missing column is an error: a measurement that can't be made fails.
 namespace eval period {
-    namespace export read_wrdata crossings periods edges_between value_at mean column
+    namespace export read_wrdata crossings periods edges_between value_at mean column unpulsed
 }
 
 proc period::read_wrdata {file} {
@@ -102,6 +106,27 @@ proc period::value_at {t v time} {
         set t0 $t1; set v0 $v1
     }
     return [lindex $v end]
+}
+
+proc period::unpulsed {t out s r thr} {
+    set up [period::crossings $t $out $thr rise]
+    set dn [period::crossings $t $out $thr fall]
+    set su [period::crossings $t $s $thr rise]
+    set ru [period::crossings $t $r $thr rise]
+    # OUT's edges in time order, each with the pulse that must come before it
+    set ev {}
+    foreach e $up { lappend ev [list $e s] }
+    foreach e $dn { lappend ev [list $e r] }
+    set ev [lsort -real -index 0 $ev]
+    set bad {}
+    set prev [lindex $t 0]
+    foreach x $ev {
+        lassign $x e need
+        set pulses [expr {$need eq "s" ? $su : $ru}]
+        if {[llength [period::edges_between $pulses $prev $e]] == 0} { lappend bad $e }
+        set prev $e
+    }
+    return [list [llength $bad] $bad]
 }
 
 package provide period 1.0
