@@ -1,5 +1,6 @@
 # invaric: make sim (the whole circuit at one corner and sensor), make test (what CI runs).
-# Other targets: cal, ramp1ms, rtl; layout, model and datasheet are not built yet (they fail, saying so).
+# Other targets: cal, ramp1ms, ktemp, rtl; layout, model and datasheet are not built yet (they fail,
+# saying so).
 SHELL   := /bin/bash
 CORNER  ?= tt
 C       ?= 47p
@@ -8,7 +9,7 @@ CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 VVP     := build/rtl/ivr_cal_cosim.vvp
 RTL     := rtl/ivr_cal.sv rtl/ivr_cal_cosim.sv
 
-.PHONY: all rtl sim cal ramp1ms test tcltest signoff layout model datasheet clean
+.PHONY: all rtl sim cal ramp1ms ktemp test tcltest signoff layout model datasheet clean
 
 all: rtl
 
@@ -18,17 +19,22 @@ $(VVP): $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $(RTL)
 
-# the main job: the whole circuit calibrates itself, then converts the sensor C at CORNER
+# the main job: the whole circuit calibrates itself with the sensor C on SENS from 0 V, runs one SENS
+# period after valid, then measures the transfer at the code it picked (whole bench, scripts/whole.tcl)
 sim: rtl
-	signoff sim signoff/invaric.toml whole --corner $(CORNER) --at csens=$(C)
+	signoff sim signoff/invaric.toml whole --corner $(CORNER) --at csens=$(C) --out build/sim-$(CORNER)
 
-# the calibration and the transfer at the code it picks (kcal bench)
+# the whole bench as CI runs it: power-up with 100 pF on SENS from 0 V (design review S2, B2)
 cal: rtl
-	signoff sim signoff/invaric.toml kcal --corner $(CORNER)
+	signoff sim signoff/invaric.toml whole --corner $(CORNER) --out build/cal-$(CORNER)
 
 # design review R7: the whole circuit with a 1 ms supply ramp, rst_n from a delayed supply-good (tt)
 ramp1ms: rtl
-	signoff sim signoff/invaric.toml whole --corner tt --at "tramp=1m tstop=1.9m"
+	signoff sim signoff/invaric.toml whole --corner tt --at "tramp=1m tstop=2.2m" --out build/ramp1ms
+
+# review Q5: K after one calibration from -20 to 85 C, with the resistors' temperature coefficient
+ktemp:
+	signoff sim signoff/invaric.toml ktemp --corner tt --out build/ktemp
 
 tcltest:
 	@mkdir -p build

@@ -3,7 +3,8 @@ ivr_mirror bench: trimmed Io, 1:2 sink, DNL over 64 codes, output resistance, su
 .include cells/ivr_mirror.spice
 * signoff sets the corner (models, .temp, vdd) and, in mismatch runs, the seed.
 * Figures: io_na (code 29); m_min, m_max = I(0)/I(29), I(63)/I(29) (code 29 taken as m = 1);
-* isink_ratio_cN = I(isink)/I(io) at code N, sink_err_pct = worst |ratio/2 - 1|; io_vdep_pct =
+* io_na_cNN, Io at every code; isink_ratio_cN = I(isink)/I(io) at code N, sink_err_pct = worst
+* |ratio/2 - 1| of those three, sink_err_all_pct the same over all 64 codes; io_vdep_pct =
 * change of io from 0.63 to 1.28 V (code 29; io_vdep63_pct at code 63); isink_vdep_pct = change of
 * isink from 0.55 to 1.3 V; isink055_err(63)_pct = isink at 0.55 V against 0.9 V; idd_mirror_ua =
 * the block's VDD-pin current (both arrays incl. dumped units), mean over codes; i_budget_ua = mean
@@ -165,6 +166,15 @@ while c < 63
   let c = c + 1
 end
 let dnl_max_step = vecmax(dnl)
+* the 2Io/Io ratio at every code, and Io at every code (what the model takes from this bench)
+let rr = isk/iio
+let sink_err_all_pct = 100*vecmax(abs(rr/2 - 1))
+let c = 0
+while c < 64
+  let ion = iio[c]*1e9
+  echo "io_na_c$&c = $&ion"
+  let c = c + 1
+end
 let r0 = isk[0]/iio[0]
 let r29 = isk[29]/iio[29]
 let r63 = isk[63]/iio[63]
@@ -193,6 +203,7 @@ echo "isink_ratio_c0 = $&r0"
 echo "isink_ratio_c29 = $&r29"
 echo "isink_ratio_c63 = $&r63"
 echo "sink_err_pct = $&sink_err_pct"
+echo "sink_err_all_pct = $&sink_err_all_pct"
 echo "io_vdep_pct = $&io_vdep_pct"
 echo "io_vdep63_pct = $&io_vdep63_pct"
 echo "isink_vdep_pct = $&isink_vdep_pct"

@@ -66,6 +66,10 @@ let idd_ladder_ua = iddlad_a*1e6
 let vwin_mv = vwin_a*1e3
 let vsd_mirror_mv = vsdm_a*1e3
 let vl_drift_uv = (vl_a - vl_b)*1e6
+* the window against Iref (K = 2 C Vwin / Io with Io = m Iref: what the model takes), and the ladder's
+* current against Iref (its 192-unit array against the reference)
+let vwin_per_iref_kohm = vwin_a/iref_a*1e-3
+let ladder_ratio = iddlad_a/iref_a
 echo "iref_ua = $&iref_ua"
 echo "ivbp_ua = $&ivbp_ua"
 echo "i_startup_na = $&i_startup_na"
@@ -81,5 +85,7 @@ echo "vbn_v = $&vbn_a"
 echo "vdd_v = $&vdd_a"
 echo "vh_max_v = $&vhmax"
 echo "vl_drift_uv = $&vl_drift_uv"
+echo "vwin_per_iref_kohm = $&vwin_per_iref_kohm"
+echo "ladder_ratio = $&ladder_ratio"
 .endc
 .end

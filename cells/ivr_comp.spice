@@ -44,10 +44,10 @@ XMB  vp vbn VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2
 XMBP vp vp  VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * limiters: 6 units at vp -> cap ~6*Iref/2 = 1.5 uA; in triode (tens of mV) near
 * balance. All three are identical, so they do not shift the balance. Their
-* matching is not critical (small Vsd), so m=6 is used.
-XL5  s5  vp VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=6
-XL6  s6  vp VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=6
-XL10 s10 vp VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=6
+* matching is not critical (small Vsd), so one array each: m=6 mult=6 (mult: see ivr_ref).
+XL5  s5  vp VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=6 mult=6
+XL6  s6  vp VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=6 mult=6
+XL10 s10 vp VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=6 mult=6
 * ---- replica branch: copy of the d1 current into an nfet diode (sets n5) ----
 XM5  n5 d1 s5 VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * nfet unit: W=0.5 L=0.5 lvt (small gates on y); diode + clamp, as on y

@@ -15,10 +15,11 @@
 * Supply current: 2*Iref, ~0.98 uA at tt.
 * Ports: VDD VSS vbp vbpc vh vl
 .subckt ivr_ladder VDD VSS vbp vbpc vh vl
-* mirror: 192 units (2*Iref); m= shares one mismatch draw across the array
-XPm sm vbp VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=16 m=192 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* mirror: 192 units (2*Iref), against the Io array's units in K (K = 2 Rw I / Io); mult=192 gives the
+* array's one mismatch draw the spread of 192 units' sum (see ivr_ref)
+XPm sm vbp VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=16 m=192 mult=192 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * cascode: 24 x (W=4 L=1) = W/L 96 = 1/2 per mirror unit
-XPc vh vbpc sm VDD sky130_fd_pr__pfet_01v8 W=4 L=1 m=24 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPc vh vbpc sm VDD sky130_fd_pr__pfet_01v8 W=4 L=1 m=24 mult=24 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Rw: 2 series units between vh and vl
 XRw1 vh w1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=101.5
 XRw2 w1 vl VSS sky130_fd_pr__res_xhigh_po w=1.41 l=101.5

@@ -23,9 +23,14 @@
 .subckt ivr_ref VDD VSS vbp vbpc vbn
 
 * ---- core: P1c:P2c = 48:25 (W=2 L=8 units; L=8 keeps CLM ~0.2 %/0.18 V, small gate area keeps
-*      the core node vbx fast). m= shares one mismatch draw per array.
-XP1c vbn vbx VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 m=48 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP2c vbx vbx VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 m=25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+*      the core node vbx fast).
+* Arrays of parallel units (m=N) share one mismatch draw; each also carries mult=N, which the kit's
+* models use only in their mismatch terms (delvto ... /sqrt(l*w*mult), read in the model text), so
+* that one draw has the spread of N independent units' sum: for an array's current, the only thing
+* that reaches another block, the same distribution as N separate devices, at no extra simulation
+* cost (review of the first cut, Q7).
+XP1c vbn vbx VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 m=48 mult=48 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP2c vbx vbx VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 m=25 mult=25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * M1: the contract's vbn diode (W=2 L=4 carrying Iref)
 XM1 vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * M2: 4 units (the beta-multiplier ratio), each drawn on its own so each mismatches on its own
@@ -39,12 +44,12 @@ XRref1 rr1 VSS VSS sky130_fd_pr__res_xhigh_po w=1.41 l=101.5
 
 * ---- vbp: the contract's diode (384 mirror units) fed by Mv, 4 M1 copies, under an NMOS cascode Mvc
 *      (Mv's drain held at ~0.19 V whatever VDD does: the bare L=4 copy moved 6 %/V)
-XP2 vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=16 m=384 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMv mvd vbn VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMvc vbp vbnc mvd VSS sky130_fd_pr__nfet_01v8 W=32 L=1 m=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XP2 vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=16 m=384 mult=384 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMv mvd vbn VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMvc vbp vbnc mvd VSS sky130_fd_pr__nfet_01v8 W=32 L=1 m=4 mult=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * NMOS cascode bias vbnc: core PMOS copy (6/48 of P1c, ~Iref/8) into a composite NMOS diode
 *   (Nca long, in triode, under Ncb): vbnc ~0.70 V at tt
-XPn vbnc vbx VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPn vbnc vbx VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNca yc vbnc VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XNcb vbnc vbnc yc VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
@@ -57,7 +62,7 @@ XPb vbpc vbpc x VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4
 * ---- start-up 1, core: Cdet holds d low at power-up -> st high -> Ms pulls vbx down; Pdet
 *      (4 core units, ~Iref/12 wanted) then beats Ndet (8 series M2 units on nr, ~Iref/64):
 *      d high, st low, Ms off. Running, the branch carries the Ndet current (~8 nA).
-XPdet d vbx VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPdet d vbx VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNd0 d vbn nd1 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNd1 nd1 vbn nd2 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNd2 nd2 vbn nd3 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -76,7 +81,7 @@ XMs vbx st VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.4
 *      (~12 uA) and Ms2 pulls vbpc down (cascodes fully on). When the vbp diode carries ~1/4 of
 *      its final current, Pdet2 (24 mirror units, Iref/4 wanted) beats Ndet2 (16 series M1
 *      units, ~Iref/16): d2 high, st2 low; Mv finishes the approach. Running: ~Iref/16 (~30 nA).
-XPdet2 d2 vbp VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=16 m=24 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPdet2 d2 vbp VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=16 m=24 mult=24 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNe0 d2 vbn ne1 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNe1 ne1 vbn ne2 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNe2 ne2 vbn ne3 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,11 +1,9 @@
 * calib.inc: the whole circuit as it calibrates itself: supply ramp, rst_n from a delayed supply-good,
 * 8 MHz clock, sensor and reference pins, ivr_core, and ivr_cal in Icarus by d_cosim.
-* Included by benches/whole.sp and by the kcal bench's calibration deck. Parameters it needs:
-* vdd, csens (sensor), tramp (VDD ramp), trst (rst_n after VDD is good).
-* ---- time-step control: trtol = 1 (ngspice's default is 7). With 7, steps of 10 to 20 ns were
-* ---- accepted across the latch's sub-ns regeneration at slow ramps, and about one edge in a few
-* ---- hundred came out wrong (docs/failures/runt-set-pulse-at-slow-ramps.md)
-.option trtol=1
+* Included by the whole bench's calibration deck (scripts/whole.tcl), which also writes the clock's
+* stimulus clk.txt into the run folder. Parameters it needs: vdd, csens (sensor), tramp (VDD ramp),
+* trst (rst_n after VDD is good). Every pin starts at 0 V.
+* time-step control: chgtol = 1e-16 from signoff/invaric.toml [spice] options (review Q1)
 * ---- supply: a ramp to {vdd} through the source's 0.5 Ohm, decoupled on the board
 VSUP vsup 0 pwl(0 0 {tramp} {vdd})
 RSUP vsup vdd 0.5
@@ -16,10 +14,11 @@ CDEC vdd 0 100n
 VRST rsts 0 pwl(0 0 {tgood+trst} 0 {tgood+trst+5n} {vdd})
 RRST rsts rst_n 1k
 CRST rst_n 0 20f
-* ---- 8 MHz clock, 2 ns edges, through 50 Ohm into the logic's clock input
-VCLK clks 0 pulse(0 {vdd} 20n 2n 2n 60.5n 125n)
-RCLK clks clk 50
-CCLK clk 0 20f
+* ---- 8 MHz clock: a digital source straight into the logic, which is digital (co-simulated). No analog
+* ---- node sees the clock, so its 16 edges a microsecond cost the analog solver no breakpoints (budget
+* ---- review B1: as an analog PULSE through 50 Ohm they made the calibration about six times slower)
+ACLK [dclk] ivr_clk
+.model ivr_clk d_source(input_file="clk.txt")
 * ---- the sensor and the reference: bench capacitors with 3.3 pF of pin stray on each pin; DUM has
 * ---- REF's pad and route (second review, case 1), so its stray is REF's
 CSENS sens 0 {csens}
@@ -37,7 +36,7 @@ VCPAR cpar 0 {csens*1e12}
 * ---- absolute path of build/rtl/ivr_cal_cosim.vvp); a single threshold at VDD/2 (two would pass X edges)
 .model ivr_adc adc_bridge(in_low={vdd/2} in_high={vdd/2})
 .model ivr_dac dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
-AIN [clk rst_n out] [dclk drst dout] ivr_adc
+AIN [rst_n out] [drst dout] ivr_adc
 ACAL [dclk drst dout] [ds6 ds5 ds4 ds3 ds2 ds1 ds0 db2 db1 db0 dt5 dt4 dt3 dt2 dt1 dt0 dsens dref ddum
 + dvalid derr] ivr_cal
 AOUT [ds6 ds5 ds4 ds3 ds2 ds1 ds0 db2 db1 db0 dt5 dt4 dt3 dt2 dt1 dt0 dsens dref ddum dvalid derr]

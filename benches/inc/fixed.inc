@@ -1,11 +1,8 @@
 * fixed.inc: ivr_core converting at a fixed trim code, with no logic: the trim and select lines are held
 * by stand-ins for the logic's output drivers (1 kOhm, following VDD), SENS selected.
-* Included by the kcal, ksupply and power benches. Parameters it needs: vdd, code (0..63), csens
+* Included by the whole bench's fixed-code decks and the ksupply and power benches. Parameters it needs: vdd, code (0..63), csens
 * (sensor), tramp (VDD ramp). The sensor pin carries 3.3 pF of pin stray; REF and DUM carry theirs.
-* ---- time-step control: trtol = 1 (ngspice's default is 7). With 7, steps of 10 to 20 ns were
-* ---- accepted across the latch's sub-ns regeneration at slow ramps, and about one edge in a few
-* ---- hundred came out wrong (docs/failures/runt-set-pulse-at-slow-ramps.md)
-.option trtol=1
+* time-step control: chgtol = 1e-16 from signoff/invaric.toml [spice] options (review Q1)
 .param b0={code - 2*floor(code/2)} b1={floor(code/2) - 2*floor(code/4)} b2={floor(code/4) - 2*floor(code/8)}
 .param hi3={floor(code/8)}
 VSUP vsup 0 pwl(0 0 {tramp} {vdd})

@@ -1,0 +1,141 @@
+invaric compcal: each comparator with its latch at the calibration ramps: offset, R6 delay, input range
+* Short enough for mismatch samples (the full five-slope table is benches/comp.sp, not run in CI). One
+* hi comparator (inp = TS rising through vh, inn = vh) and one lo comparator (inp = vl, inn = TS falling
+* through vl), each with its real next stage, the SR latch (on s, on r), the latch's outputs loaded by
+* 30 fF as in the core. Each comparator sees, on the same devices, in turn:
+*   0 ... 20 us  a slow ramp through its threshold, 1 mV/us from 10 mV away: offset = inp - inn when its
+*                output crosses VDD/2 (the lag of ~0.1 us adds ~0.1 mV)
+*   21 us        back 0.3 V (the window), then the ramp of the DUM channel (2.3 pF at 0.5 uA, 0.217 V/us)
+*   27 us        back 0.3 V, then the REF channel's ramp (12.3 pF, 0.041 V/us)
+* Delay: from the input crossing its threshold to the output crossing VDD/2. Design review R6:
+* dtd_r6_ns = 4 * (t_d(12.3 pF) - t_d(2.3 pF)), the worse of the two roles. The thresholds and the
+* bias stand-in follow the temperature as the PTAT reference makes them (vh = 1.05 V, vl = 0.75 V,
+* 0.5 uA at 27 C, each times T / 300.15 K).
+* Input range (design review R5), a third hi comparator with its latch: inn = 1.30 V, inp = 1.30 V
+* -5 mV, +5 mV, -5 mV (1 ns edges, 3 us each): out low, high, low (inrange_ok = 1).
+* The latches start from a 1 us pulse (the hi and range latches reset, the lo latch set), so each one's
+* first change after it is its comparator's doing. latch_early: latch outputs that changed before their
+* comparator's output crossed VDD/2 (review Q1: every edge has its s or r pulse).
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8
+.include cells/ivr_comp.spice
+.include cells/ivr_latch.spice
+
+.param s23={0.5u/2.3p} s123={0.5u/12.3p} dwin=0.3 dov=0.1
+.param t1=21u t2=27u
+* crossing times of the two calibration ramps
+.param tx1={t1 + 0.1u + dwin/s23} tx2={t2 + 0.1u + dwin/s123}
+
+VDD vdd 0 {vdd}
+BVHT vhref 0 V=1.05*(temper+273.15)/300.15
+BVLT vlref 0 V=0.75*(temper+273.15)/300.15
+
+* ---- bias stand-in for ivr_ref: PTAT current into the contract's vbn diode (nfet W=2 L=4), one a comparator
+.subckt vbnsrc vdd vss vbn
+Bib vdd vbn I=0.5u*(temper+273.15)/300.15
+XD vbn vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends vbnsrc
+
+* ---- the latches' start pulse, through the driver's 1 kOhm
+VRST rst0 0 PWL(0 {vdd} 1u {vdd} 1.001u 0)
+RRST rst0 rst 1k
+
+* ---- hi: TS = vh + offset ramp, then the two calibration ramps (relative to vh)
+VH vh vhref 0
+VTSH tsh vhref PWL(0 -10m 20u 10m {t1} 10m {t1+0.1u} {-dwin} {tx1} 0 {tx1+dov/s23} {dov}
++ {t2} {dov} {t2+0.1u} {-dwin} {tx2} 0 {tx2+dov/s123} {dov})
+XBH vdd 0 nbh vbnsrc
+RTSH tsh tshi 1k
+XCH vdd 0 nbh tshi vh s ivr_comp
+XLH vdd 0 s rst qh qbh ivr_latch
+CQH qh 0 30f
+CQBH qbh 0 30f
+
+* ---- lo: TS = vl - offset ramp, then the two ramps falling through vl
+VL vl vlref 0
+VTSL tsl vlref PWL(0 10m 20u -10m {t1} -10m {t1+0.1u} {dwin} {tx1} 0 {tx1+dov/s23} {-dov}
++ {t2} {-dov} {t2+0.1u} {dwin} {tx2} 0 {tx2+dov/s123} {-dov})
+XBL vdd 0 nbl vbnsrc
+RTSL tsl tslo 1k
+XCL vdd 0 nbl vl tslo r ivr_comp
+XLL vdd 0 rst r ql qbl ivr_latch
+CQL ql 0 30f
+CQBL qbl 0 30f
+
+* ---- input range at 1.30 V
+VRN rn 0 1.30
+VRP rp 0 PWL(0 1.295 3u 1.295 3.001u 1.305 6u 1.305 6.001u 1.295)
+XBR vdd 0 nbr vbnsrc
+XCR vdd 0 nbr rp rn ro ivr_comp
+XLR vdd 0 ro rst qr qbr ivr_latch
+CQR qr 0 30f
+CQBR qbr 0 30f
+
+.save v(vdd) v(s) v(r) v(tshi) v(tslo) v(vh) v(vl) v(qh) v(ql) v(ro) v(qr)
+.control
+set num_threads=1
+* 0.5 ns largest step: the delays are read from interpolated crossings of smooth edges
+tran 0.5n 37u 0 0.5n
+let half = v(vdd)[0]/2
+* ---- offset: input difference where the output crosses VDD/2 on the slow ramp
+meas tran tos_h when v(s)=$&half rise=1
+meas tran tos_l when v(r)=$&half rise=1
+meas tran ofh find v(tshi) at=$&tos_h
+meas tran ofl find v(tslo) at=$&tos_l
+meas tran vhv find v(vh) at=$&tos_h
+meas tran vlv find v(vl) at=$&tos_l
+let offset_hi_mv = (ofh - vhv) * 1e3
+let offset_lo_mv = (vlv - ofl) * 1e3
+echo "offset_hi_mv = $&offset_hi_mv"
+echo "offset_lo_mv = $&offset_lo_mv"
+* ---- delays at the two ramps: input crossing (pin voltage against its threshold) to output at VDD/2
+let t1v = 21.05e-6
+let t2v = 27.05e-6
+meas tran ih1 when v(tshi)=v(vh) rise=1 td=$&t1v
+meas tran oh1 when v(s)=$&half rise=1 td=$&t1v
+meas tran ih2 when v(tshi)=v(vh) rise=1 td=$&t2v
+meas tran oh2 when v(s)=$&half rise=1 td=$&t2v
+meas tran il1 when v(tslo)=v(vl) fall=1 td=$&t1v
+meas tran ol1 when v(r)=$&half rise=1 td=$&t1v
+meas tran il2 when v(tslo)=v(vl) fall=1 td=$&t2v
+meas tran ol2 when v(r)=$&half rise=1 td=$&t2v
+let td_hi_2p3_ns = (oh1 - ih1) * 1e9
+let td_hi_12p3_ns = (oh2 - ih2) * 1e9
+let td_lo_2p3_ns = (ol1 - il1) * 1e9
+let td_lo_12p3_ns = (ol2 - il2) * 1e9
+let r6h = 4 * (td_hi_12p3_ns - td_hi_2p3_ns)
+let r6l = 4 * (td_lo_12p3_ns - td_lo_2p3_ns)
+let dtd = r6h
+if r6l > r6h
+  let dtd = r6l
+end
+echo "td_hi_2p3_ns = $&td_hi_2p3_ns"
+echo "td_hi_12p3_ns = $&td_hi_12p3_ns"
+echo "td_lo_2p3_ns = $&td_lo_2p3_ns"
+echo "td_lo_12p3_ns = $&td_lo_12p3_ns"
+echo "dtd_r6_hi_ns = $&r6h"
+echo "dtd_r6_lo_ns = $&r6l"
+echo "dtd_r6_ns = $&dtd"
+* ---- input range at 1.30 V: low at 2.9 us, high at 5.9 us, low at 8.9 us
+meas tran vr1 find v(ro) at=2.9u
+meas tran vr2 find v(ro) at=5.9u
+meas tran vr3 find v(ro) at=8.9u
+let inr = 0
+if vr1 < 0.2*v(vdd)[0]
+  if vr2 > 0.8*v(vdd)[0]
+    if vr3 < 0.2*v(vdd)[0]
+      let inr = 1
+    end
+  end
+end
+echo "inrange_ok = $&inr"
+* ---- the latches: each output's first change after the start pulse comes after its comparator's
+* ---- first rise past VDD/2
+meas tran tqh when v(qh)=$&half rise=1 td=1.5u
+meas tran tql when v(ql)=$&half fall=1 td=1.5u
+meas tran tro when v(ro)=$&half rise=1 td=1.5u
+meas tran tqr when v(qr)=$&half rise=1 td=1.5u
+let early = (tqh lt tos_h) + (tql lt tos_l) + (tqr lt tro)
+echo "latch_early = $&early"
+.endc
+.end

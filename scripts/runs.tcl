@@ -1,0 +1,146 @@
+# runs.tcl: what the command benches (whole.tcl, ksupply.tcl) share: their parameters, the decks of
+# ivr_core at a fixed code, ngspice runs side by side with their CPU time, and a fixed-code run's
+# period and uncaused edges. Each bench runs in $SIGNOFF_DIR with $SIGNOFF_HEADER (models, corner,
+# options) and $SIGNOFF_NETLIST (the leaf cells).
+source [file join [file dirname [info script]] period.tcl]
+namespace eval runs {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable live [dict create]   ;# name -> pid of each run still going
+    variable cpu  [dict create]   ;# name -> CPU seconds, last read while it ran
+}
+
+# a SPICE number (47p, 1.5m, 10u, 1e-6) as a double
+proc runs::spice_num {s} {
+    set s [string tolower [string trim $s]]
+    if {[string is double -strict $s]} { return $s }
+    if {![regexp {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])[a-z]*$} $s -> m u]} {
+        error "runs: '$s' is not a SPICE number"
+    }
+    return [expr {$m * [dict get {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9} $u]}]
+}
+
+# a bench parameter as signoff passes it (SIGNOFF_<NAME>), else its default
+proc runs::param {name default} {
+    foreach key [list SIGNOFF_[string toupper $name] SIGNOFF_$name] {
+        if {[info exists ::env($key)]} { return [runs::spice_num $::env($key)] }
+    }
+    return [runs::spice_num $default]
+}
+
+# checks the environment, enters the run folder; returns the corner's VDD
+proc runs::enter {bench} {
+    foreach v {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
+        if {![info exists ::env($v)]} { puts stderr "$bench: $v is not set"; exit 2 }
+    }
+    cd $::env(SIGNOFF_DIR)
+    return $::env(SIGNOFF_VDD)
+}
+
+proc runs::deck_head {title vdd} {
+    variable root
+    return [join [list "invaric $title" ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)" \
+        ".include $root/cells/ivr_core.spice" ".param vdd=$vdd"] "\n"]
+}
+
+# a bound on a fixed-code run (each stops at its fifth rising edge): the reference's start, then six
+# periods at up to 1.6 us/pF, from a pin that starts at 0.7 V
+proc runs::tbound {cs} { return [expr {60e-6 + 6 * 1.6e-6 * ($cs * 1e12 + 6.0)}] }
+
+# NAME.sp: ivr_core at CODE with CS on SENS at VDD (benches/inc/fixed.inc), stopped at the fifth
+# rising OUT edge; writes NAME.dat with out, xcore.s, xcore.r and the nodes in SAVE. EXTRA: deck lines
+# after the parameters; INC: another file in fixed.inc's place (a bench's variant of it).
+proc runs::fixed_deck {name code cs vdd {save {}} {extra {}} {inc {}}} {
+    variable root
+    set half [expr {$vdd / 2.0}]
+    set nodes [concat {out xcore.s xcore.r} $save]
+    if {$inc eq {}} { set inc $root/benches/inc/fixed.inc }
+    set f [open $name.sp w]
+    puts $f [runs::deck_head "fixed code $code, sensor [expr {$cs * 1e12}] pF, VDD $vdd V" $vdd]
+    puts $f ".param code=$code csens=$cs tramp=5u"
+    if {$extra ne {}} { puts $f $extra }
+    puts $f ".include $inc"
+    puts $f ".tran 10n [runs::tbound $cs]"
+    puts $f ".control
+set num_threads=1
+save $nodes
+stop when v(out) > $half
+run
+repeat 4
+  delete all
+  stop when v(out) < $half
+  resume
+  delete all
+  stop when v(out) > $half
+  resume
+end
+set wr_singlescale
+set wr_vecnames
+wrdata $name.dat $nodes
+.endc
+.end"
+    close $f
+}
+
+# ---- runs side by side: each ngspice in the background, one thread
+proc runs::stat_fields {pid} {
+    # the fields of /proc/PID/stat after the command name: {} once the process is gone
+    if {[catch {open /proc/$pid/stat} f]} { return {} }
+    set stat [read $f]; close $f
+    return [split [string range $stat [expr {[string last ")" $stat] + 2}] end] " "]
+}
+proc runs::launch {name} {
+    variable live
+    file delete -force $name.dat
+    dict set live $name [exec sh -c "exec ngspice -b $name.sp > $name.log 2>&1" &]
+}
+proc runs::kill {name} {
+    variable live
+    catch {exec kill -9 [dict get $live $name]}
+    dict unset live $name
+}
+# one look at every run: records CPU time while it lives, drops the ones that ended
+proc runs::poll {} {
+    variable live
+    variable cpu
+    set still [dict create]
+    dict for {name pid} $live {
+        set fields [runs::stat_fields $pid]
+        if {$fields ne {} && [lindex $fields 0] ne "Z"} {
+            dict set cpu $name [expr {([lindex $fields 11] + [lindex $fields 12]) / 100.0}]
+            dict set still $name $pid
+        }
+    }
+    if {[dict size $still] < [dict size $live]} { catch {exec true} }   ;# lets Tcl reap the ended
+    set live $still
+}
+# polls every second until no run is left; HOOK is evaluated at each poll
+proc runs::wait_all {{hook {}}} {
+    variable live
+    while {[dict size $live] > 0} {
+        after 1000
+        runs::poll
+        if {$hook ne {}} { uplevel #0 $hook }
+    }
+}
+proc runs::cpu_of {name} {
+    variable cpu
+    if {[dict exists $cpu $name]} { return [dict get $cpu $name] }
+    return 0.0
+}
+proc runs::print_cpu {} {
+    variable cpu
+    foreach name [lsort [dict keys $cpu]] { puts [format "cpu_s_%s = %.1f" $name [dict get $cpu $name]] }
+}
+
+# a fixed-code run's record: {period unpulsed data}, the period the mean of the last two
+proc runs::fixed_result {name vdd} {
+    set half [expr {$vdd / 2.0}]
+    if {![file exists $name.dat]} { error "$name wrote no record (see $name.log)" }
+    set d [period::read_wrdata $name.dat]
+    set t [period::column $d time]
+    set e [period::crossings $t [period::column $d out] $half rise]
+    if {[llength $e] < 5} { error "$name has [llength $e] rising OUT edges, 5 expected" }
+    lassign [period::unpulsed $t [period::column $d out] [period::column $d xcore.s] \
+                 [period::column $d xcore.r] $half] nb
+    return [list [period::mean [period::periods [lrange $e end-2 end]]] $nb $d [lrange $e end-2 end]]
+}

@@ -28,7 +28,31 @@ Fix:
 - ivr_switch's dump diode is now a pfet_01v8_lvt W=1 L=4, which holds the parked drain at 0.95 V at
   tt (0.87 V ss, 1.03 V ff): tn now dips about 5 mV at VH, not 50 mV.
 
-Still open: even with trtol = 1, a few edges per run came a few ns before their s or r edge (the
+Left open then: even with trtol = 1, a few edges per run came a few ns before their s or r edge (the
 latch's state settled by Newton at a large step, ahead of the input). These move an edge by ns in a
 period of 127 us, and the periods agree with the 1 ns run to 0.03 %. A 1 ns step everywhere would cost
 about 20 times the run time.
+
+## Second round (review of the first cut, Q1): the charge tolerance
+
+- **Seen** (review Q1, a fixed-code run at tt, code 30, 47 pF with every edge saved): at 3 of 4 VH
+  crossings OUT rose while s never passed 0.15 V. ngspice's default charge tolerance (chgtol =
+  1e-14 C) is more than the charge on the latch's fF nodes, so the step control never looked at them;
+  with `chgtol=1e-16` every edge had its full s or r pulse.
+- **Measured here** on the whole bench's code-29 deck at tt, 10 pF (four periods, each OUT edge
+  checked for a rising crossing of s or r past VDD/2 since the edge before it, scripts/period.tcl
+  `unpulsed`): chgtol = 1e-16 alone, 6 edges without their pulse (one 7 ns step carried r's rise, the
+  flip and OUT's fall); with method = gear, 8; with trtol = 1 as well, 0 (10,164 points against
+  8,639, 18 % more); gear with trtol = 1, 0. The last period: 19.1488 us with trtol = 1, 19.1487 with
+  gear as well, 19.1281 without trtol (0.11 % short).
+- **Then, at 1.98 V and 100 pF** (ksupply's code-29 run at tt, chgtol and trtol set): 6 falling OUT
+  edges before their r. A probe of the same deck (160 us, the latch's inner nodes saved) showed one
+  at 90.49 us: the latch flipped inside one 4.8 ns step while s was at 7 mV, OUT overshot to 2.08 V,
+  and s crossed VDD/2 3 ns later. Levers on that deck: trap with a 5 ns largest step, still one such
+  edge; trap with xmu = 0.2, none, but the first VL crossing moved by 156 ns; gear, none, for 4 %
+  more points, its edges within 37 ns of the 5 ns trap run over 90 us and its half period within
+  0.01 %.
+- **Fix**: `chgtol=1e-16 trtol=1 method=gear` in signoff/invaric.toml's `[spice] options`, so every
+  simulation has all three (the calibration deck's XSPICE devices make ngspice use trtol = 1 anyway).
+  The whole, ksupply and power benches print `unpulsed_edges`, the count over all their runs, and the
+  compcal bench `latch_early`: each an own row at 0.
