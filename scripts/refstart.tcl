@@ -7,8 +7,10 @@
 # constants of a few us). Settled: Iref (the vbn diode's current), Io (the current into io) and both
 # taps within 1 % of their final values (the mean of the run's last 20 us), from VDD reaching 90 %.
 # Prints t_settle_us (the worse of the two ramps: the ref_startup row), t_settle_fast_us,
-# t_settle_slow_us, and each run's final iref_ua, io_ua, vl_v, vh_v. Parameter slow (default 1): 0 runs
-# the fast ramp alone (the own row that the start-up fault aims at). Exits non-zero when a run fails.
+# t_settle_slow_us, and each run's final iref_ua, io_ua, vl_v, vh_v. A run that never starts or never
+# settles within its record gives 1e6 us (it fails the row); a record that can't be read is an error.
+# Parameter slow (default 1): 0 runs the fast ramp alone (the own row that the start-up fault aims
+# at). Exits non-zero when a run fails.
 source [file join [pwd] scripts runs.tcl]
 set vdd [runs::enter refstart]
 set slow [expr {[runs::param slow 1] != 0}]
@@ -72,7 +74,11 @@ proc settle {name} {
         foreach ti $t x [period::column $d $c] { if {$ti >= $tend - 20e-6} { set s [expr {$s + $x}]; incr n } }
         dict set fin $c [expr {$s / $n}]
     }
-    if {[dict get $fin iref] < 50e-9} { error "$name: no current at the end (Iref [expr {[dict get $fin iref] * 1e9}] nA)" }
+    if {[dict get $fin iref] < 50e-9} {
+        # a reference that never starts is a measured failure, not a broken run: 1e6 us fails the row
+        puts stderr "refstart: $name: no current at the end (Iref [expr {[dict get $fin iref] * 1e9}] nA): never settled"
+        return [list 1e6 {*}[lmap c {iref io v(vl) v(vh)} {dict get $fin $c}]]
+    }
     set t90 [lindex [period::crossings $t [period::column $d v(vdd)] [expr {0.9 * [dict get $fin v(vdd)]}] rise] 0]
     if {$t90 eq ""} { error "$name: VDD never reached 90 %" }
     set last $t90
@@ -82,7 +88,10 @@ proc settle {name} {
             if {abs($x / $f - 1) > 0.01 && $ti > $last} { set last $ti }
         }
     }
-    if {$last > $tend - 40e-6} { error "$name: still outside 1 % within 40 us of the end" }
+    if {$last > $tend - 40e-6} {
+        puts stderr "refstart: $name: still outside 1 % within 40 us of the end: never settled"
+        return [list 1e6 {*}[lmap c {iref io v(vl) v(vh)} {dict get $fin $c}]]
+    }
     return [list [expr {($last - $t90) * 1e6}] [dict get $fin iref] [dict get $fin io] [dict get $fin v(vl)] [dict get $fin v(vh)]]
 }
 set worst 0
