@@ -30,7 +30,7 @@ cal: rtl
 
 # design review R7: the whole circuit with a 1 ms supply ramp, rst_n from a delayed supply-good (tt)
 ramp1ms: rtl
-	signoff sim signoff/invaric.toml whole --corner tt --at "tramp=1m tstop=2.2m" --out build/ramp1ms
+	signoff sim signoff/invaric.toml whole --corner tt --at tramp=1m --out build/ramp1ms
 
 # review Q5: K after one calibration from -20 to 85 C, with the resistors' temperature coefficient
 ktemp:

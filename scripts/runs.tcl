@@ -42,13 +42,16 @@ proc runs::deck_head {title vdd} {
         ".include $root/cells/ivr_core.spice" ".param vdd=$vdd"] "\n"]
 }
 
-# a bound on a fixed-code run (each stops at its fifth rising edge): the reference's start, then six
-# periods at up to 1.6 us/pF, from a pin that starts at 0.7 V
-proc runs::tbound {cs} { return [expr {60e-6 + 6 * 1.6e-6 * ($cs * 1e12 + 6.0)}] }
+# A fixed-code run measures two periods between the first three rising OUT edges after runs::settle
+# (80 us: the reference settles within 1 % in at most 45 us after VDD's 5 us ramp, refstart), and stops
+# at the third. The bound below is only a bound: the settling time, then four periods at up to
+# 1.6 us/pF, from a pin that starts at 0.7 V.
+set runs::settle 80e-6
+proc runs::tbound {cs} { return [expr {$runs::settle + 4 * 1.6e-6 * ($cs * 1e12 + 6.0)}] }
 
-# NAME.sp: ivr_core at CODE with CS on SENS at VDD (benches/inc/fixed.inc), stopped at the fifth
-# rising OUT edge; writes NAME.dat with out, xcore.s, xcore.r and the nodes in SAVE. EXTRA: deck lines
-# after the parameters; INC: another file in fixed.inc's place (a bench's variant of it).
+# NAME.sp: ivr_core at CODE with CS on SENS at VDD (benches/inc/fixed.inc), stopped at the third rising
+# OUT edge after runs::settle; writes NAME.dat with out, xcore.s, xcore.r and the nodes in SAVE. EXTRA:
+# deck lines after the parameters; INC: another file in fixed.inc's place (a bench's variant of it).
 proc runs::fixed_deck {name code cs vdd {save {}} {extra {}} {inc {}}} {
     variable root
     set half [expr {$vdd / 2.0}]
@@ -63,9 +66,9 @@ proc runs::fixed_deck {name code cs vdd {save {}} {extra {}} {inc {}}} {
     puts $f ".control
 set num_threads=1
 save $nodes
-stop when v(out) > $half
+stop when time > $runs::settle
 run
-repeat 4
+repeat 3
   delete all
   stop when v(out) < $half
   resume
@@ -132,14 +135,15 @@ proc runs::print_cpu {} {
     foreach name [lsort [dict keys $cpu]] { puts [format "cpu_s_%s = %.1f" $name [dict get $cpu $name]] }
 }
 
-# a fixed-code run's record: {period unpulsed data}, the period the mean of the last two
+# a fixed-code run's record: {period unpulsed data edges}: the mean of the two periods between the
+# three rising OUT edges after runs::settle, and the uncaused OUT edges of the whole record
 proc runs::fixed_result {name vdd} {
     set half [expr {$vdd / 2.0}]
     if {![file exists $name.dat]} { error "$name wrote no record (see $name.log)" }
     set d [period::read_wrdata $name.dat]
     set t [period::column $d time]
-    set e [period::crossings $t [period::column $d out] $half rise]
-    if {[llength $e] < 5} { error "$name has [llength $e] rising OUT edges, 5 expected" }
+    set e [period::edges_between [period::crossings $t [period::column $d out] $half rise] $runs::settle [lindex $t end]]
+    if {[llength $e] < 3} { error "$name has [llength $e] rising OUT edges after [expr {$runs::settle * 1e6}] us, 3 expected" }
     lassign [period::unpulsed $t [period::column $d out] [period::column $d xcore.s] \
                  [period::column $d xcore.r] $half] nb
     return [list [period::mean [period::periods [lrange $e end-2 end]]] $nb $d [lrange $e end-2 end]]

@@ -6,7 +6,8 @@
 #   2. pre010, pre100: code 29 (m = 1) with 10 and 100 pF, started beside the calibration
 #   3. cNNN:    the picked code with 0, 10, 22, 47, 68 and 100 pF, started together once valid has risen
 #               (the calibration run writes its code at that moment and goes on to its SENS period)
-# Each fixed-code run stops at the fifth rising OUT edge; its period is the mean of the last two.
+# Each fixed-code run measures two periods between the first three rising OUT edges after 80 us, and
+# stops at the third (scripts/runs.tcl).
 #
 # Prints (name = value):
 #   valid, cal_err, code, t_valid_us (from VDD reaching 90 %), k_us_per_pf (the confirming trial's
@@ -19,7 +20,7 @@
 #   cpu_s_NAME: each run's CPU seconds (for the CPU table in docs/)
 # Parameters (SIGNOFF_<NAME>, as `signoff sim ... --at csens=47p` sets them): csens (default 100p),
 # tramp (VDD ramp, 10u), trst (rst_n after VDD reaches 1.62 V, 10u), tstop (bound on the calibration
-# run, 1500u). Runs in $SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Exits non-zero when a
+# run, tramp + 1.5 ms). Runs in $SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Exits non-zero when a
 # simulation or a measurement fails.
 set root [pwd]
 source [file join $root scripts runs.tcl]
@@ -30,7 +31,7 @@ set half [expr {$vdd / 2.0}]
 set csens [runs::param csens 100p]
 set tramp [runs::param tramp 10u]
 set trst  [runs::param trst 10u]
-set tstop [runs::param tstop 1500u]
+set tstop [runs::param tstop [expr {$tramp + 1.5e-3}]]
 
 # ---- the 8 MHz bench clock as a digital source on the logic's side: no analog node sees it, so its
 # ---- edges cost the analog solver no breakpoints (budget review B1). Edges every 62.5 ns from 20 ns.
