@@ -1,7 +1,8 @@
 # invaric review table
 
 One line for each finding of the design review of the plan (R1 to R11), then the cases of the second
-review of the plan (S1 to S3). Each line gives the failing case, the bench or test that shows it
+review of the plan (S1 to S3), then the review of the first cut (Q1 to Q9; Q4 belongs to the model
+issue) and the budget review (B1, B2, B5; B3 and B4 belong to the drawn core and the model). Each line gives the failing case, the bench or test that shows it
 handled, and its status. "Schematic" figures come from the benches named, run with `signoff sim` or
 `signoff run` on the schematic netlists (no layout is drawn yet). Where a line quotes a figure it names
 the run; runs at other corners than those named were not made for that line.
@@ -22,3 +23,14 @@ the run; runs at other corners than those named were not made for that line.
 | S1 REF pin stray | REF's 3.3 pF of pin stray counted as reference (K 25 % low at D = 384) | DUM is brought out to its own pin `dum` with REF's pad and route and no capacitor; every bench puts 3.3 pF on SENS, REF and DUM | fixed: whole and kcal calibrate with the stray on REF and DUM |
 | S2 power-up with a 100 pF sensor from 0 V | the first SENS edge takes 222 to 286 us before the first trial | ivr_cal holds code 63 (fastest charge) through reset and the wait, and starts the REF trial at once: the R7 edge check is REF's first edge, so a discharged sensor no longer delays the search | logic fixed; model_valid_time at 100 pF from 0 V waits for the model bench (pending) |
 | S3 search threshold h | h = 3 is off-centre at low codes: 2.15 % bound at m = 0.70 | ivr_cal: H = 4. Bracket (counting error +-2 half-counts, step with DNL 0.35): h = 4 gives -1.56 % ... +1.48 % at m = 0.70 and -1.56 % ... +0.65 % at m = 1.15, so its worst case over m = 0.70 ... 1.35 is 1.56 % against 1.75 % for h = 3; at ngspice's corners alone (m 0.85 ... 1.15) h = 4's low side, -1.56 %, is wider than h = 3's -1.30 %: the case's claim that the corners' bound also improves does not hold | fixed (H = 4); the model's 30-sample run will show the spread (pending) |
+| Q1 latch sets with no set pulse | ngspice's default chgtol (1e-14 C) skips the latch's regeneration: OUT edges with no s or r pulse | `[spice] options = "chgtol=1e-16 trtol=1 method=gear"` for every run; the whole, ksupply and power benches print `unpulsed_edges` (scripts/period.tcl `unpulsed`, tcltest cases) and compcal `latch_early`, each an own row at 0 (whole_unpulsed, ksupply_unpulsed, power_unpulsed, comp_latch_early) | fixed: 0 in the whole bench at tt (47 pF) and ss (100 pF), ksupply's 1.98 V / 100 pF run needed gear (6 edges with chgtol and trtol alone), schematic, signoff sim on this tree; levers measured in docs/failures/runt-set-pulse-at-slow-ramps.md |
+| Q2 reference start-up loads | refstart hung stand-in capacitors on vbp and vbpc, and wrote to a /tmp path | scripts/refstart.tcl: ivr_ref and ivr_ladder loaded by ivr_mirror at code 63 and both comparators on vbn; the 10 us and 1 ms ramps as two runs side by side (the slow one at a 0.5 us largest step); ref_startup the worse, own row ref_startup_fast (10 us ramp alone) that the start-up fault now aims at | built: 42.27 us fast, 9.35 us slow at ss_hot (schematic, signoff sim); no /tmp path |
+| Q3 measurement code without tests | the fit and the confirming trial's reading had no tests | scripts/fit.tcl (fit::line); tests/period.test: a known line, the worst residual first and last with unequal bumps in both orders, a sign flip, too few points, a garbled and a zero period; calfig on two records of tests/cases (REF on falling edges, DUM on rising; one edge without its pulse) | built: 20 tcltest cases pass |
+| Q5 temperature after calibration | ngspice drops res_xhigh_po's temperature coefficient; K = 2 Rw / m follows Rw | the ktemp bench (`make ktemp`, scripts/ktemp.tcl): a stand-in resistor with the kit text's body coefficient, tc1 = -1.47e-3 - 5e-7 rs = -2.47e-3/K at rs = 2000, tc2 = 2.7e-6, in the run folder only; K at code 30 at 27, 85 and -20 C | built: K 1.1898 at 27 C, 1.0304 at 85 C (-13.4 %), 1.3360 at -20 C (+12.3 %), -0.245 %/K, 2 % within 8.2 K (schematic, signoff sim at tt); the review's -7.6 % at 85 C used tc1 = -1.47e-3 without the kit's rs term. docs/temperature.md |
+| Q6 comparator stages | ivr_comp has three gain stages where the specification asks for two | a two-stage attempt (the pair, one more gain stage, the starved inverter, the output inverter) on the compcal bench | decided: three stages kept; the two-stage attempt gave dtd_r6 67.92 ns against 29.28 with three (limit 30), offset and input range met (compcal at tt, schematic, signoff sim); docs/failures/comparator-two-stage.md |
+| Q7 mismatch where m= shares a draw | the ladder's 192-unit array, the reference's P1c, P2c, P2, Mv arrays were one unit's draw each | each m=N array also carries mult=N, which the kit's models use only in their mismatch terms (/sqrt(l w mult)): one draw with the spread of N units' sum, for an array's current the same distribution as N separate devices; cells/ivr_ref.spice says why | built; the refblk mismatch run (30 seeds, tt) shows the ladder's current spread at 4.0 % sigma, from the single vbn diode M1 against its copy Mv that sets vbp's current (ref_window_mm, pending) |
+| Q8 README | the README said where signoff comes from | README: signoff is the project's sign-off command | fixed |
+| Q9 power-up at 100 pF | valid at 798.85 us at ss with 100 pF from 0 V | the whole bench calibrates with 100 pF on SENS from 0 V (its default); ivr_cal counts REF between falling and DUM between rising OUT edges, so no whole period is discarded after a switch; own row valid_time_tr <= 720 us | fixed: 661.2 us at ss (100 pF from 0 V), 600.6 us at tt (47 pF), codes unchanged (schematic, signoff sim); docs/failures/power-up-at-100pf.md |
+| B1 CI's time | the calibration co-simulation with an analog 8 MHz PULSE clock took about 37 CPU-minutes a corner | the clock is a d_source on the logic's side (scripts/whole.tcl writes its stimulus); the code-29 runs start beside the calibration, the picked code's six at valid; every fixed-code run stops at its fifth rising edge; ksupply's six runs side by side; compcal (under a CPU-minute) carries the comparator rows in place of the 30-minute comp bench | built: whole at tt 36 CPU-minutes in all, its chain 11.3 (calibration) + 5.0 (100 pF) minutes; docs/cpu-time.md |
+| B2 power-up at 100 pF | as Q9 | as Q9 | as Q9 |
+| B5 refstart's loads and its fault | real loads make the two-copy deck heavy, and the fault reruns it | two runs side by side; the fault aims at ref_startup_fast (the 10 us ramp alone, 70 CPU-s at ss_hot) | built |
