@@ -3,8 +3,9 @@ invaric compcal: each comparator with its latch at the calibration ramps: offset
 * hi comparator (inp = TS rising through vh, inn = vh) and one lo comparator (inp = vl, inn = TS falling
 * through vl), each with its real next stage, the SR latch (on s, on r), the latch's outputs loaded by
 * 30 fF as in the core. Each comparator sees, on the same devices, in turn:
-*   0 ... 20 us  a slow ramp through its threshold, 1 mV/us from 10 mV away: offset = inp - inn when its
-*                output crosses VDD/2 (the lag of ~0.1 us adds ~0.1 mV)
+*   0 ... 20 us  a slow ramp through its threshold, 3 mV/us from 30 mV away (wide enough for a mismatch
+*                sample's offset): offset = inp - inn when its output crosses VDD/2 (its lag, about
+*                40 ns at this slope, adds about 0.1 mV)
 *   21 us        back 0.3 V (the window), then the ramp of the DUM channel (2.3 pF at 0.5 uA, 0.217 V/us)
 *   27 us        back 0.3 V, then the REF channel's ramp (12.3 pF, 0.041 V/us)
 * Delay: from the input crossing its threshold to the output crossing VDD/2. Design review R6:
@@ -12,7 +13,9 @@ invaric compcal: each comparator with its latch at the calibration ramps: offset
 * bias stand-in follow the temperature as the PTAT reference makes them (vh = 1.05 V, vl = 0.75 V,
 * 0.5 uA at 27 C, each times T / 300.15 K).
 * Input range (design review R5), a third hi comparator with its latch: inn = 1.30 V, inp = 1.30 V
-* -5 mV, +5 mV, -5 mV (1 ns edges, 3 us each): out low, high, low (inrange_ok = 1).
+* -5 mV, +5 mV, -5 mV (1 ns edges, 3 us each): out low, high, low (inrange_ok = 1). A nominal test: in a
+* mismatch sample whose offset passes 5 mV the output need not move, so its measures may fail there
+* (the bench's may_fail) and inrange_ok reads 0.
 * The latches start from a 1 us pulse (the hi and range latches reset, the lo latch set), so each one's
 * first change after it is its comparator's doing. latch_early: latch outputs that changed before their
 * comparator's output crossed VDD/2 (review Q1: every edge has its s or r pulse).
@@ -42,7 +45,7 @@ RRST rst0 rst 1k
 
 * ---- hi: TS = vh + offset ramp, then the two calibration ramps (relative to vh)
 VH vh vhref 0
-VTSH tsh vhref PWL(0 -10m 20u 10m {t1} 10m {t1+0.1u} {-dwin} {tx1} 0 {tx1+dov/s23} {dov}
+VTSH tsh vhref PWL(0 -30m 20u 30m {t1} 30m {t1+0.1u} {-dwin} {tx1} 0 {tx1+dov/s23} {dov}
 + {t2} {dov} {t2+0.1u} {-dwin} {tx2} 0 {tx2+dov/s123} {dov})
 XBH vdd 0 nbh vbnsrc
 RTSH tsh tshi 1k
@@ -53,7 +56,7 @@ CQBH qbh 0 30f
 
 * ---- lo: TS = vl - offset ramp, then the two ramps falling through vl
 VL vl vlref 0
-VTSL tsl vlref PWL(0 10m 20u -10m {t1} -10m {t1+0.1u} {dwin} {tx1} 0 {tx1+dov/s23} {-dov}
+VTSL tsl vlref PWL(0 30m 20u -30m {t1} -30m {t1+0.1u} {dwin} {tx1} 0 {tx1+dov/s23} {-dov}
 + {t2} {-dov} {t2+0.1u} {dwin} {tx2} 0 {tx2+dov/s123} {-dov})
 XBL vdd 0 nbl vbnsrc
 RTSL tsl tslo 1k
@@ -131,6 +134,8 @@ end
 echo "inrange_ok = $&inr"
 * ---- the latches: each output's first change after the start pulse comes after its comparator's
 * ---- first rise past VDD/2
+let tro = -1
+let tqr = -1
 meas tran tqh when v(qh)=$&half rise=1 td=1.5u
 meas tran tql when v(ql)=$&half fall=1 td=1.5u
 meas tran tro when v(ro)=$&half rise=1 td=1.5u

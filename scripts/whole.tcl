@@ -82,8 +82,8 @@ close $f
 
 # ---- 2. the calibration, with the code-29 runs beside it; once valid has risen, the picked code's
 # ---- six runs. The calibration run gets the d_cosim start-up watchdog
-# ---- (docs/failures/dcosim-startup-hang.md): under 10 s of CPU after 120 s of wall time counts as
-# ---- that stall, and the run is started again, at most 3 attempts.
+# ---- (docs/failures/dcosim-startup-hang.md): see watch below; the run is started again, at most 3
+# ---- attempts.
 set cal_attempt 1
 set cal_t0 [clock seconds]
 runs::launch cal
@@ -121,8 +121,14 @@ proc watch {} {
             }
         }
     }
-    if {[dict exists $runs::live cal] && [clock seconds] - $cal_t0 >= 120 && [runs::cpu_of cal] < 10} {
-        puts "whole: attempt $cal_attempt of cal: [runs::cpu_of cal] s of CPU after 120 s: d_cosim start-up stall, killed"
+    # the stall: after 120 s, under 10 s of CPU while a run started beside it has had five times as
+    # much (a loaded machine slows every run alike; a stalled d_cosim stays at 1 to 2 s)
+    set others 0.0
+    foreach n {pre010 pre100} { set others [expr {max($others, [runs::cpu_of $n])}] }
+    set mine [runs::cpu_of cal]
+    if {[dict exists $runs::live cal] && [clock seconds] - $cal_t0 >= 120 && $mine < 10
+            && $others >= 5 * max($mine, 2.0)} {
+        puts "whole: attempt $cal_attempt of cal: $mine s of CPU after [expr {[clock seconds] - $cal_t0}] s, against $others s for the code-29 runs beside it: d_cosim start-up stall, killed"
         runs::kill cal
         file rename -force cal.log cal.stall$cal_attempt.log
         if {[incr cal_attempt] > 3} { puts stderr "whole: the calibration stalled at start-up in 3 attempts"; exit 1 }
@@ -157,7 +163,7 @@ set ts [lindex [period::periods [lrange $es 0 1]] 0]
 puts [format "t_sens_us = %.4f" [expr {$ts * 1e6}]]
 puts [format "k_sens_us_per_pf = %.5f" [expr {($ts - [dict get $r t_dum]) / $csens * 1e-6}]]
 
-# each fixed-code run: the mean of its last two periods, and its edges without a cause
+# each fixed-code run: its two periods after 80 us, and its edges without a cause
 set unpulsed [dict get $r unpulsed]
 foreach name {c000 c010 c022 c047 c068 c100 pre010 pre100} {
     if {[catch {runs::fixed_result $name $vdd} res]} { puts stderr "whole: $res"; exit 1 }

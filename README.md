@@ -26,72 +26,90 @@ the system's power-on reset, high only once VDD >= 1.62 V), VALID, CAL_ERR, TRIM
 
 ## Results
 
-First cut, schematic view (no layout is drawn yet), every analog block as transistors. Each figure
-names the run that made it. "CI" is `signoff run signoff/invaric.toml` as `make test` runs it; its
-figures are in build/signoff/invaric/report.json. Rows not met stand in signoff/pending.
+Schematic view (no layout is drawn yet), every analog block as transistors, the calibration logic
+acting in ngspice through Icarus. Each figure names the run that made it.
 
-Run: `.ci/run` on a clean clone of commit a016d35 (`signoff run signoff/invaric.toml`, schematic,
-2026-12-25, on this machine), the configuration that CI runs. It took 7156 s of wall time because it
-shared the cores with the CI run of the commit before (87c53ed, 4760 s) for most of it. The function
-rows come from the whole circuit with its logic acting in ngspice. The same run judged the planted
-fault tests/faults/startup_gate_wrong_node.patch as caught (faults: 1 of 1).
+"CI" below is `.ci/run` on a clean clone of commit f0bd64d beside a copy of shared/ (empty HOME, this
+machine, 2026-12-25, 44 minutes; `signoff run signoff/invaric.toml` as `make test` runs it). That run
+ended SIGNOFF FAIL on one bench fault, since mended: under mismatch the compcal bench's input-range
+measure found nothing in 25 of 30 samples and voided them. The compcal mismatch figures come from
+`signoff sim ... compcal --samples 30` on the mended bench (the next commit). The planted start-up fault
+(tests/faults/startup_gate_wrong_node.patch, on the 10 us ramp's row) was caught (faults: 1 of 1).
 
 | row | figure | limit | tt | ss | ss_hot | ff | status |
 |---|---|---|---|---|---|---|---|
-| function_tt, function | whole.k_us_per_pf | 1.176 ... 1.224 us/pF | 1.1940 | 1.1908 | 1.1995 | 1.1928 | met |
-| (whole, printed) | t_valid_us; code |  | 741.1; 30 | 752.3; 45 | 746.6; 44 | 701.5; 16 |  |
-| (whole, printed) | t_sens_us, first SENS period after valid at 47 pF (R11) |  | 62.96 | 63.04 | 63.29 | 62.68 |  |
-| k_cal | kcal.k_us_per_pf | 1.176 ... 1.224 us/pF | 1.1892 | 1.1862 | 1.1951 | 1.1888 | met |
-| linearity | kcal.lin_pct_fs | <= 0.25 % | 0.020 | 0.039 | 0.039 | 0.019 | met |
-| offset | kcal.t0_us | <= 10 us | 6.91 | 7.10 | 6.80 | 6.66 | met |
-| (goal) | kcal.k_pretrim_us_per_pf (code 29) | reported | 1.2017 | 1.3837 | 1.3816 | 1.0268 | printed by kcal; signoff's goal check does not see it (pending, tool:) |
-| k_supply | ksupply.k_change_pct | <= 0.3 % | 0.016 | 0.046 | 0.007 | 0.100 | met |
-| power | power.p_uw | <= 36 uW | 21.35 |  |  |  | met (tt only, as the row states) |
-| ref_startup | refstart.t_settle_us | <= 50 us | 29.2 | 42.8 | 45.3 | 19.7 | met |
-| jitter (stretch) | jitter.sigma_ns | <= 100 ns | 665 | 675 | 768 | 700 | missed, gates nothing (stretch row; pending) |
-| (ksupply, printed) | K at 1.62 / 1.98 V, code 29 (us/pF) |  | 1.2018 / 1.2016 | 1.3837 / 1.3830 | 1.3816 / 1.3816 | 1.0257 / 1.0268 |  |
-| (ksupply, printed) | force_drop_mv at 1.62 V (R1) |  | 1.06 | 0.88 | 1.26 | 1.22 | left out of K by the sense gates |
-| comp_r6 (own, R6) | comp.dtd_r6_ns | <= 30 ns | 28.7 | 32.2 | 30.4 | 36.8 | pending: missed at ss, ss_hot, ff |
-| comp_inrange (own, R5) | comp.inrange_ok | = 1 | 1 | 1 | 1 | 1 | met (row at ss_hot; printed at every corner) |
-| mirror_dnl (own, R3) | mirror.dnl_max_step | <= 0.35 | 0.0102 | 0.0149 | 0.0070 | 0.0088 | met |
-| mirror_monotonic (own, R3) | mirror.monotonic | = 1 | 1 | 1 | 1 | 1 | met |
+| function_tt, function | whole.k_us_per_pf (confirming trial) | 1.176 ... 1.224 us/pF | 1.1934 | 1.1911 | 1.1882 | 1.1930 | met (CI) |
+| k_cal | whole.k_cal_us_per_pf (10 ... 100 pF fit at the picked code) | 1.176 ... 1.224 us/pF | 1.1892 | 1.1861 | 1.1840 | 1.1884 | met (CI) |
+| linearity | whole.lin_pct_fs | <= 0.25 % | 0.013 | 0.027 | 0.014 | 0.012 | met (CI) |
+| offset | whole.t0_us | <= 10 us | 7.02 | 7.21 | 7.03 | 6.76 | met (CI) |
+| valid_time_tr (own, B2) | whole.t_valid_us, 100 pF on SENS from 0 V | <= 720 us | 631.1 | 661.2 | 657.5 | 595.0 | met (CI); model_valid_time (800 us, on the model) is not built yet |
+| (whole, printed) | code; t_sens_us, first SENS period after valid at 100 pF (R11) | | 30; 125.98 | 45; 125.87 | 45; 125.47 | 16; 125.65 | (CI) |
+| k_pretrim (stretch) | whole.k_pretrim_us_per_pf (code 29) | 1.176 ... 1.224 | 1.2017 | 1.3837 | 1.3814 | 1.0265 | printed, gates nothing: Rw's spread, which the trim takes out (CI) |
+| k_supply | ksupply.k_change_pct (code 29) | <= 0.3 % | 0.009 | 0.031 | 0.002 | 0.100 | met (CI) |
+| (ksupply, printed) | force_drop_mv at 1.62 V (R1) | | 1.06 | 0.88 | 1.26 | 1.22 | left out of K by the sense gates (CI) |
+| power | power.p_uw (47 pF, 1.8 V, 27 C) | <= 36 uW | 21.35 | | | | met (CI) |
+| ref_startup | refstart.t_settle_us, worse of 10 us and 1 ms ramps, mirror and comparators as loads | <= 50 us | 27.2 | 40.4 | 42.3 | 19.8 | met (CI) |
+| ref_startup_fast (own, B5) | the 10 us ramp alone | <= 50 us | 25.0 | 33.8 | 42.3 | 19.8 | met (CI) |
+| whole_unpulsed, ksupply_unpulsed, power_unpulsed, comp_latch_early (own, Q1) | OUT edges without their s or r pulse | 0 | 0 | 0 | 0 | 0 | met (CI) |
+| comp_r6 (own, R6) | compcal.dtd_r6_ns | <= 30 ns | 29.28 | 33.04 | 31.20 | 36.92 | pending: four recorded attempts (CI) |
+| comp_inrange (own, R5) | compcal.inrange_ok | = 1 | 1 | 1 | 1 | 1 | met (row at ss_hot) (CI) |
+| mirror_dnl, mirror_monotonic (own, R3) | mirror.dnl_max_step; monotonic | <= 0.35; 1 | 0.010; 1 | 0.015; 1 | 0.007; 1 | 0.009; 1 | met (CI) |
+| mirror_dnl_mm, mirror_monotonic_mm (own) | 30 seeds at tt | <= 0.35; 1 | 0.057 ... 0.246; all 1 | | | | met (CI) |
+| ref_window_mm (own) | refblk.vwin_mv, 30 seeds at tt | 270 ... 330 mV | 267.4 ... 312.8 | | | | pending: 2 of 30 under (CI) |
+| comp_offset_hi_mm, comp_offset_lo_mm (own) | compcal offsets, 30 seeds at tt | +-10 mV | -19.1 ... +21.1; -13.4 ... +19.0 | | | | pending: 8 of 30 outside each (signoff sim) |
+| comp_r6_mm (own) | compcal.dtd_r6_ns, 30 seeds at tt | <= 30 ns | -853 ... +1699 | | | | pending: the offsets' Vos / S (signoff sim) |
+| jitter (stretch) | jitter.sigma_ns, from .noise | <= 100 ns | 665 | (675, voided) | 768 | 700 | missed, gates nothing; at ss ngspice reports a sqrt error (pending) (CI) |
 
-The model, agree, rtl and flow rows and the drawn core are not built yet (signoff/pending).
+Not built yet, and so in signoff/pending: the model, agree, rtl and flow rows, the drawn core, three of
+the four planted faults, and the datasheet.
 
 Design failures met, each with its note in docs/failures/:
-- **Extra OUT edges at slow ramps.** These halved some 100 pF periods and broke k_cal, linearity and
-  k_supply at several corners. They came from ngspice's default time-step control stepping over the
-  latch's regeneration; the benches that run the latch now set trtol = 1. The same probes showed a
-  real kick from the parked sink at 0.50 V, and the dump diode now holds it near VH
-  (runt-set-pulse-at-slow-ramps.md).
-- **Slow reference start-up at ss and ss_hot.** vbp's diode now carries 4 Iref, and the ladder
-  carries 2 Iref into half the resistance (ref-startup-slow.md).
-- **A co-simulation stall at kcal's start.** kcal now reaches the logic through a link in its run
-  folder (dcosim-startup-hang.md).
+- **OUT edges without their cause.** ngspice's default time-step control stepped over the latch's
+  regeneration and placed OUT edges with no set or reset pulse before them. Every run now has
+  chgtol = 1e-16, trtol = 1 and gear integration (levers measured in the note), and the benches that
+  run the latch count such edges in an own row at 0 (runt-set-pulse-at-slow-ramps.md).
+- **Power-up at 100 pF.** Valid came at 798.85 us at ss with 100 pF from 0 V. The logic now counts REF
+  between falling OUT edges and DUM between rising ones, so no whole period is discarded after a
+  switch: 661.2 us at ss (power-up-at-100pf.md).
+- **The two-stage comparator** that the specification names missed the R6 delay bound by more than
+  twice (67.9 ns against 29.3 with three stages at tt); ivr_comp keeps three stages
+  (comparator-two-stage.md). R6 itself is still missed at ss, ss_hot and ff after three more attempts
+  (comp-r6-attempts.md).
+- Earlier: slow reference start-up at ss and ss_hot (ref-startup-slow.md), a co-simulation stall at
+  the calibration's start (dcosim-startup-hang.md), the first cut's switch on-resistance
+  (switch-ron-midrail.md) and others in docs/failures/.
+
+After one calibration K follows the window resistor's temperature coefficient, which ngspice drops:
+with the kit's coefficient put back, -0.245 %/K, so 2 % holds within about 8 K of the calibration's
+temperature; pulse RST_N to calibrate again (docs/temperature.md).
 
 ## Set-up
 
 Two commands on a fresh machine of this kind (the kit under $PDK_ROOT, ngspice, Icarus Verilog and
 signoff installed), from the repository's root:
 
-    make sim CORNER=tt C=47p    # the main job: the whole circuit calibrates itself, then converts C
+    make sim                    # the main job: at tt, 47 pF (CORNER=ss C=100p for others): the whole
+                                # circuit calibrates itself, then converts C
     make test                   # what CI runs: builds, tcltest, signoff run; ends 'N passed, N failed'
 
-`.ci/run` installs what it uses and calls `make test`. Other targets: `make cal` (the kcal bench at
-CORNER), `make ramp1ms` (the whole circuit with a 1 ms supply ramp, design review R7); `make layout`,
+`.ci/run` installs what it uses and calls `make test`. Other targets: `make cal` (the whole bench as
+CI runs it, 100 pF on SENS from 0 V, at CORNER), `make ramp1ms` (a 1 ms supply ramp, design review
+R7), `make ktemp` (K against temperature after one calibration, review Q5); `make layout`,
 `make model` and `make datasheet` are not built yet and say so.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool of this workplace: it runs the benches at the locked
-corners and holds each figure to the specification. Its last line is the verdict: only SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI
-prints; this first cut ends SIGNOFF OPEN.
+The project needs `signoff`, its sign-off command: it runs the benches at the locked corners and holds
+each figure to the specification. Its last line is the verdict: only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints; the
+project ends SIGNOFF OPEN until the model, the logic's bench and flow and the drawn core are built.
 
 ## Repository
 
 cells/ (one hand-written SPICE subcircuit a block) · rtl/ (ivr_cal.sv, and the d_cosim wrapper) ·
-benches/ (ngspice decks; inc/ holds the parts that the whole, kcal, ksupply and power benches share) ·
-scripts/ (Tcl: period.tcl, the whole bench's post script, the kcal command) · tests/ (tcltest;
-cases/ written here) · signoff/ (invaric.toml, the locked invaric.limits.toml, pending) · docs/
-(review.md, the review table; failures/, one note per design failure) · Makefile · .ci/run.
+benches/ (ngspice decks: compcal, mirror, refblk, jitter, comp; inc/ holds the core's surroundings that
+the command benches share) · scripts/ (Tcl: the command benches whole, ksupply, power, refstart and
+ktemp; runs.tcl, what they share; period.tcl, fit.tcl and calfig.tcl, the measurements) · tests/
+(tcltest; cases/ written here; faults/, planted bugs) · signoff/ (invaric.toml, the locked limits
+files, pending) · docs/ (review.md, the review table; cpu-time.md; temperature.md; failures/, one
+note per design failure) · Makefile · .ci/run.

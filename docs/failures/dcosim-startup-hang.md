@@ -38,3 +38,9 @@ on a stand-in deck that sleeps and on a short d_cosim deck, not on a real stall.
 Confirmed by the next complete CI run on a clean clone (commit 44494ef, 4134 s, on the CI machine):
 the kcal bench printed its figures at all four corners and no run timed out. Whether the watchdog had
 to restart a calibration there is not known: CI printed only the figures.
+
+Since the corners issue the calibration runs in the whole bench (scripts/whole.tcl), with the code-29
+runs started beside it. The watchdog there judges a stall against them: after 120 s, under 10 s of
+CPU while one of them has had five times as much, so that a healthy run on a loaded machine (CI ran 36
+ngspice runs on 8 cores, about a quarter of a core each) is not taken for a stall. Not tested on a
+real stall.

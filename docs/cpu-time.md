@@ -1,0 +1,56 @@
+# CPU time of CI's run
+
+From the run named below: each ngspice run's CPU seconds as the command benches print them
+(`cpu_s_NAME`, read from /proc while the run lives, so up to a second short), and signoff's own
+figures for the deck benches. CPU-minutes; one ngspice thread a run.
+
+Run: `.ci/run` on a clean clone of commit f0bd64d beside a copy of shared/, with an empty HOME, on this
+machine (8 cores), 2026-12-25: 44 minutes of wall time (signoff's spec check 2600 s, its fault check
+70 s), with one more ngspice run of `make ramp1ms` beside it for most of that time. Its verdict was
+SIGNOFF FAIL on the mismatch rows of compcal, whose samples the input-range measure voided (fixed in
+the commit after it); every other row's figure is in the README. The command benches' figures are CPU
+seconds; for the deck benches signoff prints none, so the table gives each run's wall time under CI's
+load (36 runs at once on 8 cores at its peak), which bounds its CPU time from above.
+
+| bench | run | tt | ss | ss_hot | ff |
+|---|---|---|---|---|---|
+| whole | cal (calibration from power-up, 100 pF on SENS, on to one SENS period after valid) | 13.2 | 13.7 | 13.4 | 11.8 |
+| whole | c000, c010, c022 (picked code) | 8.8 | 8.9 | 8.7 | 8.3 |
+| whole | c047, c068, c100 (picked code) | 13.4 | 12.3 | 12.8 | 12.4 |
+| whole | pre010, pre100 (code 29) | 7.8 | 8.4 | 8.6 | 7.5 |
+| whole | all | 43.2 | 43.3 | 43.5 | 39.9 |
+| ksupply | six runs (code 29, 1.62 / 1.80 / 1.98 V, 10 and 100 pF) | 23.6 | 26.1 | 26.4 | 22.4 |
+| refstart | fast and slow ramps | 1.5 | 1.4 | 1.1 | 1.2 |
+| refstart | fast ramp alone (ref_startup_fast; the fault reruns it) | 1.0 | 1.2 | 1.1 | 1.3 |
+| power | p047 | 2.4 | | | |
+| compcal | one run (wall under load) | 0.8 | 0.8 | 0.8 | 0.7 |
+| compcal | 30 mismatch samples at tt (wall under load, summed) | 62 | | | |
+| mirror | one run (wall under load) | 0.2 | 0.2 | 0.5 | 0.2 |
+| mirror | 30 mismatch samples at tt (wall under load, summed) | 6.0 | | | |
+| refblk | 30 mismatch samples at tt (wall under load, summed) | 11.0 | | | |
+| jitter | one run (.noise, wall) | 0.05 | 0.02 | 0.03 | 0.03 |
+
+In all about 170 CPU-minutes for whole, 98 for ksupply, 11 for refstart and its fault, and at most 85
+for the deck benches: about 365 at most, 45 minutes on 8 cores if every core is busy throughout, and the
+run took 44. On 2 cores the same work would take about three hours, past CI's 120 minutes: a machine
+of 2 cores needs the whole bench's fixed-code runs cut first (the code-29 pair duplicates ksupply's
+1.80 V pair at tt; 80 us of settling is more than the 0 to 22 pF runs need).
+
+## The longest chain
+
+The whole bench at ss: the calibration from power-up with 100 pF on SENS (823.5 CPU-s, 13.7
+CPU-minutes: valid at 661.2 us of simulated time, then one SENS period of 125.9 us), then the picked
+code's 100 pF run, started at valid (286.9 CPU-s, 4.8 minutes): 18.5 CPU-minutes end to end. Under CI's
+load the four calibrations had all reached valid about 32 minutes into the run, and their 100 pF runs
+were still going 7 minutes later: the chain took nearly the whole 44 minutes. With a free core for each
+of its two runs it would take the 18.5.
+
+## Levers, each measured before it was relied on
+
+| lever | measured on | result |
+|---|---|---|
+| the bench clock as a d_source on the logic's side, in place of an analog 8 MHz PULSE | a fixed-code deck (review of the first cut, part 4 of the corners issue) | 152 s against 685 s for the same period (62.9775 against 62.9776 us) |
+| largest step 10 ns | the same deck, 2.5 to 120 ns (part 4 of the corners issue) | 10 ns within 0.0003 % of 2.5 ns; 30 ns moves the period 0.027 % |
+| chgtol 1e-16, trtol 1, gear | the whole bench's code-29 decks at tt (10 pF) and 1.98 V / 100 pF (docs/failures/runt-set-pulse-at-slow-ramps.md) | no OUT edge without its pulse; 18 % (trtol) and 4 % (gear) more points; periods within 0.01 % |
+| two periods after 80 us, stopped at the third edge, in place of five edges from the start | 100 pF, code 30, tt (this repository's tree of 2026-12-25) | first period after 80 us 125.98234 us, the next two 125.98253 and 125.98254 (0.00015 %); 212 CPU-s against about 300 |
+| compcal (0.5 ns step over 37 us, two comparators) in place of comp (0.25 ns over 71.5 us, twelve) for the comparator rows | tt: dtd_r6 29.28 against 28.72 ns on the old bench; 33.04 / 31.20 / 36.92 at ss / ss_hot / ff against 32.2 / 30.36 / 36.84 | under a CPU-minute against about 30 |
