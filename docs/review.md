@@ -14,8 +14,8 @@ the run; runs at other corners than those named were not made for that line.
 | R3 DNL at the MSB | binary MSB transition DNL stretches the search bracket | ivr_mirror: 7 thermometer segments of 8 units + 3 binary bits, unit W=2 L=16 (32 um2), each unit its own device; the mirror bench prints dnl_max_step and monotonic over all 64 codes: 0.0102, 1 at tt (nominal); 0.05 to 0.14 over tt_mm seeds 1 to 8 (helper's scratch runs of the same bench) | built; the model's 30 mismatch samples are pending (model) |
 | R4 REF-side capacitance | the on gate's channel, junction and route counted as reference | ivr_switch: DUM channel identical to REF's; kcal at each corner | built; kcal: K 1.1902 (tt), 1.1879 (ss), 1.1883 (ss_hot), 1.1894 us/pF (ff), linearity 0.036 to 0.135 %, schematic, signoff sim on commit c516854 (the extra OUT edges were the simulator's time steps: docs/failures/runt-set-pulse-at-slow-ramps.md); the extracted check waits for the drawn core |
 | R5 hi comparator input range | at ss_hot TS at 1.25 V + overshoot leaves the lvt pair's range | ivr_comp: pfet_01v8_lvt loads; the comp bench prints inrange_ok at ss_hot | own row comp_inrange (ss_hot): inrange_ok = 1 at ss_hot, ss and ff, schematic, signoff sim of benches/comp.sp on commits 0eb4105 and c516854 (the comparator is unchanged between them); 1 at tt in the helper's run |
-| R6 delay between calibration ramps | t_d(12.3 pF) - t_d(2.3 pF) moves the calibrated slope | the comp bench prints td at the 2.3, 5.6, 12.3, 15.6, 105.6 pF ramps and dtd_r6_ns = 4 (t_d(12.3) - t_d(2.3)); own row comp_r6 <= 30 ns | open: 32.2 (ss), 30.36 (ss_hot), 36.84 ns (ff), schematic, signoff sim; 28.7 at tt in the helper's run; pending. The effect it guards is inside K: kcal's K is 1.1879 to 1.1902 us/pF at the four corners (signoff sim on commit c516854) |
-| R7 wait from a good supply | rst_n on an RC with a 1 ms ramp; a time-out latched | ivr_cal: rst_n is the system's power-on reset; a missing first edge restarts the wait. `make ramp1ms` runs the whole bench with a 1 ms ramp and rst_n 10 us after VDD reaches 1.62 V | built: `make ramp1ms` ran to the end at tt: valid = 1, cal_err = 0, code 30, K 1.1939 us/pF from the confirming trial, t_valid_us 752.85 (valid after VDD reaches 90 %), first SENS period after valid 62.98 us at 47 pF (schematic, signoff sim on commit c516854, 57 CPU-minutes); the 10 us ramp's whole bench at tt on the same tree gave code 30, K 1.1941, t_valid_us 744.6 |
+| R6 delay between calibration ramps | t_d(12.3 pF) - t_d(2.3 pF) moves the calibrated slope | the comp bench prints td at the 2.3, 5.6, 12.3, 15.6, 105.6 pF ramps and dtd_r6_ns = 4 (t_d(12.3) - t_d(2.3)); own row comp_r6 <= 30 ns | open: 32.2 (ss), 30.36 (ss_hot), 36.84 ns (ff), schematic, signoff sim; 28.7 at tt in the helper's run; pending. The effect it guards is inside K: kcal's K is 1.1879 to 1.1902 us/pF at the four corners (signoff sim on commit c516854). Since the corners issue: the compcal bench (each comparator with its latch), 29.28 (tt), 33.04 (ss), 31.20 (ss_hot), 36.92 ns (ff), CI run on f0bd64d; four attempts recorded in docs/failures/comp-r6-attempts.md, none kept; K after calibration is met at every corner |
+| R7 wait from a good supply | rst_n on an RC with a 1 ms ramp; a time-out latched | ivr_cal: rst_n is the system's power-on reset; a missing first edge restarts the wait. `make ramp1ms` runs the whole bench with a 1 ms ramp and rst_n 10 us after VDD reaches 1.62 V | built: `make ramp1ms` ran to the end at tt: valid = 1, cal_err = 0, code 30, K 1.1939 us/pF from the confirming trial, t_valid_us 752.85 (valid after VDD reaches 90 %), first SENS period after valid 62.98 us at 47 pF (schematic, signoff sim on commit c516854, 57 CPU-minutes); the 10 us ramp's whole bench at tt on the same tree gave code 30, K 1.1941, t_valid_us 744.6. With the corners issue's logic (REF counted on falling edges): `make ramp1ms` reached valid with code 30 at tt, then signoff stopped the bench at its 60-minute limit while CI shared the machine; see the closing note for the rerun |
 | R8 ladder tap noise | ~1.8 mV rms on 50 fF taps | ivr_ladder: 45 x 45 um MIM (~4.1 pF) on each tap; the jitter bench prints the ladder's share | built; the jitter bench prints the ladder's share: 18 % (tt) of sigma_v^2 for the vh tap, 0.77 mV rms; jitter 665 ns at tt against the stretch 100 ns (CI run on commit a016d35, with the ladder at 2 Iref into half the resistance; 16 %, 0.69 mV and 630 ns with the first cut's ladder, signoff run on commit 0515e4a) |
 | R9 poly resistors silent in .noise | the jitter estimate leaves out the ladder and Rref | `set enable_noisy_r` in signoff/invaric.toml [spice] init; the jitter bench prints a non-zero ladder share | built: the tap contributions are non-zero (0.48 to 0.89 mV rms over the corners, CI run on commit a016d35) |
 | R10 planted trim fault that cannot fail | an MSB array one unit short moves the code, not K | the fault is two segments on one trim line | not built yet: needs the model (pending: fault-mirror-segments) |
@@ -31,6 +31,6 @@ the run; runs at other corners than those named were not made for that line.
 | Q7 mismatch where m= shares a draw | the ladder's 192-unit array, the reference's P1c, P2c, P2, Mv arrays were one unit's draw each | each m=N array also carries mult=N, which the kit's models use only in their mismatch terms (/sqrt(l w mult)): one draw with the spread of N units' sum, for an array's current the same distribution as N separate devices; cells/ivr_ref.spice says why | built; the refblk mismatch run (30 seeds, tt) shows the ladder's current spread at 4.0 % sigma, from the single vbn diode M1 against its copy Mv that sets vbp's current (ref_window_mm, pending) |
 | Q8 README | the README said where signoff comes from | README: signoff is the project's sign-off command | fixed |
 | Q9 power-up at 100 pF | valid at 798.85 us at ss with 100 pF from 0 V | the whole bench calibrates with 100 pF on SENS from 0 V (its default); ivr_cal counts REF between falling and DUM between rising OUT edges, so no whole period is discarded after a switch; own row valid_time_tr <= 720 us | fixed: 661.2 us at ss (100 pF from 0 V), 600.6 us at tt (47 pF), codes unchanged (schematic, signoff sim); docs/failures/power-up-at-100pf.md |
-| B1 CI's time | the calibration co-simulation with an analog 8 MHz PULSE clock took about 37 CPU-minutes a corner | the clock is a d_source on the logic's side (scripts/whole.tcl writes its stimulus); the code-29 runs start beside the calibration, the picked code's six at valid; every fixed-code run stops at its fifth rising edge; ksupply's six runs side by side; compcal (under a CPU-minute) carries the comparator rows in place of the 30-minute comp bench | built: whole at tt 36 CPU-minutes in all, its chain 11.3 (calibration) + 5.0 (100 pF) minutes; docs/cpu-time.md |
+| B1 CI's time | the calibration co-simulation with an analog 8 MHz PULSE clock took about 37 CPU-minutes a corner | the clock is a d_source on the logic's side (scripts/whole.tcl writes its stimulus); the code-29 runs start beside the calibration, the picked code's six at valid; every fixed-code run stops at its fifth rising edge; ksupply's six runs side by side; compcal (under a CPU-minute) carries the comparator rows in place of the 30-minute comp bench | built: `.ci/run` on a clean clone of f0bd64d took 44 minutes on 8 cores; the whole bench 40 to 44 CPU-minutes a corner, its chain at ss 13.7 (calibration) + 4.8 (100 pF) CPU-minutes; docs/cpu-time.md |
 | B2 power-up at 100 pF | as Q9 | as Q9 | as Q9 |
 | B5 refstart's loads and its fault | real loads make the two-copy deck heavy, and the fault reruns it | two runs side by side; the fault aims at ref_startup_fast (the 10 us ramp alone, 70 CPU-s at ss_hot) | built |
