@@ -29,12 +29,13 @@ the system's power-on reset, high only once VDD >= 1.62 V), VALID, CAL_ERR, TRIM
 Schematic view (no layout is drawn yet), every analog block as transistors, the calibration logic
 acting in ngspice through Icarus. Each figure names the run that made it.
 
-"CI" below is `.ci/run` on a clean clone of commit f0bd64d beside a copy of shared/ (empty HOME, this
-machine, 2026-12-25, 44 minutes; `signoff run signoff/invaric.toml` as `make test` runs it). That run
-ended SIGNOFF FAIL on one bench fault, since mended: under mismatch the compcal bench's input-range
-measure found nothing in 25 of 30 samples and voided them. The compcal mismatch figures come from
-`signoff sim ... compcal --samples 30` on the mended bench (the next commit). The planted start-up fault
-(tests/faults/startup_gate_wrong_node.patch, on the 10 us ramp's row) was caught (faults: 1 of 1).
+"CI" below is `.ci/run` on a clean clone of commit ff4eb17 beside a copy of shared/ (empty HOME, this
+machine, 2026-12-25; `signoff run signoff/invaric.toml` as `make test` runs it): SIGNOFF OPEN, every
+failed item on the pending list, "21 passed, 0 failed", 57 minutes of wall time with one more long
+ngspice run (`make ramp1ms`) beside it. The clean-clone run of f0bd64d before it (44 minutes) gave the
+same figure for every row it measured; it failed on the compcal bench's mismatch samples, mended in
+b2258ae. The planted start-up fault (tests/faults/startup_gate_wrong_node.patch, on the 10 us ramp's
+row) was caught in both (faults: 1 of 1).
 
 | row | figure | limit | tt | ss | ss_hot | ff | status |
 |---|---|---|---|---|---|---|---|
@@ -56,8 +57,8 @@ measure found nothing in 25 of 30 samples and voided them. The compcal mismatch 
 | mirror_dnl, mirror_monotonic (own, R3) | mirror.dnl_max_step; monotonic | <= 0.35; 1 | 0.010; 1 | 0.015; 1 | 0.007; 1 | 0.009; 1 | met (CI) |
 | mirror_dnl_mm, mirror_monotonic_mm (own) | 30 seeds at tt | <= 0.35; 1 | 0.057 ... 0.246; all 1 | | | | met (CI) |
 | ref_window_mm (own) | refblk.vwin_mv, 30 seeds at tt | 270 ... 330 mV | 267.4 ... 312.8 | | | | pending: 2 of 30 under (CI) |
-| comp_offset_hi_mm, comp_offset_lo_mm (own) | compcal offsets, 30 seeds at tt | +-10 mV | -19.1 ... +21.1; -13.4 ... +19.0 | | | | pending: 8 of 30 outside each (signoff sim) |
-| comp_r6_mm (own) | compcal.dtd_r6_ns, 30 seeds at tt | <= 30 ns | -853 ... +1699 | | | | pending: the offsets' Vos / S (signoff sim) |
+| comp_offset_hi_mm, comp_offset_lo_mm (own) | compcal offsets, 30 seeds at tt | +-10 mV | -19.1 ... +21.1; -13.4 ... +19.0 | | | | pending: 8 of 30 outside each (CI) |
+| comp_r6_mm (own) | compcal.dtd_r6_ns, 30 seeds at tt | <= 30 ns | -853 ... +1699 | | | | pending: the offsets' Vos / S (CI) |
 | jitter (stretch) | jitter.sigma_ns, from .noise | <= 100 ns | 665 | (675, voided) | 768 | 700 | missed, gates nothing; at ss ngspice reports a sqrt error (pending) (CI) |
 
 Not built yet, and so in signoff/pending: the model, agree, rtl and flow rows, the drawn core, three of

@@ -7,8 +7,9 @@ figures for the deck benches. CPU-minutes; one ngspice thread a run.
 Run: `.ci/run` on a clean clone of commit f0bd64d beside a copy of shared/, with an empty HOME, on this
 machine (8 cores), 2026-12-25: 44 minutes of wall time (signoff's spec check 2600 s, its fault check
 70 s), with one more ngspice run of `make ramp1ms` beside it for most of that time. Its verdict was
-SIGNOFF FAIL on the mismatch rows of compcal, whose samples the input-range measure voided (fixed in
-the commit after it); every other row's figure is in the README. The command benches' figures are CPU
+SIGNOFF FAIL on the mismatch rows of compcal, whose samples the input-range measure voided (mended in
+b2258ae). The clean-clone run of ff4eb17 (green, SIGNOFF OPEN) took 57 minutes with `make ramp1ms`
+beside it for all of its length: signoff's spec check 3328 s, its fault check 86 s. The command benches' figures are CPU
 seconds; for the deck benches signoff prints none, so the table gives each run's wall time under CI's
 load (36 runs at once on 8 cores at its peak), which bounds its CPU time from above.
 
