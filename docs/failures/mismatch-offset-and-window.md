@@ -1,0 +1,26 @@
+# Under mismatch: comparator offsets of up to 21 mV, and a window spread of 4 %
+
+Seen (own rows of part 3 of the corners issue, 30 fixed seeds at tt, schematic, the clean-clone CI run
+on commit ff4eb17):
+- compcal: the hi comparator's offset spans -19.07 ... +21.08 mV, the lo one's -13.41 ... +18.96 mV,
+  8 of 30 outside +-10 mV each (comp_offset_hi_mm, comp_offset_lo_mm). Nominal offsets are under
+  0.2 mV at every corner.
+- refblk: the window VH - VL spans 267.4 ... 312.8 mV (290.5 nominal), 2 of 30 under 270
+  (ref_window_mm); VL spreads with about 30 mV sigma.
+
+Why they matter: both comparators' offsets and the window's spread change K by their share of the
+window (20 mV is 7 %). Calibration takes that out, but only while the trim can reach it on top of Rw's
+silicon spread: m = 0.74 ... 1.29 is needed there (design review R2) and 0.698 ... 1.354 is built, a
+margin of about 5 %. VL's spread also eats the 2Io sink's headroom at ss (VL 0.63 V nominal).
+
+Causes:
+- ivr_comp: the input pair is W=5 L=0.5 (2.5 um2 each) and its lvt loads W=1 L=0.5 (0.5 um2 each);
+  the loads' mismatch, referred to the input, dominates.
+- ivr_ref: vbp's current (which feeds the ladder and every Io unit) is set by the vbn diode M1, a
+  single W=2 L=4 device, against its 4-unit copy Mv. Its spread (ivbp 4.0 % sigma against Iref's
+  1.9 %) reaches the window; K itself does not see it, since the Io arrays hang on the same vbp.
+
+Fix: not made yet; both rows stay pending. ivr_comp is to be sized before it is drawn (part 5): larger
+pair and loads, against R6, whose figure grows with the first stage's output capacitance
+(comp-r6-attempts.md). ivr_ref: M1 and Mv as composites of identical units (series and parallel, so
+that vbn and the ratios to the other vbn mirrors stay), before ivr_ref is drawn.
