@@ -15,7 +15,7 @@ the run; runs at other corners than those named were not made for that line.
 | R4 REF-side capacitance | the on gate's channel, junction and route counted as reference | ivr_switch: DUM channel identical to REF's; kcal at each corner | built; kcal: K 1.1902 (tt), 1.1879 (ss), 1.1883 (ss_hot), 1.1894 us/pF (ff), linearity 0.036 to 0.135 %, schematic, signoff sim on commit c516854 (the extra OUT edges were the simulator's time steps: docs/failures/runt-set-pulse-at-slow-ramps.md); the extracted check waits for the drawn core |
 | R5 hi comparator input range | at ss_hot TS at 1.25 V + overshoot leaves the lvt pair's range | ivr_comp: pfet_01v8_lvt loads; the comp bench prints inrange_ok at ss_hot | own row comp_inrange (ss_hot): inrange_ok = 1 at ss_hot, ss and ff, schematic, signoff sim of benches/comp.sp on commits 0eb4105 and c516854 (the comparator is unchanged between them); 1 at tt in the helper's run |
 | R6 delay between calibration ramps | t_d(12.3 pF) - t_d(2.3 pF) moves the calibrated slope | the comp bench prints td at the 2.3, 5.6, 12.3, 15.6, 105.6 pF ramps and dtd_r6_ns = 4 (t_d(12.3) - t_d(2.3)); own row comp_r6 <= 30 ns | open: 32.2 (ss), 30.36 (ss_hot), 36.84 ns (ff), schematic, signoff sim; 28.7 at tt in the helper's run; pending. The effect it guards is inside K: kcal's K is 1.1879 to 1.1902 us/pF at the four corners (signoff sim on commit c516854). Since the corners issue: the compcal bench (each comparator with its latch), 29.28 (tt), 33.04 (ss), 31.20 (ss_hot), 36.92 ns (ff), CI run on f0bd64d; four attempts recorded in docs/failures/comp-r6-attempts.md, none kept; K after calibration is met at every corner |
-| R7 wait from a good supply | rst_n on an RC with a 1 ms ramp; a time-out latched | ivr_cal: rst_n is the system's power-on reset; a missing first edge restarts the wait. `make ramp1ms` runs the whole bench with a 1 ms ramp and rst_n 10 us after VDD reaches 1.62 V | built: `make ramp1ms` ran to the end at tt: valid = 1, cal_err = 0, code 30, K 1.1939 us/pF from the confirming trial, t_valid_us 752.85 (valid after VDD reaches 90 %), first SENS period after valid 62.98 us at 47 pF (schematic, signoff sim on commit c516854, 57 CPU-minutes); the 10 us ramp's whole bench at tt on the same tree gave code 30, K 1.1941, t_valid_us 744.6. With the corners issue's logic (REF counted on falling edges): `make ramp1ms` reached valid with code 30 at tt, then signoff stopped the bench at its 60-minute limit while CI shared the machine; see the closing note for the rerun |
+| R7 wait from a good supply | rst_n on an RC with a 1 ms ramp; a time-out latched | ivr_cal: rst_n is the system's power-on reset; a missing first edge restarts the wait. `make ramp1ms` runs the whole bench with a 1 ms ramp and rst_n 10 us after VDD reaches 1.62 V | built: `make ramp1ms` ran to the end at tt: valid = 1, cal_err = 0, code 30, K 1.1939 us/pF from the confirming trial, t_valid_us 752.85 (valid after VDD reaches 90 %), first SENS period after valid 62.98 us at 47 pF (schematic, signoff sim on commit c516854, 57 CPU-minutes); the 10 us ramp's whole bench at tt on the same tree gave code 30, K 1.1941, t_valid_us 744.6. With the corners issue's logic (REF counted on falling edges) and 100 pF on SENS from 0 V: `make ramp1ms` at tt (signoff sim on commit b2258ae's tree, schematic, 30.8 CPU-minutes of calibration) ran to the end: valid = 1, cal_err = 0, code 30, K 1.1934 us/pF, valid 666.1 us after VDD reached 90 %, k_cal 1.1892, no OUT edge without its pulse; a first try stopped at signoff's 60-minute limit while CI shared the machine, and the whole bench now has 90 |
 | R8 ladder tap noise | ~1.8 mV rms on 50 fF taps | ivr_ladder: 45 x 45 um MIM (~4.1 pF) on each tap; the jitter bench prints the ladder's share | built; the jitter bench prints the ladder's share: 18 % (tt) of sigma_v^2 for the vh tap, 0.77 mV rms; jitter 665 ns at tt against the stretch 100 ns (CI run on commit a016d35, with the ladder at 2 Iref into half the resistance; 16 %, 0.69 mV and 630 ns with the first cut's ladder, signoff run on commit 0515e4a) |
 | R9 poly resistors silent in .noise | the jitter estimate leaves out the ladder and Rref | `set enable_noisy_r` in signoff/invaric.toml [spice] init; the jitter bench prints a non-zero ladder share | built: the tap contributions are non-zero (0.48 to 0.89 mV rms over the corners, CI run on commit a016d35) |
 | R10 planted trim fault that cannot fail | an MSB array one unit short moves the code, not K | the fault is two segments on one trim line | not built yet: needs the model (pending: fault-mirror-segments) |
