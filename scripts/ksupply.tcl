@@ -25,11 +25,10 @@ runs::print_cpu
 set unpulsed 0
 foreach tag {162 180 198} {
     set v [expr {$tag / 100.0}]
-    if {[catch {runs::fixed_result s${tag}_010 $v} r10] || [catch {runs::fixed_result s${tag}_100 $v} r100]} {
-        puts stderr "ksupply: [expr {[info exists r100] ? $r100 : $r10}]"; exit 1
-    }
+    set r10 [runs::result s${tag}_010 $v]
+    set r100 [runs::result s${tag}_100 $v]
     incr unpulsed [expr {[lindex $r10 1] + [lindex $r100 1]}]
-    set k($tag) [expr {([lindex $r100 0] - [lindex $r10 0]) / 90e-12 * 1e-6}]
+    set k($tag) [runs::k_us_per_pf [lindex $r10 0] [lindex $r100 0]]
     puts [format "k_us_per_pf_%s = %.5f" $tag $k($tag)]
     # the force gate's drop and the window, averaged over the last two periods at 10 pF
     set d [lindex $r10 2]

@@ -53,10 +53,8 @@ foreach {tag t} {27 27 85 85 m20 -20} {
 runs::wait_all
 runs::print_cpu
 foreach tag {27 85 m20} {
-    if {[catch {runs::fixed_result t${tag}_010 $vdd} a] || [catch {runs::fixed_result t${tag}_100 $vdd} b]} {
-        puts stderr "ktemp: [expr {[info exists b] ? $b : $a}]"; exit 1
-    }
-    set k($tag) [expr {([lindex $b 0] - [lindex $a 0]) / 90e-12 * 1e-6}]
+    set k($tag) [runs::k_us_per_pf [lindex [runs::result t${tag}_010 $vdd] 0] \
+                     [lindex [runs::result t${tag}_100 $vdd] 0]]
     puts [format "k_%s_us_per_pf = %.5f" $tag $k($tag)]
 }
 puts "code = $code"

@@ -10,8 +10,7 @@ runs::fixed_deck p047 29 47e-12 $vdd {vsup#branch vdd}
 runs::launch p047
 runs::wait_all
 runs::print_cpu
-if {[catch {runs::fixed_result p047 $vdd} r]} { puts stderr "power: $r"; exit 1 }
-lassign $r tp nb d edges
+lassign [runs::result p047 $vdd] tp nb d edges
 set t [period::column $d time]
 set i [period::column $d vsup#branch]
 set v [period::column $d vdd]

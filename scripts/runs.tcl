@@ -7,6 +7,7 @@ namespace eval runs {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable live [dict create]   ;# name -> pid of each run still going
     variable cpu  [dict create]   ;# name -> CPU seconds, last read while it ran
+    variable bench ""             ;# the bench's name, for its messages (runs::enter)
 }
 
 # a SPICE number (47p, 1.5m, 10u, 1e-6) as a double
@@ -29,6 +30,7 @@ proc runs::param {name default} {
 
 # checks the environment, enters the run folder; returns the corner's VDD
 proc runs::enter {bench} {
+    set runs::bench $bench
     foreach v {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
         if {![info exists ::env($v)]} { puts stderr "$bench: $v is not set"; exit 2 }
     }
@@ -148,3 +150,12 @@ proc runs::fixed_result {name vdd} {
                  [period::column $d xcore.r] $half] nb
     return [list [period::mean [period::periods [lrange $e end-2 end]]] $nb $d [lrange $e end-2 end]]
 }
+
+# runs::fixed_result, or the bench's message and exit 1 when the record can't be measured
+proc runs::result {name vdd} {
+    if {[catch {runs::fixed_result $name $vdd} r]} { puts stderr "$runs::bench: $r"; exit 1 }
+    return $r
+}
+
+# K in us/pF from the periods (s) at 10 and 100 pF
+proc runs::k_us_per_pf {t10 t100} { return [expr {($t100 - $t10) / 90e-12 * 1e-6}] }

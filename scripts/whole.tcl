@@ -166,7 +166,7 @@ puts [format "k_sens_us_per_pf = %.5f" [expr {($ts - [dict get $r t_dum]) / $cse
 # each fixed-code run: its two periods after 80 us, and its edges without a cause
 set unpulsed [dict get $r unpulsed]
 foreach name {c000 c010 c022 c047 c068 c100 pre010 pre100} {
-    if {[catch {runs::fixed_result $name $vdd} res]} { puts stderr "whole: $res"; exit 1 }
+    set res [runs::result $name $vdd]
     set T($name) [lindex $res 0]
     incr unpulsed [lindex $res 1]
 }
@@ -178,5 +178,5 @@ foreach x $xs y $ys { puts [format "t_%03dpf_us = %.4f" $x $y] }
 puts [format "k_cal_us_per_pf = %.5f" [dict get $line slope]]
 puts [format "lin_pct_fs = %.4f" [expr {abs([dict get $line worst]) / [lindex $ys end] * 100}]]
 puts [format "t0_us = %.4f" [expr {$T(c000) * 1e6}]]
-puts [format "k_pretrim_us_per_pf = %.5f" [expr {($T(pre100) - $T(pre010)) * 1e6 / 90.0}]]
+puts [format "k_pretrim_us_per_pf = %.5f" [runs::k_us_per_pf $T(pre010) $T(pre100)]]
 puts "unpulsed_edges = $unpulsed"
