@@ -74,10 +74,11 @@ proc settle {name} {
         foreach ti $t x [period::column $d $c] { if {$ti >= $tend - 20e-6} { set s [expr {$s + $x}]; incr n } }
         dict set fin $c [expr {$s / $n}]
     }
+    set finals [lmap c {iref io v(vl) v(vh)} {dict get $fin $c}]
     if {[dict get $fin iref] < 50e-9} {
         # a reference that never starts is a measured failure, not a broken run: 1e6 us fails the row
         puts stderr "refstart: $name: no current at the end (Iref [expr {[dict get $fin iref] * 1e9}] nA): never settled"
-        return [list 1e6 {*}[lmap c {iref io v(vl) v(vh)} {dict get $fin $c}]]
+        return [list 1e6 {*}$finals]
     }
     set t90 [lindex [period::crossings $t [period::column $d v(vdd)] [expr {0.9 * [dict get $fin v(vdd)]}] rise] 0]
     if {$t90 eq ""} { error "$name: VDD never reached 90 %" }
@@ -90,9 +91,9 @@ proc settle {name} {
     }
     if {$last > $tend - 40e-6} {
         puts stderr "refstart: $name: still outside 1 % within 40 us of the end: never settled"
-        return [list 1e6 {*}[lmap c {iref io v(vl) v(vh)} {dict get $fin $c}]]
+        return [list 1e6 {*}$finals]
     }
-    return [list [expr {($last - $t90) * 1e6}] [dict get $fin iref] [dict get $fin io] [dict get $fin v(vl)] [dict get $fin v(vh)]]
+    return [list [expr {($last - $t90) * 1e6}] {*}$finals]
 }
 set worst 0
 foreach name [expr {$slow ? {fast slow} : {fast}}] {
