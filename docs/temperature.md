@@ -1,7 +1,7 @@
 # K after calibration against temperature
 
 For the datasheet (review of the first cut, Q5). Figures from the ktemp bench (`make ktemp`,
-scripts/ktemp.tcl), schematic, `signoff sim` at tt on this repository's tree of 2026-12-25.
+scripts/ktemp.tcl), schematic, `signoff sim` at tt on commit 27fd183 (`make ktemp`).
 
 K = 2 Rw / m: the window resistor sets K, and the start-up calibration picks m at the temperature it
 runs at. Rw is res_xhigh_po, whose body the kit's model text gives a temperature coefficient
@@ -17,11 +17,11 @@ tt, 27 C (code 30, whole bench):
 
 | temperature | K (us/pF) | against 27 C |
 |---|---|---|
-| -20 C | 1.3360 | +12.3 % |
-| 27 C | 1.1898 | |
-| 85 C | 1.0304 | -13.4 % |
+| -20 C | 1.3361 | +12.3 % |
+| 27 C | 1.1897 | |
+| 85 C | 1.0302 | -13.4 % |
 
-The mean slope over -20 ... 85 C is -0.245 %/K: one calibration holds K within 2 % only within about
+The mean slope over -20 ... 85 C is -0.2449 %/K: one calibration holds K within 2 % only within about
 8 K of the temperature it ran at. (Review Q5 quoted -7.6 % at 85 C from a stand-in with tc1 =
 -1.47e-3, the model text's first term alone.)
 
