@@ -3,9 +3,11 @@ invaric compcal: each comparator with its latch at the calibration ramps: offset
 * hi comparator (inp = TS rising through vh, inn = vh) and one lo comparator (inp = vl, inn = TS falling
 * through vl), each with its real next stage, the SR latch (on s, on r), the latch's outputs loaded by
 * 30 fF as in the core. Each comparator sees, on the same devices, in turn:
-*   0 ... 20 us  a slow ramp through its threshold, 3 mV/us from 30 mV away (wide enough for a mismatch
-*                sample's offset): offset = inp - inn when its output crosses VDD/2 (its lag, about
-*                40 ns at this slope, adds about 0.1 mV)
+*   0 ... 20 us  45 mV below its threshold until 2 us (the start pulse and the bias are over by then),
+*                then a slow ramp through it, 5 mV/us to 45 mV above (wide enough for a mismatch
+*                sample's offset: the drawn comparators gave -29 mV at 3 mV/us from 30 mV, which fired
+*                during the start pulse): offset = inp - inn when its output crosses VDD/2 (its lag,
+*                about 60 ns on the drawn comparator, adds about 0.3 mV at this slope)
 *   21 us        back 0.3 V (the window), then the ramp of the DUM channel (2.3 pF at 0.5 uA, 0.217 V/us)
 *   27 us        back 0.3 V, then the REF channel's ramp (12.3 pF, 0.041 V/us)
 * Delay: from the input crossing its threshold to the output crossing VDD/2. Design review R6:
@@ -45,7 +47,7 @@ RRST rst0 rst 1k
 
 * ---- hi: TS = vh + offset ramp, then the two calibration ramps (relative to vh)
 VH vh vhref 0
-VTSH tsh vhref PWL(0 -30m 20u 30m {t1} 30m {t1+0.1u} {-dwin} {tx1} 0 {tx1+dov/s23} {dov}
+VTSH tsh vhref PWL(0 -45m 2u -45m 20u 45m {t1} 45m {t1+0.1u} {-dwin} {tx1} 0 {tx1+dov/s23} {dov}
 + {t2} {dov} {t2+0.1u} {-dwin} {tx2} 0 {tx2+dov/s123} {dov})
 XBH vdd 0 nbh vbnsrc
 RTSH tsh tshi 1k
@@ -56,7 +58,7 @@ CQBH qbh 0 30f
 
 * ---- lo: TS = vl - offset ramp, then the two ramps falling through vl
 VL vl vlref 0
-VTSL tsl vlref PWL(0 30m 20u -30m {t1} -30m {t1+0.1u} {dwin} {tx1} 0 {tx1+dov/s23} {-dov}
+VTSL tsl vlref PWL(0 45m 2u 45m 20u -45m {t1} -45m {t1+0.1u} {dwin} {tx1} 0 {tx1+dov/s23} {-dov}
 + {t2} {-dov} {t2+0.1u} {dwin} {tx2} 0 {tx2+dov/s123} {-dov})
 XBL vdd 0 nbl vbnsrc
 RTSL tsl tslo 1k

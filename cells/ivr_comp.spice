@@ -71,17 +71,5 @@ XM12 z2 z  VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps
 * ---- output inverter: rail-to-rail into ~5 fF (latch NOR input + wire) ----
 XM13 out z2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XM14 out z2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* --- wire loads (schematic estimate; left out of LVS) ---
-CW1  tail VSS 1f
-CW2  d1   VSS 2f
-CW3  x    VSS 1f
-CW4  n5   VSS 1f
-CW5  y    VSS 1f
-CW6  z    VSS 1f
-CW7  zl   VSS 1f
-CW8  z2   VSS 1f
-CW9  vp   VSS 2f
-CW10 s5   VSS 1f
-CW11 s6   VSS 1f
-CW12 s10  VSS 1f
+* wire loads: none here; the drawn cell's extraction (build/gds, make layout) gives them
 .ends ivr_comp

@@ -28,11 +28,5 @@ XN3  c   a   VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 p
 * qb driver: same as the q driver
 XP4  qb  c   VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XN4  qb  c   VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* --- wire loads (schematic estimate; left out of LVS) ---
-CW1 qi  VSS 2f
-CW2 qbi VSS 2f
-CW3 a   VSS 2f
-CW4 c   VSS 2f
-CW5 pa  VSS 1f
-CW6 pb  VSS 1f
+* wire loads: none here; the drawn cell's extraction (build/gds, make layout) gives them
 .ends ivr_latch

@@ -401,10 +401,5 @@ XNB_a nsa ncp VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=16 ad=1.16 as=1.16 pd=8.58 p
 XNT_b isink ncp nsb VSS sky130_fd_pr__nfet_01v8 W=160 L=2 ad=46.4 as=46.4 pd=320.6 ps=320.6 ; output top b (cascode)
 XNB_b nsb ncp VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; output bottom unit b
 
-* --- wire loads (schematic estimate; left out of LVS) ---
-CW_io io VSS 100f
-CW_isink isink VSS 50f
-CW_vbp vbp VSS 100f
-CW_vbpc vbpc VSS 100f
-CW_ncp ncp VSS 30f
+* wire loads: none here; the drawn cell's extraction (build/gds, make layout) gives them
 .ends ivr_mirror

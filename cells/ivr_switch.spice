@@ -52,15 +52,7 @@ XSDN ts sel_dum dum VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.35 ad=0.24 as=0.2
 XSDP ts selb_dum dum VDD sky130_fd_pr__pfet_01v8_lvt W=1.68 L=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
 * --- Cint: 31.5 x 31.5 um of MIM, 2.0 pF (2 fF/um2); top plate (c0) on tn
 XCINT tn VSS sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
-* --- wire loads (schematic estimate; left out of LVS) ---
-* tn: route along the three force gates and Cint's bottom-plate side; ts: the three sense gates to
-* the two comparators; each pin: its route to the pad side.
-CWTN tn VSS 30f
-CWTS ts VSS 15f
-CWIS isink VSS 10f
-CWSE sens VSS 10f
-CWRE ref VSS 10f
-CWDU dum VSS 10f
+* wire loads: none here; the drawn cell's extraction (build/gds, make layout) gives them
 .ends ivr_switch
 
 * Local gate-drive inverter for a channel select (minimum-size: it drives two small gates).

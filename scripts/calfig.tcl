@@ -1,5 +1,6 @@
 # calfig.tcl: reading a calibration record (wrdata of the calib.inc circuit) -- the logic's flags and
-# code, the periods of its confirming trial, and the OUT edges that have no s or r pulse before them.
+# code, the periods of its confirming trial, and the OUT edges that have no s or r pulse before them
+# (each signal against half of VDD at that moment, so that the supply's ramp counts right).
 # Used by whole.tcl; tested by tests/period.test on tests/cases/cal_*.dat.
 source [file join [file dirname [info script]] period.tcl]
 namespace eval calfig {}
@@ -30,8 +31,17 @@ proc calfig::figures {file} {
     set edges [period::crossings $t $out $half rise]
     set falls [period::crossings $t $out $half fall]
     dict set r edges $edges
-    dict set r unpulsed [lindex [period::unpulsed $t $out [period::column $d xcore.s] \
-                                     [period::column $d xcore.r] $half] 0]
+    # past VDD/2 of the moment: during the supply's ramp the comparators' pulses and OUT swing to the
+    # rising VDD, not to the final one (a reset at 8.27 us, VDD 1.48 V, r 0.86 V: pulsed). Counted from
+    # VDD at half its final value: below that the logic has no levels, and near 0 V the differences
+    # are the solver's noise.
+    set vd [period::column $d vdd]
+    set i0 0
+    foreach v $vd { if {$v >= $half} break; incr i0 }
+    set rel {{x vd i0} {lmap a [lrange $x $i0 end] b [lrange $vd $i0 end] {expr {$a - $b / 2.0}}}}
+    dict set r unpulsed [lindex [period::unpulsed [lrange $t $i0 end] [apply $rel $out $vd $i0] \
+                                     [apply $rel [period::column $d xcore.s] $vd $i0] \
+                                     [apply $rel [period::column $d xcore.r] $vd $i0] 0.0] 0]
     set tv [lindex [period::crossings $t [period::column $d valid] $half rise] 0]
     dict set r t_valid $tv
     if {$tv eq ""} { return $r }

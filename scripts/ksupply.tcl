@@ -4,9 +4,9 @@
 #   k_us_per_pf_162, _180, _198   (T(100 pF) - T(10 pF)) / 90 pF at each supply
 #   k_change_pct                  (max - min) / K(1.80 V) over the three: the k_supply row
 #   force_drop_mv_NNN             the force gate's drop at 10 pF (design review R1): the mean of
-#                                 |v(tn) - v(sens)| over the last two periods, Ron * Io, which a
+#                                 |v(tn) - v(sens)| over the measured period, Ron * Io, which a
 #                                 comparator sensing tn instead of the pin would take out of the window
-#   force_window_pct_NNN          twice that drop against the window vh - vl (its mean over those periods)
+#   force_window_pct_NNN          twice that drop against the window vh - vl (its mean over that period)
 #   unpulsed_edges                OUT edges with no s or r pulse before them, over the six runs (review Q1)
 #   cpu_s_NAME                    each run's CPU seconds
 # With force and sense, the drop leaves no term in K. Exits non-zero when a run or a measure fails.
@@ -30,7 +30,7 @@ foreach tag {162 180 198} {
     incr unpulsed [expr {[lindex $r10 1] + [lindex $r100 1]}]
     set k($tag) [runs::k_us_per_pf [lindex $r10 0] [lindex $r100 0]]
     puts [format "k_us_per_pf_%s = %.5f" $tag $k($tag)]
-    # the force gate's drop and the window, averaged over the last two periods at 10 pF
+    # the force gate's drop and the window, averaged over the measured period at 10 pF
     set d [lindex $r10 2]
     set t [period::column $d time]
     lassign [list [lindex $r10 3 0] [lindex $r10 3 end]] t0 t1

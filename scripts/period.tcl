@@ -7,10 +7,10 @@
 # periods EDGES        -> successive differences; an error with fewer than two edges, never zero
 # edges_between EDGES T0 T1 -> the edges with T0 < t <= T1
 # value_at T V TIME    -> V at TIME, interpolated; an error outside the record
-# unpulsed T OUT S R THR -> the OUT edges that have no cause: a rising OUT edge needs a rising
-#                         crossing of S (set) since the OUT edge before it, a falling one a rising
-#                         crossing of R (reset). Returns {count times}. OUT's first edge of the record
-#                         is judged against the record's start.
+# unpulsed T OUT S R THR -> the OUT edges that have no cause: a rising OUT edge needs S (set) above
+#                         THR at some sample since the OUT edge before it, a falling one R (reset).
+#                         Returns {count times}. OUT's first edge of the record is judged against the
+#                         record's start.
 # Any malformed line or missing column is an error: a measurement that can't be made fails.
 namespace eval period {
     namespace export read_wrdata crossings periods edges_between value_at mean column unpulsed
@@ -109,22 +109,24 @@ proc period::value_at {t v time} {
 }
 
 proc period::unpulsed {t out s r thr} {
-    set up [period::crossings $t $out $thr rise]
-    set dn [period::crossings $t $out $thr fall]
-    set su [period::crossings $t $s $thr rise]
-    set ru [period::crossings $t $r $thr rise]
-    # OUT's edges in time order, each with the pulse that must come before it
-    set ev {}
-    foreach e $up { lappend ev [list $e s] }
-    foreach e $dn { lappend ev [list $e r] }
-    set ev [lsort -real -index 0 $ev]
+    # each OUT edge, sample by sample: a rise needs s above thr at some sample since the previous OUT
+    # edge (or the record's start), a fall needs r so; at an edge both watches restart from the
+    # signals' values at that sample (a set pulse still high at a reset, as at start-up where s and r
+    # are high together, counts for the next rise). Returns {count {times of the uncaused edges}}.
     set bad {}
-    set prev [lindex $t 0]
-    foreach x $ev {
-        lassign $x e need
-        set pulses [expr {$need eq "s" ? $su : $ru}]
-        if {[llength [period::edges_between $pulses $prev $e]] == 0} { lappend bad $e }
-        set prev $e
+    set ms [lindex $s 0]; set mr [lindex $r 0]
+    set po [lindex $out 0]
+    foreach ti $t o $out si $s ri $r {
+        if {$si > $ms} { set ms $si }
+        if {$ri > $mr} { set mr $ri }
+        if {$po < $thr && $o >= $thr} {
+            if {$ms <= $thr} { lappend bad $ti }
+            set ms $si; set mr $ri
+        } elseif {$po >= $thr && $o < $thr} {
+            if {$mr <= $thr} { lappend bad $ti }
+            set ms $si; set mr $ri
+        }
+        set po $o
     }
     return [list [llength $bad] $bad]
 }

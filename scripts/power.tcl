@@ -1,8 +1,8 @@
 # power.tcl: the power bench (a signoff command bench). Supply power at 47 pF, code 29, the
 # calibration clock stopped: ivr_core at a fixed code (the logic is not in the deck; stopped, it
 # draws only leakage, left out here), from a transient, never from an operating point. The average
-# of VDD times the supply current over two whole periods (the three rising OUT edges after 80 us,
-# scripts/runs.tcl).
+# of VDD times the supply current over one whole period (between the first two rising OUT edges after
+# 80 us, scripts/runs.tcl).
 # Prints idd_ua, t_period_us, p_uw (the power row), unpulsed_edges (review Q1) and cpu_s_p047.
 source [file join [pwd] scripts runs.tcl]
 set vdd [runs::enter power]
@@ -26,7 +26,7 @@ foreach ta [lrange $t 0 end-1] tb [lrange $t 1 end] ia [lrange $i 0 end-1] ib [l
         set st [expr {$st + $dt}]
     }
 }
-if {$st < 0.9 * ($t1 - $t0)} { puts stderr "power: the record covers [expr {$st / ($t1 - $t0)}] of the two periods"; exit 1 }
+if {$st < 0.9 * ($t1 - $t0)} { puts stderr "power: the record covers [expr {$st / ($t1 - $t0)}] of the period"; exit 1 }
 puts [format "idd_ua = %.4f" [expr {$q / $st * 1e6}]]
 puts [format "t_period_us = %.4f" [expr {$tp * 1e6}]]
 puts [format "p_uw = %.4f" [expr {$p / $st * 1e6}]]

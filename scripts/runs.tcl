@@ -44,15 +44,18 @@ proc runs::deck_head {title vdd} {
         ".include $root/cells/ivr_core.spice" ".param vdd=$vdd"] "\n"]
 }
 
-# A fixed-code run measures two periods between the first three rising OUT edges after runs::settle
-# (80 us: the reference settles within 1 % in at most 45 us after VDD's 5 us ramp, refstart), and stops
-# at the third. The bound below is only a bound: the settling time, then four periods at up to
-# 1.6 us/pF, from a pin that starts at 0.7 V.
+# A fixed-code run measures runs::periods periods between the first rising OUT edges after
+# runs::settle (80 us: the reference settles within 1 % in at most 45 us after VDD's 5 us ramp,
+# refstart), and stops at the last of them. One period: at 100 pF, code 30, tt, the first period after
+# 80 us (125.98234 us) was within 0.00015 % of the next two (125.98253, 125.98254; docs/cpu-time.md).
+# The bound below is only a bound: the settling time, then four periods at up to 1.6 us/pF, from a
+# pin that starts at 0.7 V.
 set runs::settle 80e-6
+set runs::periods 1
 proc runs::tbound {cs} { return [expr {$runs::settle + 4 * 1.6e-6 * ($cs * 1e12 + 6.0)}] }
 
-# NAME.sp: ivr_core at CODE with CS on SENS at VDD (benches/inc/fixed.inc), stopped at the third rising
-# OUT edge after runs::settle; writes NAME.dat with out, xcore.s, xcore.r and the nodes in SAVE. EXTRA:
+# NAME.sp: ivr_core at CODE with CS on SENS at VDD (benches/inc/fixed.inc), stopped at rising OUT edge
+# runs::periods + 1 after runs::settle; writes NAME.dat with out, xcore.s, xcore.r and the nodes in SAVE. EXTRA:
 # deck lines after the parameters; INC: another file in fixed.inc's place (a bench's variant of it).
 proc runs::fixed_deck {name code cs vdd {save {}} {extra {}} {inc {}}} {
     variable root
@@ -70,7 +73,7 @@ set num_threads=1
 save $nodes
 stop when time > $runs::settle
 run
-repeat 3
+repeat [expr {$runs::periods + 1}]
   delete all
   stop when v(out) < $half
   resume
@@ -137,18 +140,20 @@ proc runs::print_cpu {} {
     foreach name [lsort [dict keys $cpu]] { puts [format "cpu_s_%s = %.1f" $name [dict get $cpu $name]] }
 }
 
-# a fixed-code run's record: {period unpulsed data edges}: the mean of the two periods between the
-# three rising OUT edges after runs::settle, and the uncaused OUT edges of the whole record
+# a fixed-code run's record: {period unpulsed data edges}: the mean of the runs::periods periods
+# between the first rising OUT edges after runs::settle, and the uncaused OUT edges of the whole record
 proc runs::fixed_result {name vdd} {
     set half [expr {$vdd / 2.0}]
     if {![file exists $name.dat]} { error "$name wrote no record (see $name.log)" }
     set d [period::read_wrdata $name.dat]
     set t [period::column $d time]
     set e [period::edges_between [period::crossings $t [period::column $d out] $half rise] $runs::settle [lindex $t end]]
-    if {[llength $e] < 3} { error "$name has [llength $e] rising OUT edges after [expr {$runs::settle * 1e6}] us, 3 expected" }
+    set ne [expr {$runs::periods + 1}]
+    if {[llength $e] < $ne} { error "$name has [llength $e] rising OUT edges after [expr {$runs::settle * 1e6}] us, $ne expected" }
+    set e [lrange $e 0 [expr {$ne - 1}]]
     lassign [period::unpulsed $t [period::column $d out] [period::column $d xcore.s] \
                  [period::column $d xcore.r] $half] nb
-    return [list [period::mean [period::periods [lrange $e end-2 end]]] $nb $d [lrange $e end-2 end]]
+    return [list [period::mean [period::periods $e]] $nb $d $e]
 }
 
 # runs::fixed_result, or the bench's message and exit 1 when the record can't be measured

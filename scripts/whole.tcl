@@ -6,8 +6,8 @@
 #   2. pre010, pre100: code 29 (m = 1) with 10 and 100 pF, started beside the calibration
 #   3. cNNN:    the picked code with 0, 10, 22, 47, 68 and 100 pF, started together once valid has risen
 #               (the calibration run writes its code at that moment and goes on to its SENS period)
-# Each fixed-code run measures two periods between the first three rising OUT edges after 80 us, and
-# stops at the third (scripts/runs.tcl).
+# Each fixed-code run measures one period between the first two rising OUT edges after 80 us, and
+# stops at the second (scripts/runs.tcl).
 #
 # Prints (name = value):
 #   valid, cal_err, code, t_valid_us (from VDD reaching 90 %), k_us_per_pf (the confirming trial's
@@ -53,7 +53,10 @@ puts $f ".include $root/benches/inc/calib.inc"
 file delete -force cosim_cal
 file link -symbolic cosim_cal [file join $root build rtl ivr_cal_cosim.vvp]
 puts $f ".model ivr_cal d_cosim simulation=\"ivlng\" sim_args=\[\"./cosim_cal\"\]"
-puts $f ".tran 10n $tstop"
+# largest step 30 ns (the fixed-code runs keep 10 ns): on the drawn core at tt the calibration gave the
+# same code (30), valid time (651.65 us), confirming-trial K (1.19707 against 1.19708 us/pF) and no
+# uncaused edge at 10, 20 and 30 ns, in 7.2 CPU-minutes at 30 ns and 8.1 at 20 (docs/cpu-time.md)
+puts $f ".tran 30n $tstop"
 puts $f ".control
 set num_threads=1
 save out xcore.s xcore.r sel_ref sel_dum sel_sens valid cal_err t5 t4 t3 t2 t1 t0 vdd
@@ -163,7 +166,7 @@ set ts [lindex [period::periods [lrange $es 0 1]] 0]
 puts [format "t_sens_us = %.4f" [expr {$ts * 1e6}]]
 puts [format "k_sens_us_per_pf = %.5f" [expr {($ts - [dict get $r t_dum]) / $csens * 1e-6}]]
 
-# each fixed-code run: its two periods after 80 us, and its edges without a cause
+# each fixed-code run: its period after 80 us, and its edges without a cause
 set unpulsed [dict get $r unpulsed]
 foreach name {c000 c010 c022 c047 c068 c100 pre010 pre100} {
     set res [runs::result $name $vdd]

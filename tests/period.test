@@ -123,6 +123,22 @@ test unpulsed-missing {a rising edge with no set pulse and a falling one with on
     lindex [period::unpulsed $t $out $s $r 0.5] 0
 } -result 2
 
+test unpulsed-startup {s and r high together from the start, released together: the rise that follows has its cause} -body {
+    set t   {0 1 2 3 4 5 6 7 8}
+    set out {0 0 0 0 1 1 1 0 0}
+    set s   {1 1 1 0 0 0 0 0 0}
+    set r   {1 1 1 0 0 1 0 0 0}
+    lindex [period::unpulsed $t $out $s $r 0.5] 0
+} -result 0
+
+test unpulsed-stale {a set pulse that ended before the last falling edge does not cause the next rise} -body {
+    set t   {0 1 2 3 4 5 6 7 8 9}
+    set out {0 0 1 1 0 0 0 1 1 1}
+    set s   {0 1 0 0 0 0 0 0 0 0}
+    set r   {0 0 0 1 0 0 0 0 0 0}
+    lindex [period::unpulsed $t $out $s $r 0.5] 0
+} -result 1
+
 # ---- calfig::figures on a calibration record
 test calfig-record {flags, code, the confirming trial's periods (REF falling, DUM rising) and K} -body {
     set r [calfig::figures [file join $cases cal_ok.dat]]

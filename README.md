@@ -26,43 +26,59 @@ the system's power-on reset, high only once VDD >= 1.62 V), VALID, CAL_ERR, TRIM
 
 ## Results
 
-Schematic view (no layout is drawn yet), every analog block as transistors, the calibration logic
-acting in ngspice through Icarus. Each figure names the run that made it.
+**View.** The core is drawn (docs/layout.md): ivr_comp, ivr_latch, ivr_switch and ivr_mirror are
+simulated from their extracted netlists (Magic, C only, signoff's extraction of layout/draw.py's GDS);
+ivr_ref and ivr_ladder, not drawn yet, from their schematics; the calibration logic acts in ngspice
+through Icarus. signoff calls such a figure "on the schematic" while any block of the bench is
+undrawn. Every figure below names its run.
 
-"CI" below is `.ci/run` on a clean clone of commit ff4eb17 beside a copy of shared/ (empty HOME, this
-machine, 2026-12-25; `signoff run signoff/invaric.toml` as `make test` runs it): SIGNOFF OPEN, every
-failed item on the pending list, "21 passed, 0 failed", 57 minutes of wall time with one more long
-ngspice run (`make ramp1ms`) beside it. The clean-clone run of f0bd64d before it (44 minutes) gave the
-same figure for every row it measured; it failed on the compcal bench's mismatch samples, mended in
-b2258ae. The planted start-up fault (tests/faults/startup_gate_wrong_node.patch, on the 10 us ramp's
-row) was caught in both (faults: 1 of 1).
+"CI" is `.ci/run` on a clean clone of commit 0caa17b beside a copy of shared/ (empty HOME, this
+machine, 2026-12-26; `make test`, which runs `signoff run` on signoff/invaric.toml and on the four drawn
+cells' configurations): SIGNOFF OPEN for invaric.toml and ivr_comp.toml (every failed item on the pending list), SIGNOFF PASS for
+ivr_latch.toml, ivr_switch.toml and ivr_mirror.toml, the planted faults caught (the reference start-up
+fault in invaric.toml, the latch contact in ivr_latch.toml), "27 passed, 0 failed", exit 0, in 3818 s
+(64 minutes) of wall time: over the 45 minutes that the corners issue asks (docs/cpu-time.md).
 
 | row | figure | limit | tt | ss | ss_hot | ff | status |
 |---|---|---|---|---|---|---|---|
-| function_tt, function | whole.k_us_per_pf (confirming trial) | 1.176 ... 1.224 us/pF | 1.1934 | 1.1911 | 1.1882 | 1.1930 | met (CI) |
-| k_cal | whole.k_cal_us_per_pf (10 ... 100 pF fit at the picked code) | 1.176 ... 1.224 us/pF | 1.1892 | 1.1861 | 1.1840 | 1.1884 | met (CI) |
-| linearity | whole.lin_pct_fs | <= 0.25 % | 0.013 | 0.027 | 0.014 | 0.012 | met (CI) |
-| offset | whole.t0_us | <= 10 us | 7.02 | 7.21 | 7.03 | 6.76 | met (CI) |
-| valid_time_tr (own, B2) | whole.t_valid_us, 100 pF on SENS from 0 V | <= 720 us | 631.1 | 661.2 | 657.5 | 595.0 | met (CI); model_valid_time (800 us, on the model) is not built yet |
-| (whole, printed) | code; t_sens_us, first SENS period after valid at 100 pF (R11) | | 30; 125.98 | 45; 125.87 | 45; 125.47 | 16; 125.65 | (CI) |
-| k_pretrim (stretch) | whole.k_pretrim_us_per_pf (code 29) | 1.176 ... 1.224 | 1.2017 | 1.3837 | 1.3814 | 1.0265 | printed, gates nothing: Rw's spread, which the trim takes out (CI) |
-| k_supply | ksupply.k_change_pct (code 29) | <= 0.3 % | 0.009 | 0.031 | 0.002 | 0.100 | met (CI) |
-| (ksupply, printed) | force_drop_mv at 1.62 V (R1) | | 1.06 | 0.88 | 1.26 | 1.22 | left out of K by the sense gates (CI) |
-| power | power.p_uw (47 pF, 1.8 V, 27 C) | <= 36 uW | 21.35 | | | | met (CI) |
-| ref_startup | refstart.t_settle_us, worse of 10 us and 1 ms ramps, mirror and comparators as loads | <= 50 us | 27.2 | 40.4 | 42.3 | 19.8 | met (CI) |
-| ref_startup_fast (own, B5) | the 10 us ramp alone | <= 50 us | 25.0 | 33.8 | 42.3 | 19.8 | met (CI) |
+| function_tt, function | whole.k_us_per_pf (confirming trial) | 1.176 ... 1.224 us/pF | 1.1969 | 1.1950 | 1.1921 | 1.1961 | met (CI) |
+| k_cal | whole.k_cal_us_per_pf (10 ... 100 pF fit at the picked code) | 1.176 ... 1.224 us/pF | 1.1893 | 1.1866 | 1.1842 | 1.1881 | met (CI) |
+| linearity | whole.lin_pct_fs | <= 0.25 % | 0.023 | 0.040 | 0.027 | 0.020 | met (CI) |
+| offset | whole.t0_us | <= 10 us | 7.32 | 7.50 | 7.32 | 7.08 | met (CI) |
+| valid_time_tr (own, B2) | whole.t_valid_us, 100 pF on SENS from 0 V | <= 720 us | 642.0 | 671.3 | 668.1 | 605.0 | met (CI); model_valid_time (800 us, on the model) is not built yet |
+| (whole, printed) | code; t_sens_us, first SENS period after valid at 100 pF (R11) | | 30; 126.32 | 45; 126.25 | 45; 125.82 | 16; 125.97 | (CI) |
+| k_pretrim (stretch) | whole.k_pretrim_us_per_pf (code 29) | 1.176 ... 1.224 | 1.2018 | 1.3838 | 1.3812 | 1.0266 | printed, gates nothing: Rw's spread, which the trim takes out (CI) |
+| k_supply | ksupply.k_change_pct (code 29) | <= 0.3 % | 0.011 | 0.034 | 0.004 | 0.100 | met (CI) |
+| (ksupply, printed) | force_drop_mv at 1.62 V (R1) | | 1.05 | 0.88 | 1.25 | 1.21 | left out of K by the sense gates (CI) |
+| power | power.p_uw (47 pF, 1.8 V, 27 C) | <= 36 uW | 21.56 | | | | met (CI) |
+| ref_startup | refstart.t_settle_us, worse of 10 us and 1 ms ramps, mirror and comparators as loads | <= 50 us | 26.8 | 36.9 | 42.7 | 20.8 | met (CI) |
+| ref_startup_fast (own, B5) | the 10 us ramp alone | <= 50 us | 26.8 | 36.0 | 42.7 | 20.8 | met (CI) |
 | whole_unpulsed, ksupply_unpulsed, power_unpulsed, comp_latch_early (own, Q1) | OUT edges without their s or r pulse | 0 | 0 | 0 | 0 | 0 | met (CI) |
-| comp_r6 (own, R6) | compcal.dtd_r6_ns | <= 30 ns | 29.28 | 33.04 | 31.20 | 36.92 | pending: four recorded attempts (CI) |
+| comp_r6 (own, R6) | compcal.dtd_r6_ns, drawn comparators and latches | <= 30 ns | 64.44 | 73.96 | 73.96H | 64.32 | pending: routing capacitance of the drawn comparator (CI) |
 | comp_inrange (own, R5) | compcal.inrange_ok | = 1 | 1 | 1 | 1 | 1 | met (row at ss_hot) (CI) |
-| mirror_dnl, mirror_monotonic (own, R3) | mirror.dnl_max_step; monotonic | <= 0.35; 1 | 0.010; 1 | 0.015; 1 | 0.007; 1 | 0.009; 1 | met (CI) |
-| mirror_dnl_mm, mirror_monotonic_mm (own) | 30 seeds at tt | <= 0.35; 1 | 0.057 ... 0.246; all 1 | | | | met (CI) |
-| ref_window_mm (own) | refblk.vwin_mv, 30 seeds at tt | 270 ... 330 mV | 267.4 ... 312.8 | | | | pending: 2 of 30 under (CI) |
-| comp_offset_hi_mm, comp_offset_lo_mm (own) | compcal offsets, 30 seeds at tt | +-10 mV | -19.1 ... +21.1; -13.4 ... +19.0 | | | | pending: 8 of 30 outside each (CI) |
-| comp_r6_mm (own) | compcal.dtd_r6_ns, 30 seeds at tt | <= 30 ns | -853 ... +1699 | | | | pending: the offsets' Vos / S (CI) |
-| jitter (stretch) | jitter.sigma_ns, from .noise | <= 100 ns | 665 | (675, voided) | 768 | 700 | missed, gates nothing; at ss ngspice reports a sqrt error (pending) (CI) |
+| mirror_dnl, mirror_monotonic (own, R3) | mirror.dnl_max_step; monotonic, drawn mirror | <= 0.35; 1 | 0.010; 1 | 0.015; 1 | 0.007; 1 | 0.009; 1 | met (CI) |
+| mirror_dnl_mm, mirror_monotonic_mm (own) | 30 seeds at tt, drawn mirror | <= 0.35; 1 | 0.050 ... 0.243; all 1 | | | | met (CI) |
+| ref_window_mm (own) | refblk.vwin_mv, 30 seeds at tt (schematic blocks) | 270 ... 330 mV | 267.4 ... 312.8 | | | | pending: 2 of 30 under (CI) |
+| comp_offset_hi_mm, comp_offset_lo_mm (own) | compcal offsets, 30 seeds at tt, drawn comparators | +-10 mV | -28.8 ... +22.3 (12 outside); -20.8 ... +28.0 (10 outside) | | | | pending (CI) |
+| comp_r6_mm (own) | compcal.dtd_r6_ns, 30 seeds at tt | <= 30 ns | -1648 ... +2259 (21 over) | | | | pending: the offsets' Vos / S (CI) |
+| jitter (stretch) | jitter.sigma_ns, from .noise | <= 100 ns | 1327 | (1473, voided) | 1451 | 893 | missed, gates nothing; at ss ngspice reports a sqrt error (pending) (CI) |
 
-Not built yet, and so in signoff/pending: the model, agree, rtl and flow rows, the drawn core, three of
-the four planted faults, and the datasheet.
+The drawn cells' own configurations (extracted, four corners; the same CI run):
+
+| configuration | DRC, LVS, extraction | row | figure | limit | tt | ss | ss_hot | ff | verdict |
+|---|---|---|---|---|---|---|---|---|---|
+| signoff/ivr_latch.toml | pass | latch_sr (latchsr bench: set and reset pulses, loaded by ivr_switch) | sr_errors | 0 | 0 | 0 | 0 | 0 | SIGNOFF PASS; planted fault latch_contact caught by LVS |
+| signoff/ivr_switch.toml | pass | switch_charge (swq bench: one steering edge into the timing node held at VH, ts loaded by both comparators) | max of q_on, q_off (fC) | <= 100 | 3.5 | 5.3 | 8.6 | 2.5 | SIGNOFF PASS |
+| signoff/ivr_mirror.toml | pass | mirror_monotonic (mirror bench, 64 codes) | monotonic | 1 | 1 | 1 | 1 | 1 | SIGNOFF PASS |
+| signoff/ivr_comp.toml | pass | comp_r6 (compcal bench) | dtd_r6_ns | <= 30 | 64.44 | 73.96 | 73.96H | 64.32 | SIGNOFF OPEN (comp_r6 pending) |
+
+Layout pictures (rendered from the script's GDS by `make png`): docs/layout-ivr_comp.png,
+docs/layout-ivr_latch.png, docs/layout-ivr_switch.png, docs/layout-ivr_mirror.png; sizes, matching
+and extracted capacitances in docs/layout.md.
+
+Not built yet, and so in signoff/pending: the model, agree, rtl and flow rows, two of the four
+planted faults (the mirror's segments, the search's sign; both need the model or the rtl bench) and
+the datasheet. ivr_ref and ivr_ladder are outside the drawn core that the specification names.
 
 Design failures met, each with its note in docs/failures/:
 - **OUT edges without their cause.** ngspice's default time-step control stepped over the latch's
@@ -76,6 +92,14 @@ Design failures met, each with its note in docs/failures/:
   twice (67.9 ns against 29.3 with three stages at tt); ivr_comp keeps three stages
   (comparator-two-stage.md). R6 itself is still missed at ss, ss_hot and ff after three more attempts
   (comp-r6-attempts.md).
+- **The drawn comparator is slower than its schematic.** The first drawing put 16 to 26 fF of routing
+  on the comparator's high-impedance nodes, where the schematic estimated 1 to 2: t_d 112 ns and R6
+  87 ns at tt. Supply rails under the rows, spines at their terminals and rows ordered by stage about
+  halved it (60 ns, R6 64 ns); R6 stays pending (comp-routing-capacitance.md).
+- **The Q1 count at power-up.** With the drawn core, the calibration record at tt showed a reset
+  while VDD was still ramping (r at 0.86 V, under the final VDD/2) and a release of s and r together:
+  both counted as uncaused. The count now asks for the pulse against half of the moment's VDD and
+  accepts a pulse that is still high (runt-set-pulse-at-slow-ramps.md).
 - Earlier: slow reference start-up at ss and ss_hot (ref-startup-slow.md), a co-simulation stall at
   the calibration's start (dcosim-startup-hang.md), the first cut's switch on-resistance
   (switch-ron-midrail.md) and others in docs/failures/.
@@ -93,24 +117,30 @@ signoff installed), from the repository's root:
                                 # circuit calibrates itself, then converts C
     make test                   # what CI runs: builds, tcltest, signoff run; ends 'N passed, N failed'
 
-`.ci/run` installs what it uses and calls `make test`. Other targets: `make cal` (the whole bench as
-CI runs it, 100 pF on SENS from 0 V, at CORNER), `make ramp1ms` (a 1 ms supply ramp, design review
-R7), `make ktemp` (K against temperature after one calibration, review Q5); `make layout`,
-`make model` and `make datasheet` are not built yet and say so.
+`.ci/run` installs what it uses and calls `make test`. Other targets: `make layout` (the drawn core's
+GDS into build/gds, which `make sim` and `make test` build first), `make png` (the layout pictures in
+docs/), `make cal` (the whole bench as CI runs it, 100 pF on SENS from 0 V, at CORNER), `make ramp1ms`
+(a 1 ms supply ramp, design review R7), `make ktemp` (K against temperature after one calibration,
+review Q5); `make model` and `make datasheet` are not built yet and say so. The layout script needs a
+Python with KLayout's module (klayout.db): $PYTHON_EXE where set, else python3.
 
 ## Sign-off
 
 The project needs `signoff`, its sign-off command: it runs the benches at the locked corners and holds
 each figure to the specification. Its last line is the verdict: only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints; the
-project ends SIGNOFF OPEN until the model, the logic's bench and flow and the drawn core are built.
+project ends SIGNOFF OPEN until the model and the logic's bench and flow are built and the pending rows
+are met. Each drawn cell has its own configuration (signoff/ivr_comp.toml, ivr_latch.toml,
+ivr_switch.toml, ivr_mirror.toml): DRC, LVS, extraction and one row of its own on a short bench.
 
 ## Repository
 
-cells/ (one hand-written SPICE subcircuit a block) · rtl/ (ivr_cal.sv, and the d_cosim wrapper) ·
-benches/ (ngspice decks: compcal, mirror, refblk, jitter, comp; inc/ holds the core's surroundings that
+cells/ (one hand-written SPICE subcircuit a block) · layout/ (draw.py, the script that draws the core
+from the cells' netlists; png.py, the pictures) · rtl/ (ivr_cal.sv, and the d_cosim wrapper) ·
+benches/ (ngspice decks: compcal, mirror, refblk, jitter, comp, and the drawn cells' latchsr and swq;
+inc/ holds the core's surroundings that
 the command benches share) · scripts/ (Tcl: the command benches whole, ksupply, power, refstart and
 ktemp; runs.tcl, what they share; period.tcl, fit.tcl and calfig.tcl, the measurements) · tests/
-(tcltest; cases/ written here; faults/, planted bugs) · signoff/ (invaric.toml, the locked limits
-files, pending) · docs/ (review.md, the review table; cpu-time.md; temperature.md; failures/, one
-note per design failure) · Makefile · .ci/run.
+(tcltest; cases/ written here; faults/, planted bugs) · signoff/ (invaric.toml, the drawn cells'
+configurations, the locked limits files, pending) · docs/ (review.md, the review table; layout.md and
+the layout pictures; cpu-time.md; temperature.md; failures/, one note per design failure) · Makefile · .ci/run.

@@ -1,5 +1,59 @@
 # CPU time of CI's run
 
+## With the drawn core (the clean-clone CI run on commit 0caa17b)
+
+`.ci/run` on a clean clone of commit 0caa17b beside a copy of shared/, with an empty HOME, on this
+machine (8 cores; beside it only the last two runs of a compcal check in its first minutes), 2026-12-26: 3818 s (64 minutes) of wall time, green ("27
+passed, 0 failed"): signoff's spec check of invaric.toml 3648 s, its fault check 156 s; the four cell
+configurations ran beside it (ivr_comp's spec 731 s, ivr_mirror's 439 s, ivr_switch's 124 s; ivr_latch
+first and alone, under a minute). **This misses the corners issue's 45 minutes.** The run before it
+(commit 9166336, the same levers) took 3874 s and failed on two measurement faults, mended in 0caa17b
+(the Q1 count at power-up, compcal's offset ramp).
+
+CPU-minutes per run as the command benches print them (`cpu_s_NAME`, read from /proc), under CI's load:
+
+| bench | run | tt | ss | ss_hot | ff |
+|---|---|---|---|---|---|
+| whole | cal (calibration from power-up, 100 pF on SENS, to one SENS period after valid; 30 ns largest step) | 16.7 | 16.8 | 14.0 | 15.0 |
+| whole | c000, c010, c022 (picked code) | 15.1 | 14.0 | 12.7 | 13.6 |
+| whole | c047, c068, c100 (picked code) | 19.1 | 17.8 | 16.7 | 16.8 |
+| whole | pre010, pre100 (code 29) | 9.8 | 11.2 | 11.0 | 9.6 |
+| whole | all | 60.8 | 59.7 | 54.3 | 54.8 |
+| ksupply | six runs (code 29, 1.62 / 1.80 / 1.98 V, 10 and 100 pF) | 29.7 | 33.3 | 33.8 | 28.5 |
+| refstart | fast and slow ramps | 3.8 | 3.4 | 3.2 | 2.9 |
+| refstart | fast ramp alone (ref_startup_fast) | 2.5 | 2.7 | 2.6 | 2.7 |
+| power | p047 | 4.4 | | | |
+
+In all about 230 CPU-minutes for whole and 125 for ksupply; with compcal's 30 mismatch samples (each
+about 2 CPU-minutes under the load), the other deck benches, the four cell configurations and the
+faults, about 490 CPU-minutes of user time (`time` of the run: 487.5). 490 over 64 minutes is 7.7 cores
+busy on average: the run is bound by its work, not by a chain.
+
+**Why it grew.** The extracted cells slow every deck somewhat, but most of the growth is contention:
+the same calibration deck took 7.2 CPU-minutes alone (docs below, the 30 ns lever) and 14.0 to 16.8
+under CI's load, where up to 40 ngspice runs share the 8 cores (the four whole and four ksupply command
+benches start 3 and 6 runs each at once, beside signoff's own pool). Each run holds about 0.5 GB, and
+their working sets evict each other from the cores' caches.
+
+The longest chain: the whole bench at ss, its calibration (16.8 CPU-minutes under the load) then its
+100 pF run (6.7): 23.5 CPU-minutes, which took about 45 minutes of wall time at the load's speed.
+
+Contention, measured after the run (a 40 us fixed-code deck of the drawn core at ss_hot, code 45,
+10 pF, run by hand): alone 53.7 CPU-s; 8 copies at once, 56.2 CPU-s each on average (1.05 times),
+all done in 70 s; 24 copies at once, 73.1 CPU-s each (1.36 times), done in 225 s. So 24 runs on 8
+cores give about 5.7 solo-speed cores' worth of work, 8 runs about 6.1; the calibration deck (with its
+Icarus co-simulation) lost more under CI's load than this deck does.
+
+**What would bring it under 45 minutes (not done in this stop):** fewer runs at once, so that each
+runs near its solo speed: a cap on the command benches' own runs (ksupply's six and whole's picked-code
+six started two or three at a time, the calibration first), measured on a whole CI run before it is
+relied on. By the measurement above a cap alone would win back a fraction, not the whole 19 minutes: at
+solo speed the work is about 280 CPU-minutes, 35 minutes on 8 busy cores, so the work itself must
+shrink too (the compcal mismatch samples, about 2 CPU-minutes each, are the largest part left to
+look at).
+
+## With the schematic (the corners issue, the run of commit f0bd64d)
+
 From the run named below: each ngspice run's CPU seconds as the command benches print them
 (`cpu_s_NAME`, read from /proc while the run lives, so up to a second short), and signoff's own
 figures for the deck benches. CPU-minutes; one ngspice thread a run.
@@ -54,4 +108,6 @@ of its two runs it would take the 18.5.
 | largest step 10 ns | the same deck, 2.5 to 120 ns (part 4 of the corners issue) | 10 ns within 0.0003 % of 2.5 ns; 30 ns moves the period 0.027 % |
 | chgtol 1e-16, trtol 1, gear | the whole bench's code-29 decks at tt (10 pF) and 1.98 V / 100 pF (docs/failures/runt-set-pulse-at-slow-ramps.md) | no OUT edge without its pulse; 18 % (trtol) and 4 % (gear) more points; periods within 0.01 % |
 | two periods after 80 us, stopped at the third edge, in place of five edges from the start | 100 pF, code 30, tt (this repository's tree of 2026-12-25) | first period after 80 us 125.98234 us, the next two 125.98253 and 125.98254 (0.00015 %); 212 CPU-s against about 300 |
+| one period after 80 us, stopped at the second rising edge, in place of two (the drawn core's issue) | the drawn core, code 45, ss_hot (the slowest reference start-up), every period from power-up to 200 us (0 and 10 pF) and 400 us (100 pF), ngspice by hand on CI's deck | the first period after 80 us against the settled one: -0.0153 % at 0 pF (the mean of two, -0.011 %), -0.0077 % at 10 pF, -0.0005 % at 100 pF; power at tt 21.5567 uW against 21.5568 with two. 80 us of settling is not cut: at 0 pF the period starting at 50 us is still 0.37 % short |
+| the calibration deck's largest step 30 ns (the fixed-code runs keep 10 ns) | the drawn core at tt, CI's calibration deck (100 pF on SENS from 0 V), 10, 20 and 30 ns, ngspice by hand | code 30, valid at 651.65 us and no uncaused edge at all three; confirming trial's K 1.19708 / 1.19709 / 1.19707 us/pF, REF and DUM periods within 0.0006 %; 8.1 CPU-minutes at 20 ns and 7.2 at 30, each run alone (10 ns: 20.2 under the load of eleven other runs, not timed alone) |
 | compcal (0.5 ns step over 37 us, two comparators) in place of comp (0.25 ns over 71.5 us, twelve) for the comparator rows | tt: dtd_r6 29.28 against 28.72 ns on the old bench; 33.04 / 31.20 / 36.92 at ss / ss_hot / ff against 32.2 / 30.36 / 36.84 | under a CPU-minute against about 30 |

@@ -4,17 +4,20 @@ One line for each finding of the design review of the plan (R1 to R11), then the
 review of the plan (S1 to S3), then the review of the first cut (Q1 to Q9; Q4 belongs to the model
 issue) and the budget review (B1, B2, B5; B3 and B4 belong to the drawn core and the model). Each line gives the failing case, the bench or test that shows it
 handled, and its status. "Schematic" figures come from the benches named, run with `signoff sim` or
-`signoff run` on the schematic netlists (no layout is drawn yet). Where a line quotes a figure it names
-the run; runs at other corners than those named were not made for that line.
+`signoff run` on the schematic netlists; "extracted" ones from the same benches since the core was drawn
+(ivr_comp, ivr_latch, ivr_switch and ivr_mirror simulated from their extracted netlists, ivr_ref and
+ivr_ladder still from their schematics: docs/layout.md). Where a line quotes a figure it names the run;
+runs at other corners than those named were not made for that line. The last lines (D1 to D3) are the
+drawn core's.
 
 | finding | failing case | bench or test | status |
 |---|---|---|---|
 | R1 force and sense | pin gate Ron between the comparators and the capacitor: K ~ 2Rw/m - 4Ron, supply-dependent | ivr_switch: a force gate tn-pin and a sense gate pin-ts for each channel. ksupply prints `force_drop_mv_*` (the Ron drop a tn-sensing comparator would take out of the window) and `force_window_pct_*` beside `k_change_pct` | built: force_drop_mv_162 = 1.05 (tt), 0.87 (ss), 1.28 (ss_hot), 1.22 mV (ff), and k_change_pct 0.127, 0.194, 0.087, 0.020 % (limit 0.3), schematic, signoff sim of ksupply on commit c516854; the first cut's regular-Vt gates had 153 mV (docs/failures/switch-ron-midrail.md) |
 | R2 trim range | Rw's temperature coefficient needs m = 0.74 ... 1.29 in silicon; 5 bits saturate | ivr_mirror: 6-bit trim, m = (67 + code)/96; the mirror bench prints m_min 0.6977, m_max 1.3545 (tt, schematic) | built; k_silicon_us_per_pf waits for the model bench (pending: model) |
 | R3 DNL at the MSB | binary MSB transition DNL stretches the search bracket | ivr_mirror: 7 thermometer segments of 8 units + 3 binary bits, unit W=2 L=16 (32 um2), each unit its own device; the mirror bench prints dnl_max_step and monotonic over all 64 codes: 0.0102, 1 at tt (nominal); 0.05 to 0.14 over tt_mm seeds 1 to 8 (helper's scratch runs of the same bench) | built; the model's 30 mismatch samples are pending (model) |
-| R4 REF-side capacitance | the on gate's channel, junction and route counted as reference | ivr_switch: DUM channel identical to REF's; kcal at each corner | built; kcal: K 1.1902 (tt), 1.1879 (ss), 1.1883 (ss_hot), 1.1894 us/pF (ff), linearity 0.036 to 0.135 %, schematic, signoff sim on commit c516854 (the extra OUT edges were the simulator's time steps: docs/failures/runt-set-pulse-at-slow-ramps.md); the extracted check waits for the drawn core |
+| R4 REF-side capacitance | the on gate's channel, junction and route counted as reference | ivr_switch: DUM channel identical to REF's; kcal at each corner | built; kcal: K 1.1902 (tt), 1.1879 (ss), 1.1883 (ss_hot), 1.1894 us/pF (ff), linearity 0.036 to 0.135 %, schematic, signoff sim on commit c516854 (the extra OUT edges were the simulator's time steps: docs/failures/runt-set-pulse-at-slow-ramps.md); on the drawn switch (extracted, the clean-clone CI run on commit 0caa17b): K after calibration 1.1842 to 1.1893 us/pF at the four corners, linearity 0.020 to 0.040 % |
 | R5 hi comparator input range | at ss_hot TS at 1.25 V + overshoot leaves the lvt pair's range | ivr_comp: pfet_01v8_lvt loads; the comp bench prints inrange_ok at ss_hot | own row comp_inrange (ss_hot): inrange_ok = 1 at ss_hot, ss and ff, schematic, signoff sim of benches/comp.sp on commits 0eb4105 and c516854 (the comparator is unchanged between them); 1 at tt in the helper's run |
-| R6 delay between calibration ramps | t_d(12.3 pF) - t_d(2.3 pF) moves the calibrated slope | the comp bench prints td at the 2.3, 5.6, 12.3, 15.6, 105.6 pF ramps and dtd_r6_ns = 4 (t_d(12.3) - t_d(2.3)); own row comp_r6 <= 30 ns | open: 32.2 (ss), 30.36 (ss_hot), 36.84 ns (ff), schematic, signoff sim; 28.7 at tt in the helper's run; pending. The effect it guards is inside K: kcal's K is 1.1879 to 1.1902 us/pF at the four corners (signoff sim on commit c516854). Since the corners issue: the compcal bench (each comparator with its latch), 29.28 (tt), 33.04 (ss), 31.20 (ss_hot), 36.92 ns (ff), CI run on f0bd64d; four attempts recorded in docs/failures/comp-r6-attempts.md, none kept; K after calibration is met at every corner |
+| R6 delay between calibration ramps | t_d(12.3 pF) - t_d(2.3 pF) moves the calibrated slope | the comp bench prints td at the 2.3, 5.6, 12.3, 15.6, 105.6 pF ramps and dtd_r6_ns = 4 (t_d(12.3) - t_d(2.3)); own row comp_r6 <= 30 ns | open: 32.2 (ss), 30.36 (ss_hot), 36.84 ns (ff), schematic, signoff sim; 28.7 at tt in the helper's run; pending. The effect it guards is inside K: kcal's K is 1.1879 to 1.1902 us/pF at the four corners (signoff sim on commit c516854). Since the corners issue: the compcal bench (each comparator with its latch), 29.28 (tt), 33.04 (ss), 31.20 (ss_hot), 36.92 ns (ff), CI run on f0bd64d; four attempts recorded in docs/failures/comp-r6-attempts.md, none kept; K after calibration is met at every corner. On the drawn comparators and latches (extracted): 64.4 (tt), 74.0 (ss), 72.2 (ss_hot), 64.3 ns (ff) in the clean-clone CI run on commit 9166336, the routing capacitance of the drawn comparator about doubling its delay (docs/failures/comp-routing-capacitance.md); K after calibration still met at every corner |
 | R7 wait from a good supply | rst_n on an RC with a 1 ms ramp; a time-out latched | ivr_cal: rst_n is the system's power-on reset; a missing first edge restarts the wait. `make ramp1ms` runs the whole bench with a 1 ms ramp and rst_n 10 us after VDD reaches 1.62 V | built: `make ramp1ms` ran to the end at tt: valid = 1, cal_err = 0, code 30, K 1.1939 us/pF from the confirming trial, t_valid_us 752.85 (valid after VDD reaches 90 %), first SENS period after valid 62.98 us at 47 pF (schematic, signoff sim on commit c516854, 57 CPU-minutes); the 10 us ramp's whole bench at tt on the same tree gave code 30, K 1.1941, t_valid_us 744.6. With the corners issue's logic (REF counted on falling edges) and 100 pF on SENS from 0 V: `make ramp1ms` at tt (signoff sim on commit b2258ae's tree, schematic, 30.8 CPU-minutes of calibration) ran to the end: valid = 1, cal_err = 0, code 30, K 1.1934 us/pF, valid 666.1 us after VDD reached 90 %, k_cal 1.1892, no OUT edge without its pulse; a first try stopped at signoff's 60-minute limit while CI shared the machine, and the whole bench now has 90 |
 | R8 ladder tap noise | ~1.8 mV rms on 50 fF taps | ivr_ladder: 45 x 45 um MIM (~4.1 pF) on each tap; the jitter bench prints the ladder's share | built; the jitter bench prints the ladder's share: 18 % (tt) of sigma_v^2 for the vh tap, 0.77 mV rms; jitter 665 ns at tt against the stretch 100 ns (CI run on commit a016d35, with the ladder at 2 Iref into half the resistance; 16 %, 0.69 mV and 630 ns with the first cut's ladder, signoff run on commit 0515e4a) |
 | R9 poly resistors silent in .noise | the jitter estimate leaves out the ladder and Rref | `set enable_noisy_r` in signoff/invaric.toml [spice] init; the jitter bench prints a non-zero ladder share | built: the tap contributions are non-zero (0.48 to 0.89 mV rms over the corners, CI run on commit a016d35) |
@@ -23,7 +26,7 @@ the run; runs at other corners than those named were not made for that line.
 | S1 REF pin stray | REF's 3.3 pF of pin stray counted as reference (K 25 % low at D = 384) | DUM is brought out to its own pin `dum` with REF's pad and route and no capacitor; every bench puts 3.3 pF on SENS, REF and DUM | fixed: whole and kcal calibrate with the stray on REF and DUM |
 | S2 power-up with a 100 pF sensor from 0 V | the first SENS edge takes 222 to 286 us before the first trial | ivr_cal holds code 63 (fastest charge) through reset and the wait, and starts the REF trial at once: the R7 edge check is REF's first edge, so a discharged sensor no longer delays the search | logic fixed; model_valid_time at 100 pF from 0 V waits for the model bench (pending) |
 | S3 search threshold h | h = 3 is off-centre at low codes: 2.15 % bound at m = 0.70 | ivr_cal: H = 4. Bracket (counting error +-2 half-counts, step with DNL 0.35): h = 4 gives -1.56 % ... +1.48 % at m = 0.70 and -1.56 % ... +0.65 % at m = 1.15, so its worst case over m = 0.70 ... 1.35 is 1.56 % against 1.75 % for h = 3; at ngspice's corners alone (m 0.85 ... 1.15) h = 4's low side, -1.56 %, is wider than h = 3's -1.30 %: the case's claim that the corners' bound also improves does not hold | fixed (H = 4); the model's 30-sample run will show the spread (pending) |
-| Q1 latch sets with no set pulse | ngspice's default chgtol (1e-14 C) skips the latch's regeneration: OUT edges with no s or r pulse | `[spice] options = "chgtol=1e-16 trtol=1 method=gear"` for every run; the whole, ksupply and power benches print `unpulsed_edges` (scripts/period.tcl `unpulsed`, tcltest cases) and compcal `latch_early`, each an own row at 0 (whole_unpulsed, ksupply_unpulsed, power_unpulsed, comp_latch_early) | fixed: 0 in the whole bench at tt (47 pF) and ss (100 pF), ksupply's 1.98 V / 100 pF run needed gear (6 edges with chgtol and trtol alone), schematic, signoff sim on this tree; levers measured in docs/failures/runt-set-pulse-at-slow-ramps.md |
+| Q1 latch sets with no set pulse | ngspice's default chgtol (1e-14 C) skips the latch's regeneration: OUT edges with no s or r pulse | `[spice] options = "chgtol=1e-16 trtol=1 method=gear"` for every run; the whole, ksupply and power benches print `unpulsed_edges` (scripts/period.tcl `unpulsed`, tcltest cases) and compcal `latch_early`, each an own row at 0 (whole_unpulsed, ksupply_unpulsed, power_unpulsed, comp_latch_early) | fixed: 0 in the whole bench at tt (47 pF) and ss (100 pF), ksupply's 1.98 V / 100 pF run needed gear (6 edges with chgtol and trtol alone), schematic, signoff sim on this tree; levers measured in docs/failures/runt-set-pulse-at-slow-ramps.md. With the drawn core the tt calibration counted two power-up edges (a reset under the final VDD/2 while VDD ramped, and s and r released together; clean-clone CI on commit 9166336): the count now takes half of the moment's VDD and a pulse still high, with two more tcltest cases (the same note) |
 | Q2 reference start-up loads | refstart hung stand-in capacitors on vbp and vbpc, and wrote to a /tmp path | scripts/refstart.tcl: ivr_ref and ivr_ladder loaded by ivr_mirror at code 63 and both comparators on vbn; the 10 us and 1 ms ramps as two runs side by side (the slow one at a 0.5 us largest step); ref_startup the worse, own row ref_startup_fast (10 us ramp alone) that the start-up fault now aims at | built: 42.27 us fast, 9.35 us slow at ss_hot (schematic, signoff sim); no /tmp path |
 | Q3 measurement code without tests | the fit and the confirming trial's reading had no tests | scripts/fit.tcl (fit::line); tests/period.test: a known line, the worst residual first and last with unequal bumps in both orders, a sign flip, too few points, a garbled and a zero period; calfig on two records of tests/cases (REF on falling edges, DUM on rising; one edge without its pulse) | built: 20 tcltest cases pass |
 | Q5 temperature after calibration | ngspice drops res_xhigh_po's temperature coefficient; K = 2 Rw / m follows Rw | the ktemp bench (`make ktemp`, scripts/ktemp.tcl): a stand-in resistor with the kit text's body coefficient, tc1 = -1.47e-3 - 5e-7 rs = -2.47e-3/K at rs = 2000, tc2 = 2.7e-6, in the run folder only; K at code 30 at 27, 85 and -20 C | built: K 1.1897 at 27 C, 1.0302 at 85 C (-13.4 %), 1.3361 at -20 C (+12.3 %), -0.245 %/K, 2 % within 8.2 K (schematic, signoff sim at tt on commit 27fd183); the review's -7.6 % at 85 C used tc1 = -1.47e-3 without the kit's rs term. docs/temperature.md |
@@ -34,3 +37,8 @@ the run; runs at other corners than those named were not made for that line.
 | B1 CI's time | the calibration co-simulation with an analog 8 MHz PULSE clock took about 37 CPU-minutes a corner | the clock is a d_source on the logic's side (scripts/whole.tcl writes its stimulus); the code-29 runs start beside the calibration, the picked code's six at valid; every fixed-code run stops at its fifth rising edge; ksupply's six runs side by side; compcal (under a CPU-minute) carries the comparator rows in place of the 30-minute comp bench | built: `.ci/run` on a clean clone of f0bd64d took 44 minutes on 8 cores; the whole bench 40 to 44 CPU-minutes a corner, its chain at ss 13.7 (calibration) + 4.8 (100 pF) CPU-minutes; docs/cpu-time.md |
 | B2 power-up at 100 pF | as Q9 | as Q9 | as Q9 |
 | B5 refstart's loads and its fault | real loads make the two-copy deck heavy, and the fault reruns it | two runs side by side; the fault aims at ref_startup_fast (the 10 us ramp alone, 70 CPU-s at ss_hot) | built |
+| B3 the mirror fault and the extracted mirror | a patch to the mirror's schematic alone moves nothing once the mirror is drawn | the planted fault is to change layout/draw.py and cells/ivr_mirror.spice alike, rebuild by `make layout`, and aim at a model row | not built yet: it needs the model (pending: fault-mirror-segments); the layout script draws the mirror from its schematic netlist, so such a patch reaches the GDS through `make layout` |
+| B4 two landings | the corners work and the drawing did not fit one stop | parts 1 to 4 landed in the previous stop with CI green; the drawn core is the second landing | done: this landing |
+| D1 the core drawn | K, linearity and offset bind on extracted transistors | layout/draw.py (klayout.db) draws ivr_comp, ivr_latch, ivr_switch and ivr_mirror from their schematics: rows, taps, supply rails, a channel router correct by construction; matching as the issue asks (docs/layout.md). Each cell's configuration runs DRC, LVS, extraction and one row; invaric.toml simulates the extracted cells | built: DRC, LVS and extraction pass for all four; latch_sr 0 errors, switch_charge at most 8.6 fC, mirror_monotonic 1 at the four corners; function, k_cal, linearity, offset, k_supply, power and ref_startup met at the four corners with the drawn cells extracted (clean-clone CI runs on commits 9166336 and 0caa17b; figures in the README) |
+| D2 the drawn comparator's routing capacitance | 5 to 25 fF on nodes the schematic estimated at 1 to 2 fF | first drawing t_d 112 ns and comp_r6 87.4 ns at tt; the sensitivity of each node read by taking its extracted capacitors out of a scratch copy of the netlist | improved, not closed: rails, spines at their terminals, wider track pitch and rows ordered by stage gave 60.2 ns and 64.4 ns at tt; comp_r6 pending (docs/failures/comp-routing-capacitance.md) |
+| D3 the planted layout fault | a missing contact in the latch | tests/faults/latch_missing_contact.patch leaves out the licon of XP2's gate; [[fault]] latch_contact in signoff/ivr_latch.toml, build = "make layout", fails = "lvs" | caught by LVS (clean-clone CI runs on commits 9166336 and 0caa17b: faults 1 of 1) |

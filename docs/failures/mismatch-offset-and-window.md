@@ -20,7 +20,19 @@ Causes:
   single W=2 L=4 device, against its 4-unit copy Mv. Its spread (ivbp 4.0 % sigma against Iref's
   1.9 %) reaches the window; K itself does not see it, since the Io arrays hang on the same vbp.
 
-Fix: not made yet; both rows stay pending. ivr_comp is to be sized before it is drawn (part 5): larger
-pair and loads, against R6, whose figure grows with the first stage's output capacitance
-(comp-r6-attempts.md). ivr_ref: M1 and Mv as composites of identical units (series and parallel, so
-that vbn and the ratios to the other vbn mirrors stay), before ivr_ref is drawn.
+Fix: not made yet; both rows stay pending. ivr_ref: M1 and Mv as composites of identical units (series
+and parallel, so that vbn and the ratios to the other vbn mirrors stay), before ivr_ref is drawn.
+
+ivr_comp, attempt 1 (the drawn core's issue, before drawing; scratch copy of the tree, compcal on the
+schematic, `signoff sim ... compcal --samples 30` at tt and nominal runs at ss and ff):
+
+| | pair | loads (M3, M4) | offsets, 30 seeds (hi; lo), mV | samples outside +-10 mV (hi; lo) | comp_r6 tt / ss / ff (ns) |
+|---|---|---|---|---|---|
+| as built | W=5 L=0.5 | W=1 L=0.5 | -19.07 ... +21.08; -13.41 ... +18.96 | 8; 8 | 29.28 / 33.04 / 36.92 |
+| attempt 1 | W=10 L=1 (4x area) | W=2 L=1 (4x area, same W/L) | -10.08 ... +11.33; -27.83 ... +10.27 | 2; 2 | 48.72 / 58.08 / 30.88 |
+
+The spread about halved (as 4x the area should give), but the tails stay outside +-10 mV (the lo
+comparator's -27.83 mV in one sample: the stage-2 devices and the clamps, W=0.42 to 1, are not
+resized), and comp_r6 grew by two thirds at tt and ss from the larger load on x. Not kept: the drawn
+comparator keeps the first sizing, and both offset rows stay pending. The drawn comparator's routing
+capacitance (docs/failures/comp-routing-capacitance.md) now weighs more on R6 than this sizing did.

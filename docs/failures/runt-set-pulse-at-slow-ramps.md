@@ -56,3 +56,17 @@ about 20 times the run time.
   simulation has all three (the calibration deck's XSPICE devices make ngspice use trtol = 1 anyway).
   The whole, ksupply and power benches print `unpulsed_edges`, the count over all their runs, and the
   compcal bench `latch_early`: each an own row at 0.
+
+**The count itself, at power-up** (the drawn core's issue, clean-clone CI run on commit 9166336): the
+whole bench at tt printed unpulsed_edges = 1. Read from its calibration record: at 8.27 us, with VDD
+still ramping at 1.48 V, both comparators' outputs rose as their bias came up, r to 0.86 V, and OUT
+fell: a reset, but r stayed under the fixed threshold of the final VDD/2 (0.90 V). Counted against half
+of VDD at that moment it is pulsed; a second case followed in the same record and at ss and ss_hot:
+s and r high together from power-up (r dominant, OUT low), released together, OUT rose, which a count
+of rising crossings of s since the last OUT edge could not see, s having risen with VDD. Fix (a
+measurement fix; the circuit did what its specification says: s and r high together give charge):
+`period::unpulsed` asks for s (r) above the threshold at some sample since the last OUT edge, not for
+a rising crossing, and calfig counts against half of the moment's VDD from VDD at half its final
+value (below that the logic has no levels, and near 0 V the differences are the solver's noise).
+Two tcltest cases guard it (unpulsed-startup, unpulsed-stale); on that run's four calibration records
+the count is then 0, and the fixed-code records stay at 0.
