@@ -79,8 +79,10 @@ CQBR qbr 0 30f
 .save v(vdd) v(s) v(r) v(tshi) v(tslo) v(vh) v(vl) v(qh) v(ql) v(ro) v(qr)
 .control
 set num_threads=1
-* 0.5 ns largest step: the delays are read from interpolated crossings of smooth edges
-tran 0.5n 37u 0 0.5n
+* 2 ns largest step: the delays are read from interpolated crossings of smooth edges. Measured on the
+* drawn core against 0.5 ns (docs/cpu-time.md): every delay within 0.1 ns at tt and 0.05 ns at ss_hot
+* (the R6 figure within 0.3 ns), offsets within 0.001 mV, inrange_ok and latch_early unchanged, for a quarter of the CPU time
+tran 2n 37u 0 2n
 let half = v(vdd)[0]/2
 * ---- offset: input difference where the output crosses VDD/2 on the slow ramp
 meas tran tos_h when v(s)=$&half rise=1

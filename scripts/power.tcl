@@ -1,8 +1,8 @@
 # power.tcl: the power bench (a signoff command bench). Supply power at 47 pF, code 29, the
 # calibration clock stopped: ivr_core at a fixed code (the logic is not in the deck; stopped, it
-# draws only leakage, left out here), from a transient, never from an operating point. The average
-# of VDD times the supply current over one whole period (between the first two rising OUT edges after
-# 80 us, scripts/runs.tcl).
+# draws only leakage, left out here). The average of VDD times the supply current over one whole
+# period of the transient (between the first two rising OUT edges after 8 us of a run started from the
+# operating point, scripts/runs.tcl), never an operating point's current.
 # Prints idd_ua, t_period_us, p_uw (the power row), unpulsed_edges (review Q1) and cpu_s_p047.
 source [file join [pwd] scripts runs.tcl]
 set vdd [runs::enter power]

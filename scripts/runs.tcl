@@ -44,14 +44,18 @@ proc runs::deck_head {title vdd} {
         ".include $root/cells/ivr_core.spice" ".param vdd=$vdd"] "\n"]
 }
 
-# A fixed-code run measures runs::periods periods between the first rising OUT edges after
-# runs::settle (80 us: the reference settles within 1 % in at most 45 us after VDD's 5 us ramp,
-# refstart), and stops at the last of them. One period: at 100 pF, code 30, tt, the first period after
-# 80 us (125.98234 us) was within 0.00015 % of the next two (125.98253, 125.98254; docs/cpu-time.md).
-# The bound below is only a bound: the settling time, then four periods at up to 1.6 us/pF, from a
-# pin that starts at 0.7 V.
-set runs::settle 80e-6
+# A fixed-code run starts from the operating point at VDD (benches/inc/fixed.inc) and measures
+# runs::periods periods between the first rising OUT edges after runs::settle (8 us), and stops at the
+# last of them. On the drawn core at all four corners, code 29 at 0, 10 and 100 pF, every period after
+# 8 us was within 0.002 % of the settled period (the first period at 0 pF, ending before 8 us, was up to
+# 0.02 % long; docs/cpu-time.md). The bound below is only a bound: the settling time, then four periods
+# at up to 1.6 us/pF, from a pin that starts at 0.7 V.
+# runs::step, the largest time step: 50 ns held every period of those runs within 0.004 % of its 10 ns
+# figure (the most at 0 pF, ss; 0.0005 % at 100 pF), with no uncaused edge, for 0.23 to 0.86 times the
+# CPU time (docs/cpu-time.md).
+set runs::settle 8e-6
 set runs::periods 1
+set runs::step 50n
 proc runs::tbound {cs} { return [expr {$runs::settle + 4 * 1.6e-6 * ($cs * 1e12 + 6.0)}] }
 
 # NAME.sp: ivr_core at CODE with CS on SENS at VDD (benches/inc/fixed.inc), stopped at rising OUT edge
@@ -64,10 +68,10 @@ proc runs::fixed_deck {name code cs vdd {save {}} {extra {}} {inc {}}} {
     if {$inc eq {}} { set inc $root/benches/inc/fixed.inc }
     set f [open $name.sp w]
     puts $f [runs::deck_head "fixed code $code, sensor [expr {$cs * 1e12}] pF, VDD $vdd V" $vdd]
-    puts $f ".param code=$code csens=$cs tramp=5u"
+    puts $f ".param code=$code csens=$cs"
     if {$extra ne {}} { puts $f $extra }
     puts $f ".include $inc"
-    puts $f ".tran 10n [runs::tbound $cs]"
+    puts $f ".tran $runs::step [runs::tbound $cs]"
     puts $f ".control
 set num_threads=1
 save $nodes

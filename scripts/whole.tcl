@@ -6,8 +6,8 @@
 #   2. pre010, pre100: code 29 (m = 1) with 10 and 100 pF, started beside the calibration
 #   3. cNNN:    the picked code with 0, 10, 22, 47, 68 and 100 pF, started together once valid has risen
 #               (the calibration run writes its code at that moment and goes on to its SENS period)
-# Each fixed-code run measures one period between the first two rising OUT edges after 80 us, and
-# stops at the second (scripts/runs.tcl).
+# Each fixed-code run starts from the operating point, measures one period between the first two rising
+# OUT edges after 8 us, and stops at the second (scripts/runs.tcl).
 #
 # Prints (name = value):
 #   valid, cal_err, code, t_valid_us (from VDD reaching 90 %), k_us_per_pf (the confirming trial's
@@ -166,7 +166,7 @@ set ts [lindex [period::periods [lrange $es 0 1]] 0]
 puts [format "t_sens_us = %.4f" [expr {$ts * 1e6}]]
 puts [format "k_sens_us_per_pf = %.5f" [expr {($ts - [dict get $r t_dum]) / $csens * 1e-6}]]
 
-# each fixed-code run: its period after 80 us, and its edges without a cause
+# each fixed-code run: its period after 8 us, and its edges without a cause
 set unpulsed [dict get $r unpulsed]
 foreach name {c000 c010 c022 c047 c068 c100 pre010 pre100} {
     set res [runs::result $name $vdd]

@@ -1,11 +1,16 @@
 * fixed.inc: ivr_core converting at a fixed trim code, with no logic: the trim and select lines are held
 * by stand-ins for the logic's output drivers (1 kOhm, following VDD), SENS selected.
-* Included by the whole bench's fixed-code decks and the ksupply and power benches. Parameters it needs: vdd, code (0..63), csens
-* (sensor), tramp (VDD ramp). The sensor pin carries 3.3 pF of pin stray; REF and DUM carry theirs.
+* Included by the whole bench's fixed-code decks and the ksupply, power and ktemp benches. Parameters it
+* needs: vdd, code (0..63), csens (sensor). The sensor pin carries 3.3 pF of pin stray; REF and DUM carry theirs.
+* The run starts from the operating point at VDD (no supply ramp: power-up and the reference's start-up
+* are the whole bench's calibration run and the refstart bench), with the sensor pin at 0.7 V, below the
+* window, and OUT low. Measured on the drawn core at all four corners (docs/cpu-time.md): every period
+* after the first 8 us is within 0.002 % of the settled period, which the 80 us wait after a supply ramp
+* did not always reach (0.012 % short at ss_hot, 0 pF).
 * time-step control: chgtol = 1e-16 from signoff/invaric.toml [spice] options (review Q1)
 .param b0={code - 2*floor(code/2)} b1={floor(code/2) - 2*floor(code/4)} b2={floor(code/4) - 2*floor(code/8)}
 .param hi3={floor(code/8)}
-VSUP vsup 0 pwl(0 0 {tramp} {vdd})
+VSUP vsup 0 {vdd}
 RSUP vsup vdd 0.5
 CDEC vdd 0 100n
 CSENS sens 0 {csens}
@@ -43,5 +48,5 @@ RB2 ab2 bin2 1k
 RSS asens sel_sens 1k
 RSR aref sel_ref 1k
 RSD adum sel_dum 1k
-* the sensor pin starts inside the window's range, as after calibration (saves the first charge)
-.ic v(sens)=0.7
+* the operating point with the sensor pin below the window (it charges to VH first) and the latch reset
+.ic v(sens)=0.7 v(out)=0

@@ -111,3 +111,8 @@ of its two runs it would take the 18.5.
 | one period after 80 us, stopped at the second rising edge, in place of two (the drawn core's issue) | the drawn core, code 45, ss_hot (the slowest reference start-up), every period from power-up to 200 us (0 and 10 pF) and 400 us (100 pF), ngspice by hand on CI's deck | the first period after 80 us against the settled one: -0.0153 % at 0 pF (the mean of two, -0.011 %), -0.0077 % at 10 pF, -0.0005 % at 100 pF; power at tt 21.5567 uW against 21.5568 with two. 80 us of settling is not cut: at 0 pF the period starting at 50 us is still 0.37 % short |
 | the calibration deck's largest step 30 ns (the fixed-code runs keep 10 ns) | the drawn core at tt, CI's calibration deck (100 pF on SENS from 0 V), 10, 20 and 30 ns, ngspice by hand | code 30, valid at 651.65 us and no uncaused edge at all three; confirming trial's K 1.19708 / 1.19709 / 1.19707 us/pF, REF and DUM periods within 0.0006 %; 8.1 CPU-minutes at 20 ns and 7.2 at 30, each run alone (10 ns: 20.2 under the load of eleven other runs, not timed alone) |
 | compcal (0.5 ns step over 37 us, two comparators) in place of comp (0.25 ns over 71.5 us, twelve) for the comparator rows | tt: dtd_r6 29.28 against 28.72 ns on the old bench; 33.04 / 31.20 / 36.92 at ss / ss_hot / ff against 32.2 / 30.36 / 36.84 | under a CPU-minute against about 30 |
+| the fixed-code runs from the operating point at VDD (no supply ramp; `.ic` sensor pin 0.7 V, OUT low) and one period after 8 us, in place of a 5 us supply ramp and 80 us of settling (the CI-time part of the corners issue) | the drawn core, code 29, 0, 10 and 100 pF, all four corners, 10 ns largest step, three periods (two at 100 pF) after the start, ngspice by hand on decks written by scripts/runs.tcl (8 to 12 runs at once on the 8 cores) | from the operating point, every period after 8 us within 0.002 % of the settled period (the power-up runs' last periods); the first period at 0 pF, which ends before 8 us, 0.003 to 0.019 % long; the power-up runs' own first period after 80 us was up to 0.012 % short (ss_hot, 0 pF). CPU per run: 36 to 46 s against 142 to 194 at 0 pF, 58 to 77 against 125 to 158 at 10 pF, 172 to 227 against 206 to 275 at 100 pF; no uncaused edge in any |
+| the fixed-code runs' largest step 50 ns in place of 10 ns | the operating-point decks above at 10, 20 and 50 ns at all four corners, and 100 ns at tt | 50 ns: every period within 0.004 % of its 10 ns figure (the most at 0 pF, ss; at most 0.0007 % at 10 and 100 pF), K at code 29, tt, 1.201752 against 1.201759 us/pF; 20 ns within 0.001 %, 100 ns within 0.002 % at tt; no uncaused edge in any. CPU at 50 ns: 24 to 31 s (0 pF), 26 to 33 (10 pF), 43 to 52 (100 pF) |
+| compcal's largest step 2 ns in place of 0.5 ns | the nominal compcal deck on the drawn comparators and latches at tt and ss_hot, ngspice by hand, 0.5, 2 and 5 ns | 2 ns: every delay within 0.1 ns (tt) and 0.05 ns (ss_hot), dtd_r6 64.16 against 64.44 ns (tt) and 72.16 against 72.20 (ss_hot), offsets within 0.001 mV, inrange_ok 1 and latch_early 0 as before; 22.6 CPU-s against 84.8 at tt, 19.1 at ss_hot. 5 ns moves dtd_r6 by 0.5 ns (tt 63.92, ss_hot 71.84), not taken |
+| both fixed-code levers together on the whole bench | `signoff sim signoff/invaric.toml whole --corner ss_hot` on this tree | the same code (45), valid time (668.1 us), confirming-trial K (1.1921) as CI's run of 0caa17b; k_cal 1.1842 (1.1842), lin_pct_fs 0.0246 (0.027), t0 7.3212 (7.32); each fixed-code run 14 to 33 CPU-s against 10 to 17 CPU-minutes under CI's load; the calibration 351.5 CPU-s |
+| both on the ksupply bench | `signoff sim signoff/invaric.toml ksupply --corner ss` on this tree | k_change_pct 0.0323 % (CI's run of 0caa17b: 0.034), K at 1.80 V 1.3835, no uncaused edge; 22 to 30 CPU-s a run |
