@@ -32,29 +32,29 @@ ivr_ref and ivr_ladder, not drawn yet, from their schematics; the calibration lo
 through Icarus. signoff calls such a figure "on the schematic" while any block of the bench is
 undrawn. Every figure below names its run.
 
-"CI" is `.ci/run` on a clean clone of commit 0caa17b beside a copy of shared/ (empty HOME, this
+"CI" is `.ci/run` on a clean clone of commit 90902cb beside a copy of shared/ (empty HOME, this
 machine, 2026-12-26; `make test`, which runs `signoff run` on signoff/invaric.toml and on the four drawn
 cells' configurations): SIGNOFF OPEN for invaric.toml and ivr_comp.toml (every failed item on the pending list), SIGNOFF PASS for
 ivr_latch.toml, ivr_switch.toml and ivr_mirror.toml, the planted faults caught (the reference start-up
-fault in invaric.toml, the latch contact in ivr_latch.toml), "27 passed, 0 failed", exit 0, in 3818 s
-(64 minutes) of wall time: over the 45 minutes that the corners issue asks (docs/cpu-time.md).
+fault in invaric.toml, the latch contact in ivr_latch.toml), "27 passed, 0 failed", exit 0, in 866 s
+(14.4 minutes) of wall time on 8 cores (docs/cpu-time.md).
 
 | row | figure | limit | tt | ss | ss_hot | ff | status |
 |---|---|---|---|---|---|---|---|
 | function_tt, function | whole.k_us_per_pf (confirming trial) | 1.176 ... 1.224 us/pF | 1.1969 | 1.1950 | 1.1921 | 1.1961 | met (CI) |
 | k_cal | whole.k_cal_us_per_pf (10 ... 100 pF fit at the picked code) | 1.176 ... 1.224 us/pF | 1.1893 | 1.1866 | 1.1842 | 1.1881 | met (CI) |
-| linearity | whole.lin_pct_fs | <= 0.25 % | 0.023 | 0.040 | 0.027 | 0.020 | met (CI) |
+| linearity | whole.lin_pct_fs | <= 0.25 % | 0.023 | 0.036 | 0.025 | 0.020 | met (CI) |
 | offset | whole.t0_us | <= 10 us | 7.32 | 7.50 | 7.32 | 7.08 | met (CI) |
 | valid_time_tr (own, B2) | whole.t_valid_us, 100 pF on SENS from 0 V | <= 720 us | 642.0 | 671.3 | 668.1 | 605.0 | met (CI); model_valid_time (800 us, on the model) is not built yet |
 | (whole, printed) | code; t_sens_us, first SENS period after valid at 100 pF (R11) | | 30; 126.32 | 45; 126.25 | 45; 125.82 | 16; 125.97 | (CI) |
 | k_pretrim (stretch) | whole.k_pretrim_us_per_pf (code 29) | 1.176 ... 1.224 | 1.2018 | 1.3838 | 1.3812 | 1.0266 | printed, gates nothing: Rw's spread, which the trim takes out (CI) |
-| k_supply | ksupply.k_change_pct (code 29) | <= 0.3 % | 0.011 | 0.034 | 0.004 | 0.100 | met (CI) |
+| k_supply | ksupply.k_change_pct (code 29) | <= 0.3 % | 0.011 | 0.032 | 0.002 | 0.101 | met (CI) |
 | (ksupply, printed) | force_drop_mv at 1.62 V (R1) | | 1.05 | 0.88 | 1.25 | 1.21 | left out of K by the sense gates (CI) |
 | power | power.p_uw (47 pF, 1.8 V, 27 C) | <= 36 uW | 21.56 | | | | met (CI) |
 | ref_startup | refstart.t_settle_us, worse of 10 us and 1 ms ramps, mirror and comparators as loads | <= 50 us | 26.8 | 36.9 | 42.7 | 20.8 | met (CI) |
 | ref_startup_fast (own, B5) | the 10 us ramp alone | <= 50 us | 26.8 | 36.0 | 42.7 | 20.8 | met (CI) |
 | whole_unpulsed, ksupply_unpulsed, power_unpulsed, comp_latch_early (own, Q1) | OUT edges without their s or r pulse | 0 | 0 | 0 | 0 | 0 | met (CI) |
-| comp_r6 (own, R6) | compcal.dtd_r6_ns, drawn comparators and latches | <= 30 ns | 64.44 | 73.96 | 73.96H | 64.32 | pending: routing capacitance of the drawn comparator (CI) |
+| comp_r6 (own, R6) | compcal.dtd_r6_ns, drawn comparators and latches | <= 30 ns | 64.16 | 73.76 | 72.16 | 64.44 | pending: routing capacitance of the drawn comparator (CI) |
 | comp_inrange (own, R5) | compcal.inrange_ok | = 1 | 1 | 1 | 1 | 1 | met (row at ss_hot) (CI) |
 | mirror_dnl, mirror_monotonic (own, R3) | mirror.dnl_max_step; monotonic, drawn mirror | <= 0.35; 1 | 0.010; 1 | 0.015; 1 | 0.007; 1 | 0.009; 1 | met (CI) |
 | mirror_dnl_mm, mirror_monotonic_mm (own) | 30 seeds at tt, drawn mirror | <= 0.35; 1 | 0.050 ... 0.243; all 1 | | | | met (CI) |
@@ -70,7 +70,7 @@ The drawn cells' own configurations (extracted, four corners; the same CI run):
 | signoff/ivr_latch.toml | pass | latch_sr (latchsr bench: set and reset pulses, loaded by ivr_switch) | sr_errors | 0 | 0 | 0 | 0 | 0 | SIGNOFF PASS; planted fault latch_contact caught by LVS |
 | signoff/ivr_switch.toml | pass | switch_charge (swq bench: one steering edge into the timing node held at VH, ts loaded by both comparators) | max of q_on, q_off (fC) | <= 100 | 3.5 | 5.3 | 8.6 | 2.5 | SIGNOFF PASS |
 | signoff/ivr_mirror.toml | pass | mirror_monotonic (mirror bench, 64 codes) | monotonic | 1 | 1 | 1 | 1 | 1 | SIGNOFF PASS |
-| signoff/ivr_comp.toml | pass | comp_r6 (compcal bench) | dtd_r6_ns | <= 30 | 64.44 | 73.96 | 73.96H | 64.32 | SIGNOFF OPEN (comp_r6 pending) |
+| signoff/ivr_comp.toml | pass | comp_r6 (compcal bench) | dtd_r6_ns | <= 30 | 64.16 | 73.76 | 72.16 | 64.44 | SIGNOFF OPEN (comp_r6 pending) |
 
 Layout pictures (rendered from the script's GDS by `make png`): docs/layout-ivr_comp.png,
 docs/layout-ivr_latch.png, docs/layout-ivr_switch.png, docs/layout-ivr_mirror.png; sizes, matching

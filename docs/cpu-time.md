@@ -1,6 +1,50 @@
 # CPU time of CI's run
 
-## With the drawn core (the clean-clone CI run on commit 0caa17b)
+## With the levers of 2026-12-26 (the clean-clone CI run on commit 90902cb)
+
+`.ci/run` on a clean clone of commit 90902cb beside a copy of shared/, with an empty HOME, on this
+machine (8 cores, nothing else running), 2026-12-26: **866 s (14.4 minutes)** of wall time, green
+("27 passed, 0 failed"): signoff's spec check of invaric.toml 789 s, its fault check 70 s; the four
+cell configurations beside it (ivr_comp's spec 106 s, ivr_mirror's 165 s, ivr_switch's 60 s;
+ivr_latch first and alone, 4 s). The run of 0caa17b, before these levers, took 3818 s.
+
+What changed (each lever measured before it was relied on, in the table at the end): the fixed-code
+runs start from the operating point at VDD and measure one period after 8 us (in place of a supply
+ramp and 80 us of settling), with a 50 ns largest step (10 ns before); compcal's largest step is 2 ns
+(0.5 before). Every figure of the run equals the run of 0caa17b's to the digits the README prints,
+except where the fixed-code periods moved by 0.001 to 0.004 %: lin_pct_fs 0.0226 / 0.0364 / 0.0246 /
+0.020 % (tt / ss / ss_hot / ff; 0.023 / 0.040 / 0.027 / 0.020 before), t0 7.3154 / 7.503 / 7.3212 /
+7.0778 us, k_change_pct 0.0106 / 0.0323 / 0.0022 / 0.1009 %, and compcal's R6 figure, 64.16 / 73.76 /
+72.16 / 64.44 ns (64.44 / 73.96 / 72.20 / 64.32 before). Codes, valid times, K and the mismatch rows'
+figures are unchanged.
+
+CPU-minutes per run as the command benches print them (`cpu_s_NAME`, read from /proc), under CI's load:
+
+| bench | run | tt | ss | ss_hot | ff |
+|---|---|---|---|---|---|
+| whole | cal (calibration from power-up, 100 pF on SENS, to one SENS period after valid; 30 ns largest step) | 8.0 | 7.8 | 7.8 | 7.3 |
+| whole | c000, c010, c022 (picked code; 8 us from the operating point, 50 ns step) | 1.3 | 1.5 | 1.3 | 1.2 |
+| whole | c047, c068, c100 (picked code) | 1.9 | 1.8 | 2.1 | 1.9 |
+| whole | pre010, pre100 (code 29) | 1.2 | 1.4 | 1.3 | 1.1 |
+| whole | all | 12.4 | 12.5 | 12.4 | 11.5 |
+| ksupply | six runs (code 29, 1.62 / 1.80 / 1.98 V, 10 and 100 pF) | 3.6 | 4.2 | 3.9 | 3.3 |
+| refstart | fast and slow ramps | 1.6 | 1.6 | 1.5 | 1.4 |
+| refstart | fast ramp alone (ref_startup_fast) | 1.3 | 1.3 | 1.2 | 1.4 |
+| power | p047 | 0.4 | | | |
+
+The command benches sum to 75.6 CPU-minutes, and the planted start-up fault reruns the fast ramp at
+each corner (about 5 more). signoff prints no CPU time for the deck benches; the sum of their runs'
+wall times under the load bounds it from above: compcal 11.5 minutes for its 34 runs in invaric.toml
+(30 samples and four corners) and 7.0 for its four in ivr_comp.toml, mirror 6.1 and 6.1, refblk 8.6
+(30 samples), swq 3.8, jitter and latchsr under a quarter each: at most 43. In all about 100 to 125
+CPU-minutes; on 2 cores the same work would take about an hour, inside CI's 120 minutes.
+
+The longest chain: the whole bench at tt, its calibration (480.9 CPU-s under the load) and then its
+100 pF run (43.8): 8.7 CPU-minutes, which took about 12 minutes of wall time inside the 14.4, while
+40 ngspice runs shared the cores in the run's first minutes (whole's and ksupply's runs at four
+corners, the cell configurations' decks) and 8 to 12 later.
+
+## With the drawn core, before the levers of 2026-12-26 (the clean-clone CI run on commit 0caa17b)
 
 `.ci/run` on a clean clone of commit 0caa17b beside a copy of shared/, with an empty HOME, on this
 machine (8 cores; beside it only the last two runs of a compcal check in its first minutes), 2026-12-26: 3818 s (64 minutes) of wall time, green ("27

@@ -34,7 +34,7 @@ drawn core's.
 | Q7 mismatch where m= shares a draw | the ladder's 192-unit array, the reference's P1c, P2c, P2, Mv arrays were one unit's draw each | each m=N array also carries mult=N, which the kit's models use only in their mismatch terms (/sqrt(l w mult)): one draw with the spread of N units' sum, for an array's current the same distribution as N separate devices; cells/ivr_ref.spice says why | built; the refblk mismatch run (30 seeds, tt) shows the ladder's current spread at 4.0 % sigma, from the single vbn diode M1 against its copy Mv that sets vbp's current (ref_window_mm, pending) |
 | Q8 README | the README said where signoff comes from | README: signoff is the project's sign-off command | fixed |
 | Q9 power-up at 100 pF | valid at 798.85 us at ss with 100 pF from 0 V | the whole bench calibrates with 100 pF on SENS from 0 V (its default); ivr_cal counts REF between falling and DUM between rising OUT edges, so no whole period is discarded after a switch; own row valid_time_tr <= 720 us | fixed: 661.2 us at ss (100 pF from 0 V), 600.6 us at tt (47 pF), codes unchanged (schematic, signoff sim); docs/failures/power-up-at-100pf.md |
-| B1 CI's time | the calibration co-simulation with an analog 8 MHz PULSE clock took about 37 CPU-minutes a corner | the clock is a d_source on the logic's side (scripts/whole.tcl writes its stimulus); the code-29 runs start beside the calibration, the picked code's six at valid; every fixed-code run stops at its fifth rising edge; ksupply's six runs side by side; compcal (under a CPU-minute) carries the comparator rows in place of the 30-minute comp bench | built: `.ci/run` on a clean clone of f0bd64d took 44 minutes on 8 cores; the whole bench 40 to 44 CPU-minutes a corner, its chain at ss 13.7 (calibration) + 4.8 (100 pF) CPU-minutes; docs/cpu-time.md |
+| B1 CI's time | the calibration co-simulation with an analog 8 MHz PULSE clock took about 37 CPU-minutes a corner | the clock is a d_source on the logic's side (scripts/whole.tcl writes its stimulus); the code-29 runs start beside the calibration, the picked code's six at valid; every fixed-code run stops at its fifth rising edge; ksupply's six runs side by side; compcal (under a CPU-minute) carries the comparator rows in place of the 30-minute comp bench; with the drawn core, the fixed-code runs start from the operating point and measure one period after 8 us with a 50 ns largest step, and compcal steps at 2 ns (each measured at the four corners) | built: `.ci/run` on a clean clone of f0bd64d took 44 minutes on 8 cores (schematic); with the drawn core, 64 minutes on 0caa17b, then 14.4 minutes on 90902cb with the levers: the whole bench 11.5 to 12.5 CPU-minutes a corner under CI's load, its chain at tt 8.0 (calibration) + 0.7 (100 pF) CPU-minutes; docs/cpu-time.md |
 | B2 power-up at 100 pF | as Q9 | as Q9 | as Q9 |
 | B5 refstart's loads and its fault | real loads make the two-copy deck heavy, and the fault reruns it | two runs side by side; the fault aims at ref_startup_fast (the 10 us ramp alone, 70 CPU-s at ss_hot) | built |
 | B3 the mirror fault and the extracted mirror | a patch to the mirror's schematic alone moves nothing once the mirror is drawn | the planted fault is to change layout/draw.py and cells/ivr_mirror.spice alike, rebuild by `make layout`, and aim at a model row | not built yet: it needs the model (pending: fault-mirror-segments); the layout script draws the mirror from its schematic netlist, so such a patch reaches the GDS through `make layout` |
