@@ -1,6 +1,6 @@
 # invaric: make sim (the whole circuit at one corner and sensor), make test (what CI runs).
 # Other targets: cal, ramp1ms, ktemp, rtl, layout (GDS of the drawn core into build/gds), png (the
-# layout pictures in docs/); model and datasheet are not built yet (they fail, saying so).
+# layout pictures in docs/), flow and flowpng (the logic through OpenROAD, and its picture); model and datasheet are not built yet (they fail, saying so).
 SHELL   := /bin/bash
 CORNER  ?= tt
 C       ?= 47p
@@ -14,7 +14,7 @@ DRAWN   := ivr_comp ivr_latch ivr_switch ivr_mirror
 GDS     := $(DRAWN:%=build/gds/%.gds)
 RTL     := rtl/ivr_cal.sv rtl/ivr_cal_cosim.sv
 
-.PHONY: all rtl layout png sim cal ramp1ms ktemp test tcltest signoff model datasheet clean
+.PHONY: all rtl layout png sim cal ramp1ms ktemp flow flowpng test tcltest signoff model datasheet clean
 
 all: rtl layout
 
@@ -49,6 +49,15 @@ ramp1ms: rtl layout
 # review Q5: K after one calibration from -20 to 85 C, with the resistors' temperature coefficient
 ktemp: layout
 	signoff sim signoff/invaric.toml ktemp --corner tt --out build/ktemp
+
+# the calibration logic through the kit's stock OpenROAD flow (flow bench, scripts/flow.tcl), and a
+# picture of the routed block for the docs (committed), rendered by KLayout from the flow's GDS
+FLOWGDS := build/flow/spec/flow/tt/orfs/results/sky130hd/ivr_cal/base/6_final.gds
+flow:
+	signoff sim signoff/invaric.toml flow --out build/flow
+flowpng:
+	@test -f $(FLOWGDS) || { echo "flowpng: no $(FLOWGDS): run make flow first"; exit 1; }
+	klayout -zz -r layout/png.py -rd gds=$(FLOWGDS) -rd png=docs/flow-ivr_cal.png
 
 tcltest:
 	@mkdir -p build

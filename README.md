@@ -63,6 +63,20 @@ fault in invaric.toml, the latch contact in ivr_latch.toml), "27 passed, 0 faile
 | comp_r6_mm (own) | compcal.dtd_r6_ns, 30 seeds at tt | <= 30 ns | -1648 ... +2259 (21 over) | | | | pending: the offsets' Vos / S (CI) |
 | jitter (stretch) | jitter.sigma_ns, from .noise | <= 100 ns | 1327 | (1473, voided) | 1451 | 893 | missed, gates nothing; at ss ngspice reports a sqrt error (pending) (CI) |
 
+The calibration logic through the kit's stock OpenROAD flow (flow bench: scripts/flow.tcl drives ORFS
+on rtl/ivr_cal.sv for sky130hd at 8 MHz with flow/ivr_cal/config.mk, the clock gate mapped to the kit's
+sky130_fd_sc_hd__dlclkp_1; flow/sta.tcl times the routed block with its extracted parasitics at the
+ss 100 C 1.60 V and ff -40 C 1.95 V Liberty with a 5 % derate). Figures from `signoff sim
+signoff/invaric.toml flow` on this tree (2026-12-26), the routed layout; picture docs/flow-ivr_cal.png
+(`make flow flowpng`):
+
+| row | figure | limit | value | status |
+|---|---|---|---|---|
+| flow_setup | flow.setup_slack_ns, worse of slow (37.84) and fast (37.58) | >= 0 ns | 37.58 | met |
+| flow_hold | flow.hold_slack_ns, worse of slow (0.84) and fast (0.097) | >= 0 ns | 0.097 | met |
+| flow_violations | flow.violations: detailed-routing DRC (0) and antenna (0) | 0 | 0 | met |
+| (printed) | instances of the routed block (fill and taps included); core area | | 2377; 16701 um2 | |
+
 The drawn cells' own configurations (extracted, four corners; the same CI run):
 
 | configuration | DRC, LVS, extraction | row | figure | limit | tt | ss | ss_hot | ff | verdict |
@@ -76,7 +90,7 @@ Layout pictures (rendered from the script's GDS by `make png`): docs/layout-ivr_
 docs/layout-ivr_latch.png, docs/layout-ivr_switch.png, docs/layout-ivr_mirror.png; sizes, matching
 and extracted capacitances in docs/layout.md.
 
-Not built yet, and so in signoff/pending: the model, agree, rtl and flow rows, two of the four
+Not built yet, and so in signoff/pending: the model, agree and rtl rows, two of the four
 planted faults (the mirror's segments, the search's sign; both need the model or the rtl bench) and
 the datasheet. ivr_ref and ivr_ladder are outside the drawn core that the specification names.
 
@@ -129,18 +143,18 @@ Python with KLayout's module (klayout.db): $PYTHON_EXE where set, else python3.
 The project needs `signoff`, its sign-off command: it runs the benches at the locked corners and holds
 each figure to the specification. Its last line is the verdict: only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints; the
-project ends SIGNOFF OPEN until the model and the logic's bench and flow are built and the pending rows
+project ends SIGNOFF OPEN until the model and the logic's bench are built and the pending rows
 are met. Each drawn cell has its own configuration (signoff/ivr_comp.toml, ivr_latch.toml,
 ivr_switch.toml, ivr_mirror.toml): DRC, LVS, extraction and one row of its own on a short bench.
 
 ## Repository
 
 cells/ (one hand-written SPICE subcircuit a block) · layout/ (draw.py, the script that draws the core
-from the cells' netlists; png.py, the pictures) · rtl/ (ivr_cal.sv, and the d_cosim wrapper) ·
+from the cells' netlists; png.py, the pictures) · rtl/ (ivr_cal.sv, and the d_cosim wrapper) · flow/ (ivr_cal's ORFS configuration and SDC; sta.tcl, the routed block's timing) ·
 benches/ (ngspice decks: compcal, mirror, refblk, jitter, comp, and the drawn cells' latchsr and swq;
 inc/ holds the core's surroundings that
-the command benches share) · scripts/ (Tcl: the command benches whole, ksupply, power, refstart and
-ktemp; runs.tcl, what they share; period.tcl, fit.tcl and calfig.tcl, the measurements) · tests/
+the command benches share) · scripts/ (Tcl: the command benches whole, ksupply, power, refstart,
+ktemp and flow; runs.tcl, what they share; period.tcl, fit.tcl and calfig.tcl, the measurements) · tests/
 (tcltest; cases/ written here; faults/, planted bugs) · signoff/ (invaric.toml, the drawn cells'
 configurations, the locked limits files, pending) · docs/ (review.md, the review table; layout.md and
 the layout pictures; cpu-time.md; temperature.md; failures/, one note per design failure) · Makefile · .ci/run.
