@@ -1,6 +1,8 @@
 # invaric: make sim (the whole circuit at one corner and sensor), make test (what CI runs).
 # Other targets: cal, ramp1ms, ktemp, rtl, layout (GDS of the drawn core into build/gds), png (the
-# layout pictures in docs/), flow and flowpng (the logic through OpenROAD, and its picture); model and datasheet are not built yet (they fail, saying so).
+# layout pictures in docs/), flow and flowpng (the logic through OpenROAD, and its picture), model (the
+# model bench at CORNER), params (its parameters for the rtl bench), logic (the rtl bench); datasheet
+# is not built yet (it fails, saying so).
 SHELL   := /bin/bash
 CORNER  ?= tt
 C       ?= 47p
@@ -14,7 +16,7 @@ DRAWN   := ivr_comp ivr_latch ivr_switch ivr_mirror
 GDS     := $(DRAWN:%=build/gds/%.gds)
 RTL     := rtl/ivr_cal.sv rtl/ivr_cal_cosim.sv
 
-.PHONY: all rtl layout png sim cal ramp1ms ktemp flow flowpng test tcltest signoff model datasheet clean
+.PHONY: all rtl layout png sim cal ramp1ms ktemp flow flowpng model params logic test tcltest signoff model datasheet clean
 
 all: rtl layout
 
@@ -92,7 +94,23 @@ test: rtl layout
 	done; \
 	echo "$$pass passed, $$fail failed"; [ $$fail -eq 0 ]
 
-model datasheet:
+# the model bench at CORNER: block runs, then ivr_cal calibrates the real-number model in Icarus
+model:
+	signoff sim signoff/invaric.toml model --corner $(CORNER) --out build/model-$(CORNER)
+
+# the model's parameters at the four corners for the rtl bench (tests/cases/model_params_CORNER.txt,
+# generated: copies of what the model bench writes)
+params:
+	for c in tt ss ss_hot ff; do \
+	  signoff sim signoff/invaric.toml model --corner $$c --samples 0 --out build/params-$$c || exit 1; \
+	  cp build/params-$$c/spec/model/$$c/params.txt tests/cases/model_params_$$c.txt; \
+	done
+
+# the logic's self-checking bench and reset test around the model (rtl bench)
+logic:
+	signoff sim signoff/invaric.toml rtl --out build/logic
+
+datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

@@ -21,10 +21,12 @@
 // and is not counted. Code changes come with the switch to REF: the sink's bias (ncp, about 0.7 us)
 // has settled long before the first counted discharge, half a REF period after the first counted edge.
 //
-// Flags: cal_err when the confirming trial is off TARGET by more than 2 %, or when an OUT edge does not
-// come within TIMEOUT_CYC cycles during a trial or after SENS is selected again (open or shorted
-// REF/DUM/SENS, no oscillation). A missing edge in the very first wait for an edge restarts the wait
-// (the supply or reference may not have been ready). Either way the clock stops: no hang.
+// Flags: cal_err when the confirming trial is off TARGET by more than 2 % or its DUM count is under a
+// quarter of its REF count (DUM open), or when an OUT edge does not come within TIMEOUT_CYC cycles
+// during a trial or after SENS is selected again (open or shorted REF/DUM/SENS, no oscillation). A
+// missing edge in the very first wait for an edge restarts the wait (the supply or reference may not
+// have been ready), RETRIES times at most; then it is cal_err too (REF shorted, OUT stuck). Either way
+// the clock stops: no hang.
 `timescale 1ns/1ps
 module ivr_cal #(
     parameter int WAIT_CYC    = 800,   // 100 us at 8 MHz
@@ -32,7 +34,8 @@ module ivr_cal #(
     parameter int HOLDOFF_CYC = 8,     // 1 us after a switch before the counters arm (< shortest period)
     parameter int TARGET      = 384,   // 12 us a period, 2 periods, 62.5 ns half-counts
     parameter int H           = 4,     // search threshold: centres the bracket over m = 0.70 ... 1.35
-    parameter int ERR_TOL     = 7      // confirm: |D - TARGET| <= 7 half-counts (2 % of 384 = 7.68)
+    parameter int ERR_TOL     = 7,     // confirm: |D - TARGET| <= 7 half-counts (2 % of 384 = 7.68)
+    parameter int RETRIES     = 3      // waits for the first OUT edge before that is a fault
 ) (
     input  logic       clk,      // 8 MHz
     input  logic       rst_n,    // from the system's power-on reset: high only once VDD >= 1.62 V
@@ -89,11 +92,12 @@ module ivr_cal #(
     logic [12:0] dref;          // REF half-counts
     logic signed [13:0] d;      // REF - DUM
     logic [1:0]  sel;           // 0 SENS, 1 REF, 2 DUM
+    logic [1:0]  retry;         // waits for the first edge that timed out (R7)
 
     always_ff @(posedge gclk or negedge rst_i) begin
         if (!rst_i) begin
             st <= S_WAIT; tmr <= '0; code <= 6'd63; result <= '0; bitn <= 3'd5;
-            dref <= '0; d <= '0; sel <= 2'd0; arm <= 1'b0;
+            dref <= '0; d <= '0; sel <= 2'd0; arm <= 1'b0; retry <= '0;
             valid <= 1'b0; cal_err <= 1'b0; run_en <= 1'b1;
         end else begin
             case (st)
@@ -106,8 +110,13 @@ module ivr_cal #(
             end
             S_EDGE0: begin  // REF at the first trial code: its first edge starts the trial
                 if (rise_p) begin tmr <= '0; st <= S_REF; end
-                else if (tmr == 12'(TIMEOUT_CYC - 1)) begin tmr <= '0; st <= S_WAIT; end
-                else tmr <= tmr + 12'd1;
+                else if (tmr == 12'(TIMEOUT_CYC - 1)) begin
+                    // R7: the supply or the reference may not have been ready: wait again, at most
+                    // RETRIES times; then no OUT edge is a fault (REF shorted, OUT stuck), not a hang
+                    tmr <= '0;
+                    if (retry == 2'(RETRIES)) begin cal_err <= 1'b1; sel <= 2'd0; st <= S_END; end
+                    else begin retry <= retry + 2'd1; st <= S_WAIT; end
+                end else tmr <= tmr + 12'd1;
             end
             S_REF, S_DUM: begin
                 if (!arm) begin
@@ -130,7 +139,10 @@ module ivr_cal #(
             S_DECIDE: begin  // still just after DUM's last counted edge
                 tmr <= '0;
                 if (bitn == 3'd6) begin
-                    if (d > TARGET + ERR_TOL || d < TARGET - ERR_TOL) cal_err <= 1'b1;
+                    // off TARGET, or DUM's count under a quarter of REF's (DUM open: its pin stray
+                    // gone, REF against the switch's node alone; the two are about 1 : 2.75)
+                    if (d > TARGET + ERR_TOL || d < TARGET - ERR_TOL
+                        || ((14'(dref) - 14'(d)) << 2) < 14'(dref)) cal_err <= 1'b1;
                     sel <= 2'd0; st <= S_SENS;
                 end else begin
                     logic [5:0] keep;

@@ -1,0 +1,93 @@
+invaric tnode: the timing node's own capacitance Cs and its leakage If, for the model
+* The model bench's block run for the timing node (scripts/model.tcl; no row of its own). ivr_mirror at
+* code 29 charges tn, biased by mirror.sp's PTAT stand-in (0.5 uA at 27 C, times T / 300.15 K);
+* ivr_switch with q low (the sink parked on its dump diode, the 2Io sink a stand-in source) and REF
+* selected, whose pin carries nothing of its own (no capacitor, no pad stray): everything the node moves
+* besides the pin is on it, Cint, the gates' and the mirror's junctions, the two comparators on ts (their
+* real loads, biased by the compcal stand-in), the core's wire estimates on tn and ts. A source holds tn:
+* at 0.9 V for 4 us, then a ramp of 0.05 V/us to 1.0 V, held; at 7 us q rises (the sink joins the node,
+* as while OUT is high), held at 1.0 V to 10 us, then a ramp of -0.05 V/us back to 0.9 V. Its current
+* is Io - If at 0.9 V (the net charging current the node would get) and the node's capacitance times the
+* slope on top during each ramp:
+*   cs_pf     = the charging phase's: (held current - current during the ramp) / slope
+*   csdis_pf  = the discharging phase's, the sink's drain (isink) now on the node too
+*   inet_na   = the current at 0.9 V (Io - If); io_na = the mirror's own output into a source on io alone
+*   if_na     = io_na - inet_na: what the node loses (junctions, gates, the parked sink's switch)
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8
+.include cells/ivr_mirror.spice
+.include cells/ivr_switch.spice
+.include cells/ivr_comp.spice
+
+VDD vdd 0 {vdd}
+* ---- mirror.sp's bias stand-in: Iref into a diode of 96 mirror units, vbpc from a weak PMOS diode
+biref vbp 0 I=0.5u*(temper+273.15)/300.15
+xpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=16 m=96 ad=0.58 as=0.58 pd=4.58 ps=4.58
+bibc vbpc 0 I=0.5u*(temper+273.15)/300.15
+xpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ---- code 29: segments 0..2 and bins 0 and 2 high, through the logic's 1 kOhm
+ETH th 0 vdd 0 1
+RS0 th seg0 1k
+RS1 th seg1 1k
+RS2 th seg2 1k
+RB0 th bin0 1k
+RB2 th bin2 1k
+RS3 seg3 0 1k
+RS4 seg4 0 1k
+RS5 seg5 0 1k
+RS6 seg6 0 1k
+RB1 bin1 0 1k
+* the node's mirror: io onto tn; isink held near where the sink's switch holds it
+XM vdd 0 vbp vbpc seg0 seg1 seg2 seg3 seg4 seg5 seg6 bin0 bin1 bin2 tn isk ivr_mirror
+* a second mirror alone, its io into a source: Io without the node's leakage
+XM2 vdd 0 vbp vbpc seg0 seg1 seg2 seg3 seg4 seg5 seg6 bin0 bin1 bin2 io2 isk2 ivr_mirror
+VIO2 io2 0 0.9
+VISK2 isk2 0 0.9
+* ---- the switch: q low until 7 us, then high (5 ns edges, through the latch's drive as 1 kOhm); REF
+* ---- selected, its pin bare
+VQ q0 0 PWL(0 0 7u 0 7.005u {vdd})
+VQB qb0 0 PWL(0 {vdd} 7u {vdd} 7.005u 0)
+RQ q0 q 1k
+RQB qb0 qb 1k
+ESR sr 0 vdd 0 1
+RSR sr selr 1k
+RSS sels 0 1k
+RSD seld 0 1k
+XSW vdd 0 q qb isk tn ts sels selr seld pins pinr pind ivr_switch
+CWTN tn 0 40f
+CWTS ts 0 20f
+CWIS isk 0 20f
+* ---- the comparators on ts, each on its tap (ideal PTAT taps), biased by the compcal stand-in
+BVH vh 0 V=1.05*(temper+273.15)/300.15
+BVL vl 0 V=0.75*(temper+273.15)/300.15
+.subckt vbnsrc vdd vss vbn
+Bib vdd vbn I=0.5u*(temper+273.15)/300.15
+XD vbn vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends vbnsrc
+XB vdd 0 nb vbnsrc
+XCH vdd 0 nb ts vh s ivr_comp
+XCL vdd 0 nb vl ts r ivr_comp
+* ---- the source on tn
+VTN tn 0 PWL(0 0.9 4u 0.9 6u 1.0 10u 1.0 12u 0.9)
+.save i(VTN) i(VIO2) v(tn) v(pinr)
+.control
+set num_threads=1
+tran 5n 12u 0 5n
+* the current that the source takes from tn (positive: the node gives it): -i(VTN) is what flows in
+meas tran ihold avg i(VTN) from=3u to=4u
+meas tran iramp avg i(VTN) from=5u to=6u
+meas tran ihold2 avg i(VTN) from=9u to=10u
+meas tran iramp2 avg i(VTN) from=11u to=12u
+meas tran io2 avg i(VIO2) from=3u to=4u
+let cs_pf = (-(iramp - ihold)) / 0.05e6 * 1e12
+let csdis_pf = (iramp2 - ihold2) / 0.05e6 * 1e12
+echo "csdis_pf = $&csdis_pf"
+let inet_na = ihold * 1e9
+let io_na = io2 * 1e9
+let if_na = io_na - inet_na
+echo "cs_pf = $&cs_pf"
+echo "inet_na = $&inet_na"
+echo "io_na = $&io_na"
+echo "if_na = $&if_na"
+.endc
+.end

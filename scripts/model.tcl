@@ -1,0 +1,210 @@
+# model.tcl: the model bench (a signoff command bench). The real-number model of the analog core
+# (model/ivr_model.sv) takes its parameters from short block runs that this bench makes at the run's
+# corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the drawn cells extracted), one ngspice thread
+# each, side by side; then ivr_cal (rtl/ivr_cal.sv, the RTL that the circuit runs) calibrates the model
+# in Icarus from power-up with 100 pF on SENS and every pin from 0 V (model/tb_model.sv).
+#
+# Block runs (each deck of benches/ copied with the run's header and netlist in place of its own
+# .lib and .include lines):
+#   mirror   Io at all 64 codes (PTAT stand-in bias, 0.5 uA at 27 C) and the sink's ratio at codes 0,
+#            29 and 63 (interpolated between them in code)
+#   refblk   vh, vl and the current of ivr_ref's vbp diode (ivbp_ua: 384 mirror units); Io(code) =
+#            the mirror's figure times the per-unit current of that diode against the stand-in's
+#            (0.5 uA in 96 units at 27 C, times T / 300.15 K): scale = ivbp / (2 uA * T / 300.15 K)
+#   tdslope  each comparator's delay from its tap's crossing to the OUT edge at three slopes, its
+#            offset within it as Vos / S (tdslope.sp); the offsets themselves are printed only
+#   swq      the switch's charge into the node at each OUT edge
+#   tnode    the node's own capacitance Cs (charging; csdis with the sink's drain joined, discharging)
+#            and its leakage If (tnode.sp)
+#   refstart (nominal runs only) the reference's start-up on transistors, the fast ramp
+#            (scripts/refstart.tcl): the model's reference settles that long after VDD reaches 90 %
+# Pins: REF 10 pF and DUM nothing, each with 3.3 pF of pin stray, as the whole bench.
+#
+# Prints (name = value): k_us_per_pf (K after calibration: the best-fit slope of T at 10, 22, 47, 68 and
+# 100 pF at the code the logic picked), valid, cal_err, code, lin_pct_fs, t0_us, t_NNNpf_us,
+# t_valid_us (nominal runs: power-up to valid, 100 pF on SENS), t_ref_us, and the parameters: vh_v,
+# vl_v, vwin_mv, iref_ua, ivbp_ua, io29_na, cs_pf, csdis_pf, if_na, q_on_fc, q_off_fc, vos_hi_mv, vos_lo_mv, td_hi_N_ns,
+# td_lo_N_ns, r29, dnl_max_step (the Io table's largest step against its mean step, less one) and
+# monotonic; cpu_s_NAME for each block run. In a mismatch sample (the header's MC_MM_SWITCH=1)
+# every block run has its own draw, and the reference's start-up is not run: no t_valid_us.
+# Parameter mode (SIGNOFF_MODE): "model" (default) or "agree" (the agree bench: the model and ivr_core at
+# 47 pF, code 29, the same corner, one fixed-code transistor run beside the blocks; prints t_model_us,
+# t_tr_us and dt_pct = 100 (model - transistors) / transistors).
+set root [pwd]
+source [file join $root scripts runs.tcl]
+set bench [expr {[info exists ::env(SIGNOFF_MODE)] ? $::env(SIGNOFF_MODE) : "model"}]
+if {$bench ni {model agree}} { puts stderr "model: mode '$bench' is neither model nor agree"; exit 2 }
+set vdd [runs::enter $bench]
+set temp [expr {[info exists ::env(SIGNOFF_TEMP)] ? $::env(SIGNOFF_TEMP) : 27.0}]
+set dir [pwd]
+proc slurp {p} { set f [open $p]; set s [read $f]; close $f; return $s }
+set sample [regexp {MC_MM_SWITCH=1} [slurp $::env(SIGNOFF_HEADER)]]
+
+# a deck of benches/ with the run's header and netlist in place of its own .lib, .include cells/ and
+# .param vdd lines
+proc convert {src name} {
+    set out {}
+    set inc 0
+    foreach line [split [slurp $src] \n] {
+        if {[regexp {^\.lib\s} $line]} {
+            lappend out ".include $::env(SIGNOFF_HEADER)"
+        } elseif {[regexp {^\.include\s+cells/} $line]} {
+            if {!$inc} { lappend out ".include $::env(SIGNOFF_NETLIST)"; set inc 1 }
+        } elseif {[regexp {^\.param\s+vdd\s*=} $line]} {
+            continue
+        } else {
+            lappend out $line
+        }
+    }
+    if {!$inc} { error "$src has no .include of cells/" }
+    set f [open $name.sp w]; puts -nonewline $f [join $out \n]; close $f
+}
+# the figures a block run echoed (name = value), or an error naming the missing ones
+proc figures {name want} {
+    if {![file exists $name.log]} { error "$name wrote no log" }
+    set log [slurp $name.log]
+    set r [dict create]
+    foreach {- k v} [regexp -all -inline -line {^(\w+) = (\S+)\s*$} $log] { dict set r $k $v }
+    foreach k $want {
+        if {![dict exists $r $k] || ![string is double -strict [dict get $r $k]]} {
+            error "$name: no figure '$k' (see $name.log)"
+        }
+    }
+    return $r
+}
+
+# ---- the block runs, side by side
+foreach b {mirror refblk tdslope swq tnode} {
+    convert $root/benches/$b.sp $b
+    runs::launch $b
+}
+if {!$sample} {
+    # the reference's start-up: refstart's fast ramp alone, in its own folder
+    file mkdir refstart
+    set ::env(SIGNOFF_DIR) [file join $dir refstart]
+    set ::env(SIGNOFF_SLOW) 0
+    dict set runs::live refstart [exec sh -c "cd [list $root] && exec tclsh scripts/refstart.tcl > [list $dir/refstart.log] 2>&1" &]
+    set ::env(SIGNOFF_DIR) $dir
+    unset ::env(SIGNOFF_SLOW)
+}
+if {$bench eq "agree"} {
+    runs::fixed_deck tr047 29 47e-12 $vdd
+    runs::launch tr047
+}
+runs::wait_all
+runs::print_cpu
+
+if {[catch {
+    set want {isink_ratio_c0 isink_ratio_c29 isink_ratio_c63}
+    for {set c 0} {$c < 64} {incr c} { lappend want io_na_c$c }
+    set mir [figures mirror $want]
+    set ref [figures refblk {iref_ua ivbp_ua vh_v vl_v}]
+    set tds [figures tdslope {offset_hi_mv offset_lo_mv s1_v_per_s s2_v_per_s s3_v_per_s td_hi_1_ns td_hi_2_ns td_hi_3_ns td_lo_1_ns td_lo_2_ns td_lo_3_ns}]
+    set swq [figures swq {q_on_fc q_off_fc}]
+    set tnd [figures tnode {cs_pf csdis_pf if_na inet_na io_na}]
+} err]} { puts stderr "$bench: $err"; exit 1 }
+
+# ---- the parameters
+set kt [expr {($temp + 273.15) / 300.15}]
+set scale [expr {[dict get $ref ivbp_ua] * 1e-6 / (2e-6 * $kt)}]
+set f [open params.txt w]
+set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "?"}]
+puts $f "# model parameters written by scripts/model.tcl from its block runs at corner $corner"
+puts $f "# (generated: tests/cases/model_params_CORNER.txt are copies of such files, made by make params)"
+for {set c 0} {$c < 64} {incr c} {
+    puts $f [format "io_%d %.6e" $c [expr {[dict get $mir io_na_c$c] * 1e-9 * $scale}]]
+    # the sink's ratio, interpolated in code between 0, 29 and 63
+    set r0 [dict get $mir isink_ratio_c0]; set r29 [dict get $mir isink_ratio_c29]; set r63 [dict get $mir isink_ratio_c63]
+    set r [expr {$c <= 29 ? $r0 + ($r29 - $r0) * $c / 29.0 : $r29 + ($r63 - $r29) * ($c - 29) / 34.0}]
+    puts $f [format "r_%d %.6f" $c $r]
+}
+set p [dict create \
+    vh [dict get $ref vh_v] vl [dict get $ref vl_v] \
+    cs [expr {[dict get $tnd cs_pf] * 1e-12}] csdis [expr {[dict get $tnd csdis_pf] * 1e-12}] i_f [expr {[dict get $tnd if_na] * 1e-9 * $scale}] \
+    q_on [expr {[dict get $swq q_on_fc] * 1e-15}] q_off [expr {[dict get $swq q_off_fc] * 1e-15}] \
+    td_s0 [dict get $tds s3_v_per_s] td_s1 [dict get $tds s2_v_per_s] td_s2 [dict get $tds s1_v_per_s] \
+    td_hi0 [expr {[dict get $tds td_hi_3_ns] * 1e-9}] td_hi1 [expr {[dict get $tds td_hi_2_ns] * 1e-9}] \
+    td_hi2 [expr {[dict get $tds td_hi_1_ns] * 1e-9}] \
+    td_lo0 [expr {[dict get $tds td_lo_3_ns] * 1e-9}] td_lo1 [expr {[dict get $tds td_lo_2_ns] * 1e-9}] \
+    td_lo2 [expr {[dict get $tds td_lo_1_ns] * 1e-9}] \
+    csens 103.3e-12 cref 13.3e-12 cdum 3.3e-12]
+dict for {k v} $p { puts $f [format "%s %.6e" $k $v] }
+close $f
+
+# ---- the model in Icarus
+if {[catch {exec iverilog -g2012 -o model.vvp $root/model/ivr_model.sv $root/model/tb_model.sv \
+                 $root/rtl/ivr_cal.sv 2>@1} err]} {
+    puts stderr "$bench: iverilog failed: $err"; exit 1
+}
+proc vvp {args} {
+    global bench
+    if {[catch {exec vvp -n model.vvp +params=params.txt {*}$args 2>@1} out]} {
+        puts stderr "$bench: vvp failed: $out"; exit 1
+    }
+    set r [dict create]
+    foreach {- k v} [regexp -all -inline -line {^(\w+) = (\S+)\s*$} $out] { dict set r $k $v }
+    return $r
+}
+puts [format "vh_v = %.5f" [dict get $ref vh_v]]
+puts [format "vl_v = %.5f" [dict get $ref vl_v]]
+puts [format "vwin_mv = %.3f" [expr {([dict get $ref vh_v] - [dict get $ref vl_v]) * 1e3}]]
+puts [format "iref_ua = %.5f" [dict get $ref iref_ua]]
+puts [format "ivbp_ua = %.5f" [dict get $ref ivbp_ua]]
+puts [format "io29_na = %.3f" [expr {[dict get $mir io_na_c29] * $scale}]]
+puts [format "r29 = %.5f" [dict get $mir isink_ratio_c29]]
+# the model's Io table: its largest step against the mean step (DNL, in steps) and monotonicity
+set lsb [expr {([dict get $mir io_na_c63] - [dict get $mir io_na_c0]) / 63.0}]
+set dnl 0.0; set mono 1
+for {set c 0} {$c < 63} {incr c} {
+    set st [expr {([dict get $mir io_na_c[expr {$c + 1}]] - [dict get $mir io_na_c$c]) / $lsb}]
+    if {abs($st - 1.0) > $dnl} { set dnl [expr {abs($st - 1.0)}] }
+    if {$st <= 0} { set mono 0 }
+}
+puts [format "dnl_max_step = %.4f" $dnl]
+puts "monotonic = $mono"
+puts [format "cs_pf = %.4f" [dict get $tnd cs_pf]]
+puts [format "csdis_pf = %.4f" [dict get $tnd csdis_pf]]
+puts [format "if_na = %.4f" [expr {[dict get $tnd if_na] * $scale}]]
+foreach k {q_on_fc q_off_fc} { puts [format "%s = %.3f" $k [dict get $swq $k]] }
+puts [format "vos_hi_mv = %.3f" [dict get $tds offset_hi_mv]]
+puts [format "vos_lo_mv = %.3f" [dict get $tds offset_lo_mv]]
+foreach k {td_hi_1_ns td_hi_2_ns td_hi_3_ns td_lo_1_ns td_lo_2_ns td_lo_3_ns} {
+    puts [format "%s = %.2f" $k [dict get $tds $k]]
+}
+
+if {$bench eq "agree"} {
+    set m [vvp +mode=fixed +code=29 +csens=47e-12 +vdd=$vdd]
+    if {![dict exists $m t_us]} { puts stderr "agree: the model printed no period"; exit 1 }
+    set tr [lindex [runs::result tr047 $vdd] 0]
+    puts [format "t_model_us = %.4f" [dict get $m t_us]]
+    puts [format "t_tr_us = %.4f" [expr {$tr * 1e6}]]
+    puts [format "dt_pct = %.4f" [expr {abs([dict get $m t_us] - $tr * 1e6) / ($tr * 1e6) * 100}]]
+    exit 0
+}
+
+# ---- calibration on the model from power-up
+set tref 0.0
+if {!$sample} {
+    set rs [slurp refstart.log]
+    if {![regexp -line {^t_settle_fast_us = (\S+)} $rs -> tref_us] || ![string is double -strict $tref_us]} {
+        puts stderr "model: the reference's start-up run printed no t_settle_fast_us (see refstart.log)"; exit 1
+    }
+    if {$tref_us >= 1e6} { puts stderr "model: the reference never settled (refstart.log)"; exit 1 }
+    set tref [expr {$tref_us * 1e-6}]
+    puts [format "t_ref_us = %.3f" $tref_us]
+}
+set m [vvp +mode=cal +csens=100e-12 +tref=$tref +vdd=$vdd]
+if {![dict exists $m hang] || [dict get $m hang] != 0} {
+    puts stderr "model: the calibration on the model ended in neither valid nor cal_err within 3 ms"; exit 1
+}
+foreach k {valid cal_err code} { puts "$k = [dict get $m $k]" }
+if {[dict get $m valid] != 1} {
+    # a result, not a failed run: the figures of the transfer are not printed, so their rows fail
+    puts stderr "model: the calibration on the model ended with cal_err: no transfer, no K"
+    exit 0
+}
+if {!$sample} { puts "t_valid_us = [dict get $m t_valid_us]" }
+foreach k {t_010pf_us t_022pf_us t_047pf_us t_068pf_us t_100pf_us k_us_per_pf lin_pct_fs t0_us} {
+    if {![dict exists $m $k]} { puts stderr "model: the model printed no $k"; exit 1 }
+    puts "$k = [dict get $m $k]"
+}

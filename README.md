@@ -45,7 +45,7 @@ fault in invaric.toml, the latch contact in ivr_latch.toml), "27 passed, 0 faile
 | k_cal | whole.k_cal_us_per_pf (10 ... 100 pF fit at the picked code) | 1.176 ... 1.224 us/pF | 1.1893 | 1.1866 | 1.1842 | 1.1881 | met (CI) |
 | linearity | whole.lin_pct_fs | <= 0.25 % | 0.023 | 0.036 | 0.025 | 0.020 | met (CI) |
 | offset | whole.t0_us | <= 10 us | 7.32 | 7.50 | 7.32 | 7.08 | met (CI) |
-| valid_time_tr (own, B2) | whole.t_valid_us, 100 pF on SENS from 0 V | <= 720 us | 642.0 | 671.3 | 668.1 | 605.0 | met (CI); model_valid_time (800 us, on the model) is not built yet |
+| valid_time_tr (own, B2) | whole.t_valid_us, 100 pF on SENS from 0 V | <= 720 us | 642.0 | 671.3 | 668.1 | 605.0 | met (CI) |
 | (whole, printed) | code; t_sens_us, first SENS period after valid at 100 pF (R11) | | 30; 126.32 | 45; 126.25 | 45; 125.82 | 16; 125.97 | (CI) |
 | k_pretrim (stretch) | whole.k_pretrim_us_per_pf (code 29) | 1.176 ... 1.224 | 1.2018 | 1.3838 | 1.3812 | 1.0266 | printed, gates nothing: Rw's spread, which the trim takes out (CI) |
 | k_supply | ksupply.k_change_pct (code 29) | <= 0.3 % | 0.011 | 0.032 | 0.002 | 0.101 | met (CI) |
@@ -90,9 +90,9 @@ Layout pictures (rendered from the script's GDS by `make png`): docs/layout-ivr_
 docs/layout-ivr_latch.png, docs/layout-ivr_switch.png, docs/layout-ivr_mirror.png; sizes, matching
 and extracted capacitances in docs/layout.md.
 
-Not built yet, and so in signoff/pending: the model, agree and rtl rows, two of the four
-planted faults (the mirror's segments, the search's sign; both need the model or the rtl bench) and
-the datasheet. ivr_ref and ivr_ladder are outside the drawn core that the specification names.
+Not built yet, and so in signoff/pending: the datasheet, the model's review-Q5 figures (K after one
+calibration at 85 and -20 C on the model) and the review-Q4 jitter estimate. ivr_ref and ivr_ladder are
+outside the drawn core that the specification names.
 
 Design failures met, each with its note in docs/failures/:
 - **OUT edges without their cause.** ngspice's default time-step control stepped over the latch's
@@ -135,7 +135,9 @@ signoff installed), from the repository's root:
 GDS into build/gds, which `make sim` and `make test` build first), `make png` (the layout pictures in
 docs/), `make cal` (the whole bench as CI runs it, 100 pF on SENS from 0 V, at CORNER), `make ramp1ms`
 (a 1 ms supply ramp, design review R7), `make ktemp` (K against temperature after one calibration,
-review Q5); `make model` and `make datasheet` are not built yet and say so. The layout script needs a
+review Q5), `make model` (the model bench at CORNER), `make params` (its parameters at the four
+corners for the rtl bench, into tests/cases/), `make logic` (the rtl bench); `make datasheet` is not
+built yet and says so. The layout script needs a
 Python with KLayout's module (klayout.db): $PYTHON_EXE where set, else python3.
 
 ## Sign-off
@@ -143,18 +145,19 @@ Python with KLayout's module (klayout.db): $PYTHON_EXE where set, else python3.
 The project needs `signoff`, its sign-off command: it runs the benches at the locked corners and holds
 each figure to the specification. Its last line is the verdict: only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints; the
-project ends SIGNOFF OPEN until the model and the logic's bench are built and the pending rows
-are met. Each drawn cell has its own configuration (signoff/ivr_comp.toml, ivr_latch.toml,
+project ends SIGNOFF OPEN until the pending rows are met. Each drawn cell has its own configuration (signoff/ivr_comp.toml, ivr_latch.toml,
 ivr_switch.toml, ivr_mirror.toml): DRC, LVS, extraction and one row of its own on a short bench.
 
 ## Repository
 
 cells/ (one hand-written SPICE subcircuit a block) · layout/ (draw.py, the script that draws the core
-from the cells' netlists; png.py, the pictures) · rtl/ (ivr_cal.sv, and the d_cosim wrapper) · flow/ (ivr_cal's ORFS configuration and SDC; sta.tcl, the routed block's timing) ·
+from the cells' netlists; png.py, the pictures) · rtl/ (ivr_cal.sv, and the d_cosim wrapper) · model/ (ivr_model.sv, the real-number model of the core;
+tb_model.sv, the model bench's top; tb_rtl.sv, the logic's self-checking bench) · flow/ (ivr_cal's ORFS configuration and SDC; sta.tcl, the routed block's timing) ·
 benches/ (ngspice decks: compcal, mirror, refblk, jitter, comp, and the drawn cells' latchsr and swq;
+the model's block decks tdslope and tnode;
 inc/ holds the core's surroundings that
 the command benches share) · scripts/ (Tcl: the command benches whole, ksupply, power, refstart,
-ktemp and flow; runs.tcl, what they share; period.tcl, fit.tcl and calfig.tcl, the measurements) · tests/
+ktemp, flow, model, agree and rtl; runs.tcl, what they share; period.tcl, fit.tcl and calfig.tcl, the measurements) · tests/
 (tcltest; cases/ written here; faults/, planted bugs) · signoff/ (invaric.toml, the drawn cells'
 configurations, the locked limits files, pending) · docs/ (review.md, the review table; layout.md and
 the layout pictures; cpu-time.md; temperature.md; failures/, one note per design failure) · Makefile · .ci/run.

@@ -7,8 +7,8 @@ handled, and its status. "Schematic" figures come from the benches named, run wi
 `signoff run` on the schematic netlists; "extracted" ones from the same benches since the core was drawn
 (ivr_comp, ivr_latch, ivr_switch and ivr_mirror simulated from their extracted netlists, ivr_ref and
 ivr_ladder still from their schematics: docs/layout.md). Where a line quotes a figure it names the run;
-runs at other corners than those named were not made for that line. The last lines (D1 to D3) are the
-drawn core's.
+runs at other corners than those named were not made for that line. The lines D1 to D3 are the
+drawn core's, L1 the logic bench's.
 
 | finding | failing case | bench or test | status |
 |---|---|---|---|
@@ -21,15 +21,16 @@ drawn core's.
 | R7 wait from a good supply | rst_n on an RC with a 1 ms ramp; a time-out latched | ivr_cal: rst_n is the system's power-on reset; a missing first edge restarts the wait. `make ramp1ms` runs the whole bench with a 1 ms ramp and rst_n 10 us after VDD reaches 1.62 V | built: `make ramp1ms` ran to the end at tt: valid = 1, cal_err = 0, code 30, K 1.1939 us/pF from the confirming trial, t_valid_us 752.85 (valid after VDD reaches 90 %), first SENS period after valid 62.98 us at 47 pF (schematic, signoff sim on commit c516854, 57 CPU-minutes); the 10 us ramp's whole bench at tt on the same tree gave code 30, K 1.1941, t_valid_us 744.6. With the corners issue's logic (REF counted on falling edges) and 100 pF on SENS from 0 V: `make ramp1ms` at tt (signoff sim on commit b2258ae's tree, schematic, 30.8 CPU-minutes of calibration) ran to the end: valid = 1, cal_err = 0, code 30, K 1.1934 us/pF, valid 666.1 us after VDD reached 90 %, k_cal 1.1892, no OUT edge without its pulse; a first try stopped at signoff's 60-minute limit while CI shared the machine, and the whole bench now has 90 |
 | R8 ladder tap noise | ~1.8 mV rms on 50 fF taps | ivr_ladder: 45 x 45 um MIM (~4.1 pF) on each tap; the jitter bench prints the ladder's share | built; the jitter bench prints the ladder's share: 18 % (tt) of sigma_v^2 for the vh tap, 0.77 mV rms; jitter 665 ns at tt against the stretch 100 ns (CI run on commit a016d35, with the ladder at 2 Iref into half the resistance; 16 %, 0.69 mV and 630 ns with the first cut's ladder, signoff run on commit 0515e4a) |
 | R9 poly resistors silent in .noise | the jitter estimate leaves out the ladder and Rref | `set enable_noisy_r` in signoff/invaric.toml [spice] init; the jitter bench prints a non-zero ladder share | built: the tap contributions are non-zero (0.48 to 0.89 mV rms over the corners, CI run on commit a016d35) |
-| R10 planted trim fault that cannot fail | an MSB array one unit short moves the code, not K | the fault is two segments on one trim line | not built yet: needs the model (pending: fault-mirror-segments) |
-| R11 SENS unchecked at the end | SENS at 0 V gives a long first period; a shorted SENS stops OUT with no flag | ivr_cal: SENS selected through reset and the wait (at the top code), one OUT edge awaited after SENS is reselected (time-out: cal_err); the whole bench prints t_sens_us, the first SENS period after valid | built; the rtl bench case with OUT stuck is pending (rtl-bench) |
+| R10 planted trim fault that cannot fail | an MSB array one unit short moves the code, not K | [[fault]] mirror_segments_one_line (tests/faults/mirror_segments_one_line.patch): segment s3's switches on trim line seg2, which the calibrated code at tt (30) uses; aimed at the model's own row model_dnl | built: on the fault's copy at tt the model's Io table gives dnl_max_step 8.01 (0.35 allowed) and the calibration on the model ends in cal_err, no K (`signoff sim ... model --corner tt --samples 0` on a patched copy of this tree, layout rebuilt and extracted); the CI run named in the README runs the entry at every corner |
+| R11 SENS unchecked at the end | SENS at 0 V gives a long first period; a shorted SENS stops OUT with no flag | ivr_cal: SENS selected through reset and the wait (at the top code), one OUT edge awaited after SENS is reselected (time-out: cal_err); the whole bench prints t_sens_us, the first SENS period after valid | built; the rtl bench's cases out_low, out_high and sens_short end in cal_err (they hung with OUT stuck before the repair in docs/failures/logic-hang-and-open-dum.md) |
 | S1 REF pin stray | REF's 3.3 pF of pin stray counted as reference (K 25 % low at D = 384) | DUM is brought out to its own pin `dum` with REF's pad and route and no capacitor; every bench puts 3.3 pF on SENS, REF and DUM | fixed: whole and kcal calibrate with the stray on REF and DUM |
-| S2 power-up with a 100 pF sensor from 0 V | the first SENS edge takes 222 to 286 us before the first trial | ivr_cal holds code 63 (fastest charge) through reset and the wait, and starts the REF trial at once: the R7 edge check is REF's first edge, so a discharged sensor no longer delays the search | logic fixed; model_valid_time at 100 pF from 0 V waits for the model bench (pending) |
+| S2 power-up with a 100 pF sensor from 0 V | the first SENS edge takes 222 to 286 us before the first trial | ivr_cal holds code 63 (fastest charge) through reset and the wait, and starts the REF trial at once: the R7 edge check is REF's first edge, so a discharged sensor no longer delays the search | logic fixed; the model bench calibrates with 100 pF on SENS from 0 V and prints t_valid_us: 682.1 (tt), 719.2 (ss), 726.8 (ss_hot), 622.5 us (ff) against 800 (model; `signoff sim ... model --samples 0` at each corner on the tree of this line's commit, the drawn cells extracted) |
 | S3 search threshold h | h = 3 is off-centre at low codes: 2.15 % bound at m = 0.70 | ivr_cal: H = 4. Bracket (counting error +-2 half-counts, step with DNL 0.35): h = 4 gives -1.56 % ... +1.48 % at m = 0.70 and -1.56 % ... +0.65 % at m = 1.15, so its worst case over m = 0.70 ... 1.35 is 1.56 % against 1.75 % for h = 3; at ngspice's corners alone (m 0.85 ... 1.15) h = 4's low side, -1.56 %, is wider than h = 3's -1.30 %: the case's claim that the corners' bound also improves does not hold | fixed (H = 4); the model's 30-sample run will show the spread (pending) |
 | Q1 latch sets with no set pulse | ngspice's default chgtol (1e-14 C) skips the latch's regeneration: OUT edges with no s or r pulse | `[spice] options = "chgtol=1e-16 trtol=1 method=gear"` for every run; the whole, ksupply and power benches print `unpulsed_edges` (scripts/period.tcl `unpulsed`, tcltest cases) and compcal `latch_early`, each an own row at 0 (whole_unpulsed, ksupply_unpulsed, power_unpulsed, comp_latch_early) | fixed: 0 in the whole bench at tt (47 pF) and ss (100 pF), ksupply's 1.98 V / 100 pF run needed gear (6 edges with chgtol and trtol alone), schematic, signoff sim on this tree; levers measured in docs/failures/runt-set-pulse-at-slow-ramps.md. With the drawn core the tt calibration counted two power-up edges (a reset under the final VDD/2 while VDD ramped, and s and r released together; clean-clone CI on commit 9166336): the count now takes half of the moment's VDD and a pulse still high, with two more tcltest cases (the same note) |
 | Q2 reference start-up loads | refstart hung stand-in capacitors on vbp and vbpc, and wrote to a /tmp path | scripts/refstart.tcl: ivr_ref and ivr_ladder loaded by ivr_mirror at code 63 and both comparators on vbn; the 10 us and 1 ms ramps as two runs side by side (the slow one at a 0.5 us largest step); ref_startup the worse, own row ref_startup_fast (10 us ramp alone) that the start-up fault now aims at | built: 42.27 us fast, 9.35 us slow at ss_hot (schematic, signoff sim); no /tmp path |
 | Q3 measurement code without tests | the fit and the confirming trial's reading had no tests | scripts/fit.tcl (fit::line); tests/period.test: a known line, the worst residual first and last with unequal bumps in both orders, a sign flip, too few points, a garbled and a zero period; calfig on two records of tests/cases (REF on falling edges, DUM on rising; one edge without its pulse) | built: 20 tcltest cases pass |
-| Q5 temperature after calibration | ngspice drops res_xhigh_po's temperature coefficient; K = 2 Rw / m follows Rw | the ktemp bench (`make ktemp`, scripts/ktemp.tcl): a stand-in resistor with the kit text's body coefficient, tc1 = -1.47e-3 - 5e-7 rs = -2.47e-3/K at rs = 2000, tc2 = 2.7e-6, in the run folder only; K at code 30 at 27, 85 and -20 C | built: K 1.1897 at 27 C, 1.0302 at 85 C (-13.4 %), 1.3361 at -20 C (+12.3 %), -0.245 %/K, 2 % within 8.2 K (schematic, signoff sim at tt on commit 27fd183); the review's -7.6 % at 85 C used tc1 = -1.47e-3 without the kit's rs term. docs/temperature.md |
+| Q4 jitter estimate | the jitter bench integrates each comparator's input-referred noise to 100 MHz, counting noise above its bandwidth | the output noise divided by the DC gain | not built yet (pending: q4-jitter) |
+| Q5 temperature after calibration | ngspice drops res_xhigh_po's temperature coefficient; K = 2 Rw / m follows Rw | the ktemp bench (`make ktemp`, scripts/ktemp.tcl): a stand-in resistor with the kit text's body coefficient, tc1 = -1.47e-3 - 5e-7 rs = -2.47e-3/K at rs = 2000, tc2 = 2.7e-6, in the run folder only; K at code 30 at 27, 85 and -20 C | built: K 1.1897 at 27 C, 1.0302 at 85 C (-13.4 %), 1.3361 at -20 C (+12.3 %), -0.245 %/K, 2 % within 8.2 K (schematic, signoff sim at tt on commit 27fd183); the review's -7.6 % at 85 C used tc1 = -1.47e-3 without the kit's rs term. docs/temperature.md; the model bench's own Q5 figures are not built yet (pending: model-q5) |
 | Q6 comparator stages | ivr_comp has three gain stages where the specification asks for two | a two-stage attempt (the pair, one more gain stage, the starved inverter, the output inverter) on the compcal bench | decided: three stages kept; the two-stage attempt gave dtd_r6 67.92 ns against 29.28 with three (limit 30), offset and input range met (compcal at tt, schematic, signoff sim); docs/failures/comparator-two-stage.md |
 | Q7 mismatch where m= shares a draw | the ladder's 192-unit array, the reference's P1c, P2c, P2, Mv arrays were one unit's draw each | each m=N array also carries mult=N, which the kit's models use only in their mismatch terms (/sqrt(l w mult)): one draw with the spread of N units' sum, for an array's current the same distribution as N separate devices; cells/ivr_ref.spice says why | built; the refblk mismatch run (30 seeds, tt) shows the ladder's current spread at 4.0 % sigma, from the single vbn diode M1 against its copy Mv that sets vbp's current (ref_window_mm, pending) |
 | Q8 README | the README said where signoff comes from | README: signoff is the project's sign-off command | fixed |
@@ -37,8 +38,9 @@ drawn core's.
 | B1 CI's time | the calibration co-simulation with an analog 8 MHz PULSE clock took about 37 CPU-minutes a corner | the clock is a d_source on the logic's side (scripts/whole.tcl writes its stimulus); the code-29 runs start beside the calibration, the picked code's six at valid; every fixed-code run stops at its fifth rising edge; ksupply's six runs side by side; compcal (under a CPU-minute) carries the comparator rows in place of the 30-minute comp bench; with the drawn core, the fixed-code runs start from the operating point and measure one period after 8 us with a 50 ns largest step, and compcal steps at 2 ns (each measured at the four corners) | built: `.ci/run` on a clean clone of f0bd64d took 44 minutes on 8 cores (schematic); with the drawn core, 64 minutes on 0caa17b, then 14.4 minutes on 90902cb with the levers: the whole bench 11.5 to 12.5 CPU-minutes a corner under CI's load, its chain at tt 8.0 (calibration) + 0.7 (100 pF) CPU-minutes; docs/cpu-time.md |
 | B2 power-up at 100 pF | as Q9 | as Q9 | as Q9 |
 | B5 refstart's loads and its fault | real loads make the two-copy deck heavy, and the fault reruns it | two runs side by side; the fault aims at ref_startup_fast (the 10 us ramp alone, 70 CPU-s at ss_hot) | built |
-| B3 the mirror fault and the extracted mirror | a patch to the mirror's schematic alone moves nothing once the mirror is drawn | the planted fault is to change layout/draw.py and cells/ivr_mirror.spice alike, rebuild by `make layout`, and aim at a model row | not built yet: it needs the model (pending: fault-mirror-segments); the layout script draws the mirror from its schematic netlist, so such a patch reaches the GDS through `make layout` |
+| B3 the mirror fault and the extracted mirror | a patch to the mirror's schematic alone moves nothing once the mirror is drawn | the layout script draws the mirror from cells/ivr_mirror.spice, so the patch to that file changes the schematic and the drawn cell alike; its [[fault]] rebuilds by `make layout` (build) and is aimed at the model's own row model_dnl at every corner, without samples | built: as R10 |
 | B4 two landings | the corners work and the drawing did not fit one stop | parts 1 to 4 landed in the previous stop with CI green; the drawn core is the second landing | done: this landing |
 | D1 the core drawn | K, linearity and offset bind on extracted transistors | layout/draw.py (klayout.db) draws ivr_comp, ivr_latch, ivr_switch and ivr_mirror from their schematics: rows, taps, supply rails, a channel router correct by construction; matching as the issue asks (docs/layout.md). Each cell's configuration runs DRC, LVS, extraction and one row; invaric.toml simulates the extracted cells | built: DRC, LVS and extraction pass for all four; latch_sr 0 errors, switch_charge at most 8.6 fC, mirror_monotonic 1 at the four corners; function, k_cal, linearity, offset, k_supply, power and ref_startup met at the four corners with the drawn cells extracted (clean-clone CI runs on commits 9166336 and 0caa17b; figures in the README) |
 | D2 the drawn comparator's routing capacitance | 5 to 25 fF on nodes the schematic estimated at 1 to 2 fF | first drawing t_d 112 ns and comp_r6 87.4 ns at tt; the sensitivity of each node read by taking its extracted capacitors out of a scratch copy of the netlist | improved, not closed: rails, spines at their terminals, wider track pitch and rows ordered by stage gave 60.2 ns and 64.4 ns at tt; comp_r6 pending (docs/failures/comp-routing-capacitance.md) |
 | D3 the planted layout fault | a missing contact in the latch | tests/faults/latch_missing_contact.patch leaves out the licon of XP2's gate; [[fault]] latch_contact in signoff/ivr_latch.toml, build = "make layout", fails = "lvs" | caught by LVS (clean-clone CI runs on commits 9166336 and 0caa17b: faults 1 of 1) |
+| L1 the logic's bad pins | REF shorted or OUT stuck: the R7 wait restarted for ever (a hang); DUM open: valid with K about 25 % low | the rtl bench (model/tb_rtl.sv, scripts/rtl.tcl): 17 cases around the model, each ending valid with K within 2 % or cal_err; ivr_cal's R7 wait restarts at most 3 times, and its confirming trial checks DUM's count against REF's | fixed: 0 of 17 cases fail, reset_x 0 (`signoff sim signoff/invaric.toml rtl` on this tree); the planted search fault fails 9; docs/failures/logic-hang-and-open-dum.md |
