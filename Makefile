@@ -1,8 +1,8 @@
 # invaric: make sim (the whole circuit at one corner and sensor), make test (what CI runs).
 # Other targets: cal, ramp1ms, ktemp, rtl, layout (GDS of the drawn core into build/gds), png (the
 # layout pictures in docs/), flow and flowpng (the logic through OpenROAD, and its picture), model (the
-# model bench at CORNER), params (its parameters for the rtl bench), logic (the rtl bench); datasheet
-# is not built yet (it fails, saying so).
+# model bench at CORNER), params (its parameters for the rtl bench), logic (the rtl bench), datasheet
+# (its curves, from the records of the last make test).
 SHELL   := /bin/bash
 CORNER  ?= tt
 C       ?= 47p
@@ -110,8 +110,13 @@ params:
 logic:
 	signoff sim signoff/invaric.toml rtl --out build/logic
 
+# the datasheet's curves (docs/datasheet-*.png, committed) from the records of the last make test; the
+# script's one import that this machine lacks, matplotlib, is installed into build/pylib
+DSPEC := build/signoff/invaric/spec
 datasheet:
-	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+	@test -f $(DSPEC)/values.csv || { echo "make datasheet: no records in $(DSPEC): run make test first"; exit 1; }
+	@PYTHONPATH=build/pylib python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install -q --target build/pylib matplotlib
+	PYTHONPATH=build/pylib python3 scripts/datasheet.py $(DSPEC) docs
 
 clean:
 	rm -rf build

@@ -25,7 +25,9 @@
 # t_valid_us (nominal runs: power-up to valid, 100 pF on SENS), t_ref_us, and the parameters: vh_v,
 # vl_v, vwin_mv, iref_ua, ivbp_ua, io29_na, cs_pf, csdis_pf, if_na, q_on_fc, q_off_fc, vos_hi_mv, vos_lo_mv, td_hi_N_ns,
 # td_lo_N_ns, r29, dnl_max_step (the Io table's largest step against its mean step, less one) and
-# monotonic; cpu_s_NAME for each block run. In a mismatch sample (the header's MC_MM_SWITCH=1)
+# monotonic; k_85c_us_per_pf and k_m20c_us_per_pf (review Q5: K at 85 and -20 C with the code chosen at
+# the corner's temperature, from the kit text's resistor coefficient), k29_us_per_pf (K before trim,
+# code 29, on the model) and k29_85c_us_per_pf, k29_m20c_us_per_pf; cpu_s_NAME for each block run. In a mismatch sample (the header's MC_MM_SWITCH=1)
 # every block run has its own draw, and the reference's start-up is not run: no t_valid_us.
 # Parameter mode (SIGNOFF_MODE): "model" (default) or "agree" (the agree bench: the model and ivr_core at
 # 47 pF, code 29, the same corner, one fixed-code transistor run beside the blocks; prints t_model_us,
@@ -208,3 +210,24 @@ foreach k {t_010pf_us t_022pf_us t_047pf_us t_068pf_us t_100pf_us k_us_per_pf li
     if {![dict exists $m $k]} { puts stderr "model: the model printed no $k"; exit 1 }
     puts "$k = [dict get $m $k]"
 }
+
+# ---- review Q5: K follows the window resistor, K = 2 Rw / m, whose temperature coefficient ngspice
+# ---- drops. The kit's model text gives res_xhigh_po's body tc1 = -1.47e-3 - 5e-7 rs (rs = 2000 ohm/sq:
+# ---- -2.47e-3/K) and tc2 = 2.7e-6 about 25 C (docs/temperature.md); the reference's current cancels
+# ---- in K. So, with the code this run's calibration chose at the corner's temperature, K at 85 C and
+# ---- -20 C is K times Rw(T) / Rw(T_corner); and the silicon K before trim (code 29, the model's
+# ---- periods at 10 and 100 pF) at the resistor's two temperature extremes.
+proc rw_ratio {t} {
+    set tc1 [expr {-1.47e-3 - 5e-7 * 2000.0}]
+    return [expr {1 + $tc1 * ($t - 25) + 2.7e-6 * ($t - 25) ** 2}]
+}
+set k [dict get $m k_us_per_pf]
+set r0 [rw_ratio $temp]
+puts [format "k_85c_us_per_pf = %.5f" [expr {$k * [rw_ratio 85] / $r0}]]
+puts [format "k_m20c_us_per_pf = %.5f" [expr {$k * [rw_ratio -20] / $r0}]]
+set t10 [dict get [vvp +mode=fixed +code=29 +csens=10e-12 +vdd=$vdd] t_us]
+set t100 [dict get [vvp +mode=fixed +code=29 +csens=100e-12 +vdd=$vdd] t_us]
+set k29 [expr {($t100 - $t10) / 90.0}]
+puts [format "k29_us_per_pf = %.5f" $k29]
+puts [format "k29_85c_us_per_pf = %.5f" [expr {$k29 * [rw_ratio 85] / $r0}]]
+puts [format "k29_m20c_us_per_pf = %.5f" [expr {$k29 * [rw_ratio -20] / $r0}]]

@@ -17,7 +17,9 @@ export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_
 export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
-# a small block (about 300 cells): a square core at 35 % utilisation
-export CORE_UTILIZATION = 35
+# a small block (about 600 cells): a square core at 25 % utilisation. At 35 % and a placement density
+# of 0.6 the detailed router took over 20 iterations to clear its last 4 violations in CI's run of
+# ac1067b (13 minutes); at 25 % and 0.5 it cleared them in its fifth (docs/failures/flow-routing.md)
+export CORE_UTILIZATION = 25
 export CORE_ASPECT_RATIO = 1
-export PLACE_DENSITY     = 0.6
+export PLACE_DENSITY     = 0.5

@@ -32,12 +32,14 @@ ivr_ref and ivr_ladder, not drawn yet, from their schematics; the calibration lo
 through Icarus. signoff calls such a figure "on the schematic" while any block of the bench is
 undrawn. Every figure below names its run.
 
-"CI" is `.ci/run` on a clean clone of commit 90902cb beside a copy of shared/ (empty HOME, this
+"CI" is `.ci/run` on a clean clone of commit ac1067b beside a copy of shared/ (empty HOME, this
 machine, 2026-12-26; `make test`, which runs `signoff run` on signoff/invaric.toml and on the four drawn
 cells' configurations): SIGNOFF OPEN for invaric.toml and ivr_comp.toml (every failed item on the pending list), SIGNOFF PASS for
-ivr_latch.toml, ivr_switch.toml and ivr_mirror.toml, the planted faults caught (the reference start-up
-fault in invaric.toml, the latch contact in ivr_latch.toml), "27 passed, 0 failed", exit 0, in 866 s
-(14.4 minutes) of wall time on 8 cores (docs/cpu-time.md).
+ivr_latch.toml, ivr_switch.toml and ivr_mirror.toml, the planted faults caught (in invaric.toml the
+reference start-up, the search's sign and the mirror's segments, 3 of 3; the latch contact in
+ivr_latch.toml), "27 passed, 0 failed", exit 0, in 2095 s (34.9 minutes) of wall time on 8 cores
+(docs/cpu-time.md). The transistor figures are the same as the run of 90902cb's before it. The
+datasheet (docs/datasheet.md) collects them with their curves.
 
 | row | figure | limit | tt | ss | ss_hot | ff | status |
 |---|---|---|---|---|---|---|---|
@@ -54,6 +56,12 @@ fault in invaric.toml, the latch contact in ivr_latch.toml), "27 passed, 0 faile
 | ref_startup | refstart.t_settle_us, worse of 10 us and 1 ms ramps, mirror and comparators as loads | <= 50 us | 26.8 | 36.9 | 42.7 | 20.8 | met (CI) |
 | ref_startup_fast (own, B5) | the 10 us ramp alone | <= 50 us | 26.8 | 36.0 | 42.7 | 20.8 | met (CI) |
 | whole_unpulsed, ksupply_unpulsed, power_unpulsed, comp_latch_early (own, Q1) | OUT edges without their s or r pulse | 0 | 0 | 0 | 0 | 0 | met (CI) |
+| model_k_mismatch | model.k_us_per_pf, 30 seeds at tt (model, its block runs under mismatch) | 1.176 ... 1.224 us/pF | 1.1809 ... 1.1988 | | | | met (CI) |
+| model_k_1pct (stretch) | model.k_us_per_pf (model) | 1.188 ... 1.212 us/pF | 1.1991 | 1.1942 | 1.1897 | 1.1926 | met, gates nothing (CI) |
+| model_valid_time | model.t_valid_us, 100 pF on SENS from 0 V, the reference's start-up from refstart (model) | <= 800 us | 682.1 | 719.2 | 726.8 | 622.5 | met (CI) |
+| model_agreement | agree.dt_pct: model against ivr_core at 47 pF, code 29 (extracted) | <= 1 % | 0.15 | 0.07 | 0.21 | 0.75 | met (CI) |
+| model_dnl (own, R10, B3) | model.dnl_max_step, the model's Io table (the mirror-segments fault's row) | <= 0.35 | 0.010 | 0.015 | 0.007 | 0.009 | met (CI) |
+| logic_bench, logic_reset | rtl.failures over 17 cases around the model (corners, trim ends, open and shorted pins, OUT stuck, clock stop, reset, 1 ms ramp); rtl.reset_x (Icarus) | 0; 0 | 0; 0 | | | | met (CI) |
 | comp_r6 (own, R6) | compcal.dtd_r6_ns, drawn comparators and latches | <= 30 ns | 64.16 | 73.76 | 72.16 | 64.44 | pending: routing capacitance of the drawn comparator (CI) |
 | comp_inrange (own, R5) | compcal.inrange_ok | = 1 | 1 | 1 | 1 | 1 | met (row at ss_hot) (CI) |
 | mirror_dnl, mirror_monotonic (own, R3) | mirror.dnl_max_step; monotonic, drawn mirror | <= 0.35; 1 | 0.010; 1 | 0.015; 1 | 0.007; 1 | 0.009; 1 | met (CI) |
@@ -67,15 +75,16 @@ The calibration logic through the kit's stock OpenROAD flow (flow bench: scripts
 on rtl/ivr_cal.sv for sky130hd at 8 MHz with flow/ivr_cal/config.mk, the clock gate mapped to the kit's
 sky130_fd_sc_hd__dlclkp_1; flow/sta.tcl times the routed block with its extracted parasitics at the
 ss 100 C 1.60 V and ff -40 C 1.95 V Liberty with a 5 % derate). Figures from `signoff sim
-signoff/invaric.toml flow` on this tree (2026-12-26), the routed layout; picture docs/flow-ivr_cal.png
-(`make flow flowpng`):
+signoff/invaric.toml flow` on the tree of the commit after ac1067b (25 % utilisation, 2026-12-26),
+the routed layout; picture docs/flow-ivr_cal.png (`make flow flowpng`). CI's run of ac1067b (35 %
+utilisation) gave 37.57 and 0.095 ns, 0 violations, 18,209 um2 (docs/failures/flow-routing.md):
 
 | row | figure | limit | value | status |
 |---|---|---|---|---|
 | flow_setup | flow.setup_slack_ns, worse of slow (37.84) and fast (37.58) | >= 0 ns | 37.58 | met |
-| flow_hold | flow.hold_slack_ns, worse of slow (0.84) and fast (0.097) | >= 0 ns | 0.097 | met |
+| flow_hold | flow.hold_slack_ns, worse of slow (0.80) and fast (0.095) | >= 0 ns | 0.095 | met |
 | flow_violations | flow.violations: detailed-routing DRC (0) and antenna (0) | 0 | 0 | met |
-| (printed) | instances of the routed block (fill and taps included); core area | | 2377; 16701 um2 | |
+| (printed) | instances of the routed block (fill and taps included); core area | | 3702; 25985 um2 | |
 
 The drawn cells' own configurations (extracted, four corners; the same CI run):
 
@@ -90,8 +99,7 @@ Layout pictures (rendered from the script's GDS by `make png`): docs/layout-ivr_
 docs/layout-ivr_latch.png, docs/layout-ivr_switch.png, docs/layout-ivr_mirror.png; sizes, matching
 and extracted capacitances in docs/layout.md.
 
-Not built yet, and so in signoff/pending: the datasheet, the model's review-Q5 figures (K after one
-calibration at 85 and -20 C on the model) and the review-Q4 jitter estimate. ivr_ref and ivr_ladder are
+Not built yet, and so in signoff/pending: the review-Q4 jitter estimate. ivr_ref and ivr_ladder are
 outside the drawn core that the specification names.
 
 Design failures met, each with its note in docs/failures/:
@@ -136,8 +144,8 @@ GDS into build/gds, which `make sim` and `make test` build first), `make png` (t
 docs/), `make cal` (the whole bench as CI runs it, 100 pF on SENS from 0 V, at CORNER), `make ramp1ms`
 (a 1 ms supply ramp, design review R7), `make ktemp` (K against temperature after one calibration,
 review Q5), `make model` (the model bench at CORNER), `make params` (its parameters at the four
-corners for the rtl bench, into tests/cases/), `make logic` (the rtl bench); `make datasheet` is not
-built yet and says so. The layout script needs a
+corners for the rtl bench, into tests/cases/), `make logic` (the rtl bench), `make datasheet` (the
+datasheet's curves from the last `make test`'s records; it installs matplotlib into build/pylib). The layout script needs a
 Python with KLayout's module (klayout.db): $PYTHON_EXE where set, else python3.
 
 ## Sign-off
@@ -159,5 +167,5 @@ inc/ holds the core's surroundings that
 the command benches share) · scripts/ (Tcl: the command benches whole, ksupply, power, refstart,
 ktemp, flow, model, agree and rtl; runs.tcl, what they share; period.tcl, fit.tcl and calfig.tcl, the measurements) · tests/
 (tcltest; cases/ written here; faults/, planted bugs) · signoff/ (invaric.toml, the drawn cells'
-configurations, the locked limits files, pending) · docs/ (review.md, the review table; layout.md and
+configurations, the locked limits files, pending) · docs/ (datasheet.md and its curves; review.md, the review table; layout.md and
 the layout pictures; cpu-time.md; temperature.md; failures/, one note per design failure) · Makefile · .ci/run.

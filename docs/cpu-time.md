@@ -1,5 +1,27 @@
 # CPU time of CI's run
 
+## With the model, the logic's bench and the flow (the clean-clone CI run on commit ac1067b)
+
+`.ci/run` on a clean clone of commit ac1067b beside a copy of shared/, with an empty HOME, on this
+machine (8 cores; beside it, for its last 10 minutes, two runs of the flow by hand, one core each),
+2026-12-26: **2095 s (34.9 minutes)**, green ("27 passed, 0 failed"): signoff's spec check of
+invaric.toml 1915 s, its fault check 174 s (three faults). Within the model issue's 50 minutes and the
+corners issue's 45.
+
+New work against the run of 90902cb (14.4 minutes), in CPU-minutes as the command benches print them
+under CI's load: the model bench 56.9 (30 mismatch samples at tt of about 1.75 each, its five block
+runs side by side; four corners of about 1.7 each, plus the reference's start-up run, whose ngspice is
+a grandchild and not counted, about 1.3 each), the agree bench 9.6 (four corners), the rtl bench under
+a minute, and the flow bench 775 s of wall time on one core (its detailed routing: below). The
+transistor benches as before: whole 52.4 (calibrations 8.0 to 9.1 each, the chain's first link), ksupply
+14.5, refstart 10.5, power 0.5.
+
+**What set the time.** Not the whole bench's chain this time (its calibrations ended by about 20
+minutes, each at about 45 % of a core while the model's samples ran beside them) but the flow: signoff
+started it about 18 minutes into the run, and its detailed router then spent 13 minutes on its last 4
+violations (docs/failures/flow-routing.md). The flow's configuration is now 25 % utilisation (routed by
+hand in 273 s beside CI's run); the run after it will show the time that gives.
+
 ## With the levers of 2026-12-26 (the clean-clone CI run on commit 90902cb)
 
 `.ci/run` on a clean clone of commit 90902cb beside a copy of shared/, with an empty HOME, on this
