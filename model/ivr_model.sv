@@ -162,10 +162,6 @@ module ivr_model (
         sel = sel_of();
         forever begin
             advance(0.0);
-            if (restart) begin
-                v = 0.0; v_pin[0] = 0.0; v_pin[1] = 0.0; v_pin[2] = 0.0; out = 1'b0;
-                stuck = 1'b0; restart = 0;
-            end
             s = slope();
             // OUT turns where the node has run td past the tap
             vt = out ? (vl + s * td_of(-s, 1'b0)) : (vh + s * td_of(s, 1'b1));

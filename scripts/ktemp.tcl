@@ -24,16 +24,15 @@ proc ratio {t} {
     global tc1 tc2
     return [expr {(1 + $tc1 * ($t - 25) + $tc2 * ($t - 25) ** 2) / (1 + $tc1 * 2 + $tc2 * 4)}]
 }
-proc slurp {p} { set f [open $p]; set s [read $f]; close $f; return $s }
 # the copies with the stand-in resistor (the same text with four names changed)
 set res {sky130_fd_pr__res_xhigh_po w=1.41 l=101.5}
 set ref [string map [list ".subckt ivr_ref " ".subckt ivr_ref_tc " ".ends ivr_ref" ".ends ivr_ref_tc" $res ivr_res_tc] \
-    [slurp $runs::root/cells/ivr_ref.spice]]
+    [runs::slurp $runs::root/cells/ivr_ref.spice]]
 set lad [string map [list ".subckt ivr_ladder " ".subckt ivr_ladder_tc " ".ends ivr_ladder" ".ends ivr_ladder_tc" $res ivr_res_tc] \
-    [slurp $runs::root/cells/ivr_ladder.spice]]
+    [runs::slurp $runs::root/cells/ivr_ladder.spice]]
 set core [string map {".subckt ivr_core " ".subckt ivr_core_tc " ".ends ivr_core" ".ends ivr_core_tc"
-    " ivr_ref\n" " ivr_ref_tc\n" " ivr_ladder\n" " ivr_ladder_tc\n"} [slurp $runs::root/cells/ivr_core.spice]]
-set fixed [string map {"+ ivr_core\n" "+ ivr_core_tc\n"} [slurp $runs::root/benches/inc/fixed.inc]]
+    " ivr_ref\n" " ivr_ref_tc\n" " ivr_ladder\n" " ivr_ladder_tc\n"} [runs::slurp $runs::root/cells/ivr_core.spice]]
+set fixed [string map {"+ ivr_core\n" "+ ivr_core_tc\n"} [runs::slurp $runs::root/benches/inc/fixed.inc]]
 foreach {name text} [list ivr_ref_tc.spice $ref ivr_ladder_tc.spice $lad ivr_core_tc.spice $core fixed_tc.inc $fixed] {
     set f [open $name w]; puts -nonewline $f $text; close $f
 }

@@ -39,15 +39,14 @@ if {$bench ni {model agree}} { puts stderr "model: mode '$bench' is neither mode
 set vdd [runs::enter $bench]
 set temp [expr {[info exists ::env(SIGNOFF_TEMP)] ? $::env(SIGNOFF_TEMP) : 27.0}]
 set dir [pwd]
-proc slurp {p} { set f [open $p]; set s [read $f]; close $f; return $s }
-set sample [regexp {MC_MM_SWITCH=1} [slurp $::env(SIGNOFF_HEADER)]]
+set sample [regexp {MC_MM_SWITCH=1} [runs::slurp $::env(SIGNOFF_HEADER)]]
 
 # a deck of benches/ with the run's header and netlist in place of its own .lib, .include cells/ and
 # .param vdd lines
 proc convert {src name} {
     set out {}
     set inc 0
-    foreach line [split [slurp $src] \n] {
+    foreach line [split [runs::slurp $src] \n] {
         if {[regexp {^\.lib\s} $line]} {
             lappend out ".include $::env(SIGNOFF_HEADER)"
         } elseif {[regexp {^\.include\s+cells/} $line]} {
@@ -64,9 +63,7 @@ proc convert {src name} {
 # the figures a block run echoed (name = value), or an error naming the missing ones
 proc figures {name want} {
     if {![file exists $name.log]} { error "$name wrote no log" }
-    set log [slurp $name.log]
-    set r [dict create]
-    foreach {- k v} [regexp -all -inline -line {^(\w+) = (\S+)\s*$} $log] { dict set r $k $v }
+    set r [runs::name_values [runs::slurp $name.log]]
     foreach k $want {
         if {![dict exists $r $k] || ![string is double -strict [dict get $r $k]]} {
             error "$name: no figure '$k' (see $name.log)"
@@ -143,9 +140,7 @@ proc vvp {args} {
     if {[catch {exec vvp -n model.vvp +params=params.txt {*}$args 2>@1} out]} {
         puts stderr "$bench: vvp failed: $out"; exit 1
     }
-    set r [dict create]
-    foreach {- k v} [regexp -all -inline -line {^(\w+) = (\S+)\s*$} $out] { dict set r $k $v }
-    return $r
+    return [runs::name_values $out]
 }
 puts [format "vh_v = %.5f" [dict get $ref vh_v]]
 puts [format "vl_v = %.5f" [dict get $ref vl_v]]
@@ -187,7 +182,7 @@ if {$bench eq "agree"} {
 # ---- calibration on the model from power-up
 set tref 0.0
 if {!$sample} {
-    set rs [slurp refstart.log]
+    set rs [runs::slurp refstart.log]
     if {![regexp -line {^t_settle_fast_us = (\S+)} $rs -> tref_us] || ![string is double -strict $tref_us]} {
         puts stderr "model: the reference's start-up run printed no t_settle_fast_us (see refstart.log)"; exit 1
     }

@@ -10,6 +10,16 @@ namespace eval runs {
     variable bench ""             ;# the bench's name, for its messages (runs::enter)
 }
 
+# a file's whole text
+proc runs::slurp {path} { set f [open $path]; set s [read $f]; close $f; return $s }
+
+# the "name = value" lines of a text (a run's log, a tool's output) as a dict, the last of each name
+proc runs::name_values {text} {
+    set r [dict create]
+    foreach {- k v} [regexp -all -inline -line {^(\w+) = (\S+)\s*$} $text] { dict set r $k $v }
+    return $r
+}
+
 # a SPICE number (47p, 1.5m, 10u, 1e-6) as a double
 proc runs::spice_num {s} {
     set s [string tolower [string trim $s]]
