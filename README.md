@@ -69,7 +69,7 @@ datasheet (docs/datasheet.md) collects them with their curves.
 | ref_window_mm (own) | refblk.vwin_mv, 30 seeds at tt (schematic blocks) | 270 ... 330 mV | 267.4 ... 312.8 | | | | pending: 2 of 30 under (CI) |
 | comp_offset_hi_mm, comp_offset_lo_mm (own) | compcal offsets, 30 seeds at tt, drawn comparators | +-10 mV | -28.8 ... +22.3 (12 outside); -20.8 ... +28.0 (10 outside) | | | | pending (CI) |
 | comp_r6_mm (own) | compcal.dtd_r6_ns, 30 seeds at tt | <= 30 ns | -1648 ... +2259 (21 over) | | | | pending: the offsets' Vos / S (CI) |
-| jitter (stretch) | jitter.sigma_ns, from .noise | <= 100 ns | 1327 | (1473, voided) | 1451 | 893 | missed, gates nothing; at ss ngspice reports a sqrt error (pending) (CI) |
+| jitter (stretch) | jitter.sigma_ns, from .noise, comparators by output noise over gain (Q4) | <= 100 ns | 1006 | (void) | 897 | 660 | missed, gates nothing; at ss ngspice reports a sqrt error (pending) (signoff sim on the tree after 3b42095) |
 
 The calibration logic through the kit's stock OpenROAD flow (flow bench: scripts/flow.tcl drives ORFS
 on rtl/ivr_cal.sv for sky130hd at 8 MHz with flow/ivr_cal/config.mk, the clock gate mapped to the kit's
@@ -99,7 +99,7 @@ Layout pictures (rendered from the script's GDS by `make png`): docs/layout-ivr_
 docs/layout-ivr_latch.png, docs/layout-ivr_switch.png, docs/layout-ivr_mirror.png; sizes, matching
 and extracted capacitances in docs/layout.md.
 
-Not built yet, and so in signoff/pending: the review-Q4 jitter estimate. ivr_ref and ivr_ladder are
+Every row of the lock now has its bench and runs; signoff/pending lists the rows that miss. ivr_ref and ivr_ladder are
 outside the drawn core that the specification names.
 
 Design failures met, each with its note in docs/failures/:

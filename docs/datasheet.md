@@ -94,23 +94,24 @@ rows of +-10 mV are pending), which move the window; the calibration takes that 
 
 ## Jitter
 
-Period jitter at 100 pF, an **estimate from .noise** (not a transient noise run): 1327 (tt), 1451
-(ss_hot) and 893 ns rms (ff) (jitter bench, extracted, CI); at ss ngspice's noise analysis reports a
-sqrt error and the figure is void. The estimate integrates each comparator's input-referred noise to
-100 MHz and counts noise above the comparator's bandwidth; the corrected estimate (review Q4) is not
-built yet (signoff/pending: q4-jitter). The specification's stretch figure is 100 ns.
+Period jitter at 100 pF, an **estimate from .noise** (not a transient noise run): 1006 (tt), 897
+(ss_hot) and 660 ns rms (ff) (jitter bench, extracted, `signoff sim` at each corner on the tree after
+3b42095); at ss ngspice's noise analysis reports a sqrt error and the figure is void. Each comparator
+counts as its output noise over its gain (review Q4; the input-referred totals gave 1327, 1451 and
+893 ns); the ladder taps carry half or more of it, integrated from 1 kHz, which overstates a
+period-to-period figure. The specification's stretch figure is 100 ns.
 
 ## CAL_ERR: its causes
 
 Calibration ends in CAL_ERR, never a hang (the logic's bench, rtl bench around the model, CI: 17
 cases, 0 failures):
-- no OUT edge for 256 us during a trial or after SENS is selected again (REF, DUM or SENS shorted,
-  REF open, OUT stuck), or after three waits for the very first edge (REF shorted, OUT stuck, no
-  reference);
-- the confirming trial more than 2 % off its target (the trim range cannot reach K, or a trial was cut
-  by a stopped clock);
+- no OUT edge for 256 us during a trial or after SENS is selected again (DUM or SENS shorted), or
+  after three waits for the very first edge (REF shorted, OUT stuck high or low, no reference);
+- the confirming trial more than 2 % off its target (REF open, the trim range unable to reach K, or a
+  trial cut by a stopped clock);
 - the confirming trial's DUM count under a quarter of its REF count (DUM open).
-An open SENS calibrates normally (VALID) and then gives the period t0, below any sensor's.
+Which of these each bad pin gave is the rtl bench's record (model). An open SENS calibrates normally
+(VALID) and then gives the period t0, below any sensor's (model).
 
 ## Area
 

@@ -29,7 +29,7 @@ drawn core's, L1 the logic bench's.
 | Q1 latch sets with no set pulse | ngspice's default chgtol (1e-14 C) skips the latch's regeneration: OUT edges with no s or r pulse | `[spice] options = "chgtol=1e-16 trtol=1 method=gear"` for every run; the whole, ksupply and power benches print `unpulsed_edges` (scripts/period.tcl `unpulsed`, tcltest cases) and compcal `latch_early`, each an own row at 0 (whole_unpulsed, ksupply_unpulsed, power_unpulsed, comp_latch_early) | fixed: 0 in the whole bench at tt (47 pF) and ss (100 pF), ksupply's 1.98 V / 100 pF run needed gear (6 edges with chgtol and trtol alone), schematic, signoff sim on this tree; levers measured in docs/failures/runt-set-pulse-at-slow-ramps.md. With the drawn core the tt calibration counted two power-up edges (a reset under the final VDD/2 while VDD ramped, and s and r released together; clean-clone CI on commit 9166336): the count now takes half of the moment's VDD and a pulse still high, with two more tcltest cases (the same note) |
 | Q2 reference start-up loads | refstart hung stand-in capacitors on vbp and vbpc, and wrote to a /tmp path | scripts/refstart.tcl: ivr_ref and ivr_ladder loaded by ivr_mirror at code 63 and both comparators on vbn; the 10 us and 1 ms ramps as two runs side by side (the slow one at a 0.5 us largest step); ref_startup the worse, own row ref_startup_fast (10 us ramp alone) that the start-up fault now aims at | built: 42.27 us fast, 9.35 us slow at ss_hot (schematic, signoff sim); no /tmp path |
 | Q3 measurement code without tests | the fit and the confirming trial's reading had no tests | scripts/fit.tcl (fit::line); tests/period.test: a known line, the worst residual first and last with unequal bumps in both orders, a sign flip, too few points, a garbled and a zero period; calfig on two records of tests/cases (REF on falling edges, DUM on rising; one edge without its pulse) | built: 20 tcltest cases pass |
-| Q4 jitter estimate | the jitter bench integrates each comparator's input-referred noise to 100 MHz, counting noise above its bandwidth | the output noise divided by the DC gain | not built yet (pending: q4-jitter) |
+| Q4 jitter estimate | the jitter bench integrates each comparator's input-referred noise to 100 MHz, counting noise above its bandwidth | benches/jitter.sp: each comparator's output noise over its gain at 1 kHz; the reference's current noise counted once, in the taps (an upper bound: it moves Io in step with the window) | built: sigma 1006 (tt), 897 (ss_hot), 660 ns rms (ff), against 1327, 1451, 893 from the input-referred totals (extracted, `signoff sim ... jitter` at each corner on the tree of this line's commit; ss void, as before); still over the stretch row's 100 ns (pending: stretch-jitter) |
 | Q5 temperature after calibration | ngspice drops res_xhigh_po's temperature coefficient; K = 2 Rw / m follows Rw | the ktemp bench (`make ktemp`, scripts/ktemp.tcl): a stand-in resistor with the kit text's body coefficient, tc1 = -1.47e-3 - 5e-7 rs = -2.47e-3/K at rs = 2000, tc2 = 2.7e-6, in the run folder only; K at code 30 at 27, 85 and -20 C | built: K 1.1897 at 27 C, 1.0302 at 85 C (-13.4 %), 1.3361 at -20 C (+12.3 %), -0.245 %/K, 2 % within 8.2 K (schematic, signoff sim at tt on commit 27fd183); the review's -7.6 % at 85 C used tc1 = -1.47e-3 without the kit's rs term. docs/temperature.md; the model bench prints the same from the model (k_85c_us_per_pf, k_m20c_us_per_pf, and before trim k29_85c_us_per_pf, k29_m20c_us_per_pf): at tt 1.0382 and 1.3456 from 1.1991 (model, `tclsh scripts/model.tcl` by hand on the tree of this line's commit at tt) |
 | Q6 comparator stages | ivr_comp has three gain stages where the specification asks for two | a two-stage attempt (the pair, one more gain stage, the starved inverter, the output inverter) on the compcal bench | decided: three stages kept; the two-stage attempt gave dtd_r6 67.92 ns against 29.28 with three (limit 30), offset and input range met (compcal at tt, schematic, signoff sim); docs/failures/comparator-two-stage.md |
 | Q7 mismatch where m= shares a draw | the ladder's 192-unit array, the reference's P1c, P2c, P2, Mv arrays were one unit's draw each | each m=N array also carries mult=N, which the kit's models use only in their mismatch terms (/sqrt(l w mult)): one draw with the spread of N units' sum, for an array's current the same distribution as N separate devices; cells/ivr_ref.spice says why | built; the refblk mismatch run (30 seeds, tt) shows the ladder's current spread at 4.0 % sigma, from the single vbn diode M1 against its copy Mv that sets vbp's current (ref_window_mm, pending) |
