@@ -41,7 +41,7 @@ module tb_rtl;
     real tref = 50e-6;
     integer failures = 0, cases = 0, reset_x = 0;
     reg [8*256-1:0] pf [0:3];
-    reg [8*256-1:0] ptt;
+    reg [8*256-1:0] path;
 
     // the period between two rising OUT edges after skipping two (s); 0 if OUT stops for 1 ms
     task automatic period(output real t);
@@ -131,7 +131,7 @@ module tb_rtl;
         return n;
     endfunction
 
-    real vh0, vl0, f;
+    real vh0, vl0;
     integer c;
     initial begin
         // ---- the reset test first: from an unknown state, rst_n low with the clock running
@@ -145,14 +145,14 @@ module tb_rtl;
         reset_x = reset_x + xbits();
         $display("reset: %0d output bits unknown after reset", reset_x);
 
-        if (!$value$plusargs("pc0=%s", ptt)) begin $display("tb_rtl: no +pc0"); $fatal(1); end
-        pf[0] = ptt;
-        if (!$value$plusargs("pc1=%s", ptt)) begin $display("tb_rtl: no +pc1"); $fatal(1); end
-        pf[1] = ptt;
-        if (!$value$plusargs("pc2=%s", ptt)) begin $display("tb_rtl: no +pc2"); $fatal(1); end
-        pf[2] = ptt;
-        if (!$value$plusargs("pc3=%s", ptt)) begin $display("tb_rtl: no +pc3"); $fatal(1); end
-        pf[3] = ptt;
+        if (!$value$plusargs("pc0=%s", path)) begin $display("tb_rtl: no +pc0"); $fatal(1); end
+        pf[0] = path;
+        if (!$value$plusargs("pc1=%s", path)) begin $display("tb_rtl: no +pc1"); $fatal(1); end
+        pf[1] = path;
+        if (!$value$plusargs("pc2=%s", path)) begin $display("tb_rtl: no +pc2"); $fatal(1); end
+        pf[2] = path;
+        if (!$value$plusargs("pc3=%s", path)) begin $display("tb_rtl: no +pc3"); $fatal(1); end
+        pf[3] = path;
         if (!$value$plusargs("tref=%f", tref)) tref = 50e-6;
         // ---- each corner's parameters
         for (c = 0; c < 4; c++) begin

@@ -31,7 +31,7 @@
 # every block run has its own draw, and the reference's start-up is not run: no t_valid_us.
 # Parameter mode (SIGNOFF_MODE): "model" (default) or "agree" (the agree bench: the model and ivr_core at
 # 47 pF, code 29, the same corner, one fixed-code transistor run beside the blocks; prints t_model_us,
-# t_tr_us and dt_pct = 100 (model - transistors) / transistors).
+# t_tr_us and dt_pct = 100 |model - transistors| / transistors).
 set root [pwd]
 source [file join $root scripts runs.tcl]
 set bench [expr {[info exists ::env(SIGNOFF_MODE)] ? $::env(SIGNOFF_MODE) : "model"}]

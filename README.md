@@ -32,14 +32,14 @@ ivr_ref and ivr_ladder, not drawn yet, from their schematics; the calibration lo
 through Icarus. signoff calls such a figure "on the schematic" while any block of the bench is
 undrawn. Every figure below names its run.
 
-"CI" is `.ci/run` on a clean clone of commit ac1067b beside a copy of shared/ (empty HOME, this
+"CI" is `.ci/run` on a clean clone of commit 35600a5 beside a copy of shared/ (empty HOME, this
 machine, 2026-12-26; `make test`, which runs `signoff run` on signoff/invaric.toml and on the four drawn
 cells' configurations): SIGNOFF OPEN for invaric.toml and ivr_comp.toml (every failed item on the pending list), SIGNOFF PASS for
 ivr_latch.toml, ivr_switch.toml and ivr_mirror.toml, the planted faults caught (in invaric.toml the
 reference start-up, the search's sign and the mirror's segments, 3 of 3; the latch contact in
-ivr_latch.toml), "27 passed, 0 failed", exit 0, in 2095 s (34.9 minutes) of wall time on 8 cores
-(docs/cpu-time.md). The transistor figures are the same as the run of 90902cb's before it. The
-datasheet (docs/datasheet.md) collects them with their curves.
+ivr_latch.toml), "27 passed, 0 failed", exit 0, in 1662 s (27.7 minutes) of wall time on 8 cores
+(docs/cpu-time.md). The transistor figures are the same as the runs of 90902cb and ac1067b before it.
+The datasheet (docs/datasheet.md) collects them with their curves.
 
 | row | figure | limit | tt | ss | ss_hot | ff | status |
 |---|---|---|---|---|---|---|---|
@@ -69,21 +69,21 @@ datasheet (docs/datasheet.md) collects them with their curves.
 | ref_window_mm (own) | refblk.vwin_mv, 30 seeds at tt (schematic blocks) | 270 ... 330 mV | 267.4 ... 312.8 | | | | pending: 2 of 30 under (CI) |
 | comp_offset_hi_mm, comp_offset_lo_mm (own) | compcal offsets, 30 seeds at tt, drawn comparators | +-10 mV | -28.8 ... +22.3 (12 outside); -20.8 ... +28.0 (10 outside) | | | | pending (CI) |
 | comp_r6_mm (own) | compcal.dtd_r6_ns, 30 seeds at tt | <= 30 ns | -1648 ... +2259 (21 over) | | | | pending: the offsets' Vos / S (CI) |
-| jitter (stretch) | jitter.sigma_ns, from .noise, comparators by output noise over gain (Q4) | <= 100 ns | 1006 | (void) | 897 | 660 | missed, gates nothing; at ss ngspice reports a sqrt error (pending) (signoff sim on the tree after 3b42095) |
+| jitter (stretch) | jitter.sigma_ns, from .noise, comparators by output noise over gain (Q4) | <= 100 ns | 1006 | (void) | 897 | 660 | missed, gates nothing; at ss ngspice reports a sqrt error (pending) (CI) |
 
 The calibration logic through the kit's stock OpenROAD flow (flow bench: scripts/flow.tcl drives ORFS
 on rtl/ivr_cal.sv for sky130hd at 8 MHz with flow/ivr_cal/config.mk, the clock gate mapped to the kit's
 sky130_fd_sc_hd__dlclkp_1; flow/sta.tcl times the routed block with its extracted parasitics at the
-ss 100 C 1.60 V and ff -40 C 1.95 V Liberty with a 5 % derate). Figures from `signoff sim
-signoff/invaric.toml flow` on the tree of the commit after ac1067b (25 % utilisation, 2026-12-26),
-the routed layout; picture docs/flow-ivr_cal.png (`make flow flowpng`). CI's run of ac1067b (35 %
-utilisation) gave 37.57 and 0.095 ns, 0 violations, 18,209 um2 (docs/failures/flow-routing.md):
+ss 100 C 1.60 V and ff -40 C 1.95 V Liberty with a 5 % derate). Figures from CI (25 % utilisation),
+the routed layout; picture docs/flow-ivr_cal.png (`make flow flowpng`, the same figures). CI's run of
+ac1067b, at 35 % utilisation, gave 37.57 and 0.095 ns, 0 violations and 18,209 um2, its router taking
+13 minutes (docs/failures/flow-routing.md):
 
 | row | figure | limit | value | status |
 |---|---|---|---|---|
-| flow_setup | flow.setup_slack_ns, worse of slow (37.84) and fast (37.58) | >= 0 ns | 37.58 | met |
-| flow_hold | flow.hold_slack_ns, worse of slow (0.80) and fast (0.095) | >= 0 ns | 0.095 | met |
-| flow_violations | flow.violations: detailed-routing DRC (0) and antenna (0) | 0 | 0 | met |
+| flow_setup | flow.setup_slack_ns, worse of slow (37.84) and fast (37.58) | >= 0 ns | 37.58 | met (CI) |
+| flow_hold | flow.hold_slack_ns, worse of slow (0.80) and fast (0.095) | >= 0 ns | 0.095 | met (CI) |
+| flow_violations | flow.violations: detailed-routing DRC (0) and antenna (0) | 0 | 0 | met (CI) |
 | (printed) | instances of the routed block (fill and taps included); core area | | 3702; 25985 um2 | |
 
 The drawn cells' own configurations (extracted, four corners; the same CI run):

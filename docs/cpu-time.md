@@ -1,5 +1,18 @@
 # CPU time of CI's run
 
+## The run of commit 35600a5 (the model issue's last)
+
+`.ci/run` on a clean clone of commit 35600a5 beside a copy of shared/, with an empty HOME, on this
+machine (8 cores, nothing else running), 2026-12-26: **1662 s (27.7 minutes)**, green ("27 passed,
+0 failed"): signoff's spec check of invaric.toml 1482 s, its fault check 173 s (three faults). The
+flow now at 25 % utilisation took 265 s of wall time (775 s in the run of ac1067b). CPU-minutes as the
+command benches print them, under CI's load: model 58.3 (30 samples and four corners), whole 54.9
+(calibrations 8.7 to 9.3 each), ksupply 15.3, refstart 10.7, agree 9.8, power 0.5. The chain: the
+whole bench at tt, calibration 555.7 CPU-s then its 100 pF run 49.2 s, 10.1 CPU-minutes, which ended
+about 20 minutes into the run (the calibrations ran at about 45 % of a core beside the model's
+samples); signoff started the flow after it, and the fault checks (3 minutes) came last. On 2 cores
+the run's work, about 170 CPU-minutes, would take about 90 minutes: inside CI's 120, not inside 45.
+
 ## With the model, the logic's bench and the flow (the clean-clone CI run on commit ac1067b)
 
 `.ci/run` on a clean clone of commit ac1067b beside a copy of shared/, with an empty HOME, on this
@@ -20,7 +33,7 @@ transistor benches as before: whole 52.4 (calibrations 8.0 to 9.1 each, the chai
 minutes, each at about 45 % of a core while the model's samples ran beside them) but the flow: signoff
 started it about 18 minutes into the run, and its detailed router then spent 13 minutes on its last 4
 violations (docs/failures/flow-routing.md). The flow's configuration is now 25 % utilisation (routed by
-hand in 273 s beside CI's run); the run after it will show the time that gives.
+hand in 273 s beside CI's run); the run of 35600a5, above, took 265 s for it.
 
 ## With the levers of 2026-12-26 (the clean-clone CI run on commit 90902cb)
 

@@ -4,9 +4,9 @@ Capacitance-to-period converter for a capacitive pressure sensor, SKY130 (sky130
 calibration against the sensor die's 10 pF reference. Analog core at transistor level; calibration
 logic in synthesisable SystemVerilog (rtl/ivr_cal.sv).
 
-**Where the figures come from.** "CI" is the clean-clone run of `.ci/run` on commit ac1067b
-(2026-12-26, this machine, 8 cores), whose records `make datasheet` reads for the curves
-(scripts/datasheet.py, which says so in each picture's title). Views: *extracted* = the four drawn cells
+**Where the figures come from.** "CI" is the clean-clone run of `.ci/run` on commit 35600a5
+(2026-12-26, this machine, 8 cores), whose records drew the curves (`make datasheet`:
+scripts/datasheet.py, which names each picture's bench and view in its title). Views: *extracted* = the four drawn cells
 (ivr_comp, ivr_latch, ivr_switch, ivr_mirror) simulated from their extracted netlists, ivr_ref and
 ivr_ladder from their schematics, the logic co-simulated in Icarus; *model* = the real-number model
 (model/ivr_model.sv) with parameters from block runs at the same corner; *schematic* = every block from
@@ -95,8 +95,7 @@ rows of +-10 mV are pending), which move the window; the calibration takes that 
 ## Jitter
 
 Period jitter at 100 pF, an **estimate from .noise** (not a transient noise run): 1006 (tt), 897
-(ss_hot) and 660 ns rms (ff) (jitter bench, extracted, `signoff sim` at each corner on the tree after
-3b42095); at ss ngspice's noise analysis reports a sqrt error and the figure is void. Each comparator
+(ss_hot) and 660 ns rms (ff) (jitter bench, extracted, CI); at ss ngspice's noise analysis reports a sqrt error and the figure is void. Each comparator
 counts as its output noise over its gain (review Q4; the input-referred totals gave 1327, 1451 and
 893 ns); the ladder taps carry half or more of it, integrated from 1 kHz, which overstates a
 period-to-period figure. The specification's stretch figure is 100 ns.
@@ -117,6 +116,5 @@ Which of these each bad pin gave is the rtl bench's record (model). An open SENS
 
 The drawn core's cells: ivr_mirror 85,667 um2, ivr_switch 2,333, two ivr_comp 3,796, ivr_latch 243
 (docs/layout.md); ivr_ref and ivr_ladder are not drawn. The calibration logic routed by the kit's
-OpenROAD flow at 25 % utilisation: 25,985 um2 of core (flow bench, `signoff sim` on the tree after
-ac1067b; docs/flow-ivr_cal.png), setup slack 37.58 ns and hold slack 0.095 ns at the slow and fast
+OpenROAD flow at 25 % utilisation: 25,985 um2 of core (flow bench, CI; docs/flow-ivr_cal.png), setup slack 37.58 ns and hold slack 0.095 ns at the slow and fast
 corners with a 5 % derate, no routing or antenna violation.
