@@ -38,7 +38,8 @@ cells' configurations): SIGNOFF OPEN for invaric.toml and ivr_comp.toml (every f
 ivr_latch.toml, ivr_switch.toml and ivr_mirror.toml, the planted faults caught (in invaric.toml the
 reference start-up, the search's sign and the mirror's segments, 3 of 3; the latch contact in
 ivr_latch.toml), "27 passed, 0 failed", exit 0, in 1662 s (27.7 minutes) of wall time on 8 cores
-(docs/cpu-time.md). The transistor figures are the same as the runs of 90902cb and ac1067b before it.
+(docs/cpu-time.md); repeated on e1542e1 in 1655 s with every figure identical. The transistor figures
+are the same as the runs of 90902cb and ac1067b before it.
 The datasheet (docs/datasheet.md) collects them with their curves.
 
 | row | figure | limit | tt | ss | ss_hot | ff | status |

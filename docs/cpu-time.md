@@ -13,6 +13,9 @@ about 20 minutes into the run (the calibrations ran at about 45 % of a core besi
 samples); signoff started the flow after it, and the fault checks (3 minutes) came last. On 2 cores
 the run's work, about 170 CPU-minutes, would take about 90 minutes: inside CI's 120, not inside 45.
 
+Repeated on commit e1542e1 (README, datasheet and comments changed, two names in tb_rtl.sv): 1655 s,
+green, every figure of values.csv identical to the run of 35600a5.
+
 ## With the model, the logic's bench and the flow (the clean-clone CI run on commit ac1067b)
 
 `.ci/run` on a clean clone of commit ac1067b beside a copy of shared/, with an empty HOME, on this
