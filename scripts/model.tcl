@@ -28,7 +28,8 @@
 # monotonic; k_85c_us_per_pf and k_m20c_us_per_pf (review Q5: K at 85 and -20 C with the code chosen at
 # the corner's temperature, from the kit text's resistor coefficient), k29_us_per_pf (K before trim,
 # code 29, on the model) and k29_85c_us_per_pf, k29_m20c_us_per_pf; cpu_s_NAME for each block run. In a mismatch sample (the header's MC_MM_SWITCH=1)
-# every block run has its own draw, and the reference's start-up is not run: no t_valid_us.
+# every block run has its own draw, and the reference's start-up is not run: no t_valid_us (nor in
+# the agree mode, which has no calibration).
 # Parameter mode (SIGNOFF_MODE): "model" (default) or "agree" (the agree bench: the model and ivr_core at
 # 47 pF, code 29, the same corner, one fixed-code transistor run beside the blocks; prints t_model_us,
 # t_tr_us and dt_pct = 100 |model - transistors| / transistors).
@@ -77,8 +78,9 @@ foreach b {mirror refblk tdslope swq tnode} {
     convert $root/benches/$b.sp $b
     runs::launch $b
 }
-if {!$sample} {
-    # the reference's start-up: refstart's fast ramp alone, in its own folder
+if {$bench eq "model" && !$sample} {
+    # the reference's start-up (for the calibration's t_valid only): refstart's fast ramp alone, in its
+    # own folder
     file mkdir refstart
     set ::env(SIGNOFF_DIR) [file join $dir refstart]
     set ::env(SIGNOFF_SLOW) 0
@@ -110,10 +112,10 @@ set f [open params.txt w]
 set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "?"}]
 puts $f "# model parameters written by scripts/model.tcl from its block runs at corner $corner"
 puts $f "# (generated: tests/cases/model_params_CORNER.txt are copies of such files, made by make params)"
+# the sink's ratio, interpolated in code between 0, 29 and 63
+set r0 [dict get $mir isink_ratio_c0]; set r29 [dict get $mir isink_ratio_c29]; set r63 [dict get $mir isink_ratio_c63]
 for {set c 0} {$c < 64} {incr c} {
     puts $f [format "io_%d %.6e" $c [expr {[dict get $mir io_na_c$c] * 1e-9 * $scale}]]
-    # the sink's ratio, interpolated in code between 0, 29 and 63
-    set r0 [dict get $mir isink_ratio_c0]; set r29 [dict get $mir isink_ratio_c29]; set r63 [dict get $mir isink_ratio_c63]
     set r [expr {$c <= 29 ? $r0 + ($r29 - $r0) * $c / 29.0 : $r29 + ($r63 - $r29) * ($c - 29) / 34.0}]
     puts $f [format "r_%d %.6f" $c $r]
 }
@@ -182,8 +184,8 @@ if {$bench eq "agree"} {
 # ---- calibration on the model from power-up
 set tref 0.0
 if {!$sample} {
-    set rs [runs::slurp refstart.log]
-    if {![regexp -line {^t_settle_fast_us = (\S+)} $rs -> tref_us] || ![string is double -strict $tref_us]} {
+    set rs [runs::name_values [runs::slurp refstart.log]]
+    if {![dict exists $rs t_settle_fast_us] || ![string is double -strict [set tref_us [dict get $rs t_settle_fast_us]]]} {
         puts stderr "model: the reference's start-up run printed no t_settle_fast_us (see refstart.log)"; exit 1
     }
     if {$tref_us >= 1e6} { puts stderr "model: the reference never settled (refstart.log)"; exit 1 }

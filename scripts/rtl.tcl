@@ -6,6 +6,7 @@
 # Prints (name = value): failures (the cases that failed), cases, reset_x (output bits unknown after
 # reset, in Icarus). A compile or run that fails, or a missing figure, makes the bench fail.
 set root [pwd]
+source [file join $root scripts runs.tcl]
 if {![info exists ::env(SIGNOFF_DIR)]} { puts stderr "rtl: SIGNOFF_DIR is not set"; exit 2 }
 cd $::env(SIGNOFF_DIR)
 set pars {}
@@ -19,9 +20,12 @@ if {[catch {exec iverilog -g2012 -o rtl.vvp $root/model/ivr_model.sv $root/model
 set args [list vvp -n rtl.vvp +pc0=[lindex $pars 0] +pc1=[lindex $pars 1] +pc2=[lindex $pars 2] \
               +pc3=[lindex $pars 3] +tref=50e-6]
 if {[catch {exec {*}$args > rtl.log 2>@1} err]} { puts stderr "rtl: vvp failed: $err (see rtl.log)"; exit 1 }
-set f [open rtl.log]; set log [read $f]; close $f
+set log [runs::slurp rtl.log]
 foreach line [split $log \n] { if {[string match "case *" $line] || [string match "reset:*" $line]} { puts $line } }
+set fig [runs::name_values $log]
 foreach k {failures cases reset_x} {
-    if {![regexp -line "^$k = (\[0-9\]+)\$" $log -> v]} { puts stderr "rtl: rtl.log has no '$k'"; exit 1 }
-    puts "$k = $v"
+    if {![dict exists $fig $k] || ![string is integer -strict [dict get $fig $k]]} {
+        puts stderr "rtl: rtl.log has no '$k'"; exit 1
+    }
+    puts "$k = [dict get $fig $k]"
 }
