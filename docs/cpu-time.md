@@ -15,6 +15,8 @@ the run's work, about 170 CPU-minutes, would take about 90 minutes: inside CI's 
 
 Repeated on commit e1542e1 (README, datasheet and comments changed, two names in tb_rtl.sv): 1655 s,
 green, every figure of values.csv identical to the run of 35600a5.
+Repeated on commit 687dc49 (the agree bench without the reference's start-up run): 1644 s, green,
+every figure of values.csv identical.
 
 ## With the model, the logic's bench and the flow (the clean-clone CI run on commit ac1067b)
 
