@@ -7,7 +7,7 @@ ivr_comp bench -- delay vs ramp slope (hi and lo roles), offset, input range, su
 * tmax = 0.25 ns is held over 71.5 us so that the delays resolve to ~0.1 ns)
 * Stimulus: every ramp starts 0.3 V (the VH - VL window) from its threshold and
 * crosses it at tx = 70 us, with slope S = 0.5 uA / C for C = 2.3 .. 105.6 pF.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .include cells/ivr_comp.spice
 .include cells/ivr_latch.spice

@@ -21,7 +21,7 @@ invaric compcal: each comparator with its latch at the calibration ramps: offset
 * The latches start from a 1 us pulse (the hi and range latches reset, the lo latch set), so each one's
 * first change after it is its comparator's doing. latch_early: latch outputs that changed before their
 * comparator's output crossed VDD/2 (review Q1: every edge has its s or r pulse).
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .include cells/ivr_comp.spice
 .include cells/ivr_latch.spice

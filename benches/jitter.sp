@@ -16,7 +16,7 @@ invaric jitter: period jitter at 100 pF, an estimate from .noise (ngspice has no
 * T = 2 C Vwin / Io at low frequency (K = 2 Rw / m has no Iref in it), so counting it in the taps
 * alone bounds its share from above.
 * Printed: each contributor in uV rms and its share of sigma_v^2 in %, the gains, and sigma_ns.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/ivr_ref.spice
 .include cells/ivr_ladder.spice
 .include cells/ivr_comp.spice

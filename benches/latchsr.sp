@@ -9,7 +9,7 @@ invaric latchsr: the SR latch alone, set and reset by pulses, loaded by its real
 * the inverse of q after each window.
 * Load: q and qb drive ivr_switch's steering gates (q also goes to the logic, whose input has no analog
 * load); the switch's timing node sits on a 10 pF pin (REF selected), its sink side on 1 uA.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .include cells/ivr_latch.spice
 .include cells/ivr_switch.spice

@@ -1,5 +1,5 @@
 ivr_mirror bench: trimmed Io, 1:2 sink, DNL over 64 codes, output resistance, supply current
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/ivr_mirror.spice
 * signoff sets the corner (models, .temp, vdd) and, in mismatch runs, the seed.
 * Figures: io_na (code 29); m_min, m_max = I(0)/I(29), I(63)/I(29) (code 29 taken as m = 1);

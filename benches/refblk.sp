@@ -1,5 +1,5 @@
 * refblk -- ivr_ref + ivr_ladder: settled bias point and ladder taps at the deck's corner
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .include cells/ivr_ref.spice
 .include cells/ivr_ladder.spice

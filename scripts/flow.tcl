@@ -9,12 +9,13 @@
 # instances (cells of the routed block, fill and taps included), core_area_um2. A stage that fails, a missing report or an unread figure makes the bench fail.
 # The flow runs on one core (NUM_CORES = 1), beside the other benches.
 set root [pwd]
-foreach e {SIGNOFF_DIR} {
+# the flow and the kit are reached through the machine's FLOW_HOME and PDK_ROOT, never a path of their own
+foreach e {SIGNOFF_DIR FLOW_HOME PDK_ROOT} {
     if {![info exists ::env($e)]} { puts stderr "flow: $e is not set"; exit 2 }
 }
-set flow_home [expr {[info exists ::env(FLOW_HOME)] ? $::env(FLOW_HOME) : "/opt/orfs/flow"}]
+set flow_home $::env(FLOW_HOME)
 if {![file exists $flow_home/Makefile]} { puts stderr "flow: no ORFS flow at $flow_home (FLOW_HOME)"; exit 2 }
-set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+set pdk $::env(PDK_ROOT)
 cd $::env(SIGNOFF_DIR)
 set work [file join [pwd] orfs]
 file delete -force $work
