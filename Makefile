@@ -36,17 +36,21 @@ png: layout
 	for c in $(DRAWN); do klayout -zz -r layout/png.py -rd gds=build/gds/$$c.gds -rd png=docs/layout-$$c.png; done
 
 # the main job: the whole circuit calibrates itself with the sensor C on SENS from 0 V, runs one SENS
-# period after valid, then measures the transfer at the code it picked (whole bench, scripts/whole.tcl)
+# period after valid, then measures the transfer at the code it picked (whole bench, scripts/whole.tcl);
+# scripts/follow.sh prints its progress while it runs (about ten minutes at tt on a free machine)
 sim: rtl layout
-	signoff sim signoff/invaric.toml whole --corner $(CORNER) --at csens=$(C) --out build/sim-$(CORNER)
+	scripts/follow.sh build/sim-$(CORNER) whole $(CORNER) \
+	  signoff sim signoff/invaric.toml whole --corner $(CORNER) --at csens=$(C) --out build/sim-$(CORNER)
 
-# the whole bench as CI runs it: power-up with 100 pF on SENS from 0 V (design review S2, B2)
+# the whole bench as CI runs it: power-up with 100 pF on SENS from 0 V (budget review B2)
 cal: rtl layout
-	signoff sim signoff/invaric.toml whole --corner $(CORNER) --out build/cal-$(CORNER)
+	scripts/follow.sh build/cal-$(CORNER) whole $(CORNER) \
+	  signoff sim signoff/invaric.toml whole --corner $(CORNER) --out build/cal-$(CORNER)
 
 # design review R7: the whole circuit with a 1 ms supply ramp, rst_n from a delayed supply-good (tt)
 ramp1ms: rtl layout
-	signoff sim signoff/invaric.toml whole --corner tt --at tramp=1m --out build/ramp1ms
+	scripts/follow.sh build/ramp1ms whole tt \
+	  signoff sim signoff/invaric.toml whole --corner tt --at tramp=1m --out build/ramp1ms
 
 # review Q5: K after one calibration from -20 to 85 C, with the resistors' temperature coefficient
 ktemp: layout

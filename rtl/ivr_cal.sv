@@ -1,35 +1,7 @@
-// ivr_cal: start-up calibration of the invaric converter.
-//
-// After reset it holds the Io trim at its top code (fastest charge of a discharged pin) with SENS
-// selected, waits WAIT_CYC cycles (the reference's 50 us twice, the ladder taps' 60 us), then trims Io
-// by 6-bit successive approximation. Each trial at a code selects REF and counts two periods, then
-// selects DUM and counts two: D = REF - DUM in half-counts of the clock (both clock edges count),
-// which is K * 10 pF. A bit stays set while D > TARGET - H. A confirming trial at the chosen code
-// follows; then SENS is selected again, one OUT rising edge is awaited, the clock is gated and valid
-// rises.
-//
-// Which edges are counted (design review S2 and the power-up budget at 100 pF): every switch comes
-// just after a counted edge. REF is counted between OUT falling edges (VL crossings) and left just
-// after one, so its pin is parked near VL while charging; DUM is counted between rising edges (VH
-// crossings) and left just after one, parked near VH while discharging. A switch to REF comes just
-// after a DUM rising edge: the timing node is discharging, REF's pin takes it to about VL + 50 mV,
-// and the first falling edge follows in about 1.5 us; that VL crossing is reached at REF's own slope,
-// so the two periods counted from it are whole ones. A switch to DUM (just after a REF falling edge,
-// charging) is the mirror image. Each channel so waits about 1.5 us for its first counted edge, where
-// a whole period was discarded before; the count of periods is the specification's (two and two).
-// An edge that a switch itself makes (the node jumping through a threshold) comes within the holdoff
-// and is not counted. Code changes come with the switch to REF: the sink's bias (ncp, about 0.7 us)
-// has settled long before the first counted discharge, half a REF period after the first counted edge.
-//
-// Flags: cal_err when the confirming trial is off TARGET by more than 2 % or its DUM count is under a
-// quarter of its REF count (DUM open), or when an OUT edge does not come within TIMEOUT_CYC cycles
-// during a trial or after SENS is selected again (open or shorted REF/DUM/SENS, no oscillation). A
-// missing edge in the very first wait for an edge restarts the wait (the supply or reference may not
-// have been ready), RETRIES times at most; then it is cal_err too (REF shorted, OUT stuck). Either way
-// the clock stops: no hang.
+// ivr_cal: start-up calibration of the invaric converter (its operation: docs/logic.md).
 `timescale 1ns/1ps
 module ivr_cal #(
-    parameter int WAIT_CYC    = 800,   // 100 us at 8 MHz
+    parameter int WAIT_CYC    = 800,   // 100 us at 8 MHz: the reference's 50 us twice, the taps' 60 us
     parameter int TIMEOUT_CYC = 2048,  // 256 us: longer than any period the trim range can give
     parameter int HOLDOFF_CYC = 8,     // 1 us after a switch before the counters arm (< shortest period)
     parameter int TARGET      = 384,   // 12 us a period, 2 periods, 62.5 ns half-counts
@@ -56,7 +28,7 @@ module ivr_cal #(
         else        {rst_s2, rst_s1} <= {rst_s1, 1'b1};
     wire rst_i = rst_s2;  // active-low internal reset
 
-    // ---- clock gate (stops the logic once calibration has ended)
+    // ---- clock gate (stops the logic once calibration has ended, so no clock edge disturbs the core)
     logic run_en;
     logic gclk;
     ivr_icg u_icg (.clk(clk), .en(run_en), .gclk(gclk));
@@ -65,7 +37,10 @@ module ivr_cal #(
     logic arm;
     logic [11:0] cnt_p, cnt_n;
     logic done_p, done_n, rise_p, edge_p;
-    logic fall_cnt;  // 1: count between falling OUT edges (REF), 0: between rising ones (DUM)
+    // 1: count between falling OUT edges (REF), 0: between rising ones (DUM). Each switch comes just
+    // after a counted edge, so the new channel's first counted edge comes at its own slope about
+    // 1.5 us later, and no whole period is discarded (power-up at 100 pF, docs/logic.md)
+    logic fall_cnt;
     ivr_cal_ctr #(.NEG(0)) u_ctr_p (.clk(gclk), .rst_n(rst_i), .osc(osc), .arm(arm), .fall(fall_cnt),
                                      .cnt(cnt_p), .done(done_p), .rise(rise_p), .edge_any(edge_p));
     ivr_cal_ctr #(.NEG(1)) u_ctr_n (.clk(gclk), .rst_n(rst_i), .osc(osc), .arm(arm), .fall(fall_cnt),
@@ -101,9 +76,10 @@ module ivr_cal #(
             valid <= 1'b0; cal_err <= 1'b0; run_en <= 1'b1;
         end else begin
             case (st)
-            S_WAIT: begin
+            S_WAIT: begin  // SENS selected at the top code: a discharged pin charges fastest
                 sel <= 2'd0; code <= 6'd63; arm <= 1'b0;
                 if (tmr == 12'(WAIT_CYC - 1)) begin
+                    // 6-bit successive approximation from the MSB; each trial selects REF first
                     tmr <= '0; sel <= 2'd1; code <= 6'd32; result <= '0; bitn <= 3'd5;
                     st <= S_EDGE0;
                 end else tmr <= tmr + 12'd1;
@@ -120,11 +96,14 @@ module ivr_cal #(
             end
             S_REF, S_DUM: begin
                 if (!arm) begin
+                    // an edge that the switch itself makes (the node jumping through a threshold)
+                    // falls inside the holdoff and is not counted
                     if (tmr == 12'(HOLDOFF_CYC - 1)) begin arm <= 1'b1; tmr <= '0; end
                     else tmr <= tmr + 12'd1;
                 end else if (done_p && done_n_q) begin
                     arm <= 1'b0; tmr <= '0;
                     if (st == S_REF) begin
+                        // both clock edges count: half-counts of 62.5 ns, D = REF - DUM = K * 10 pF
                         dref <= 13'(cnt_p) + 13'(cnt_n);
                         sel <= 2'd2; st <= S_DUM;      // switch just after REF's last counted edge
                     end else begin
@@ -146,14 +125,14 @@ module ivr_cal #(
                     sel <= 2'd0; st <= S_SENS;
                 end else begin
                     logic [5:0] keep;
-                    keep = (d > TARGET - H) ? code : (code & ~(6'd1 << bitn));
-                    if (bitn == 3'd0) begin
+                    keep = (d > TARGET - H) ? code : (code & ~(6'd1 << bitn));  // D long: K too large, keep the bit (m up)
+                    if (bitn == 3'd0) begin  // last bit decided: the confirming trial at the code
                         result <= keep; code <= keep; bitn <= 3'd6;
                     end else begin
                         result <= keep; code <= keep | (6'd1 << (bitn - 3'd1)); bitn <= bitn - 3'd1;
                     end
-                    sel <= 2'd1; st <= S_REF;
-                end
+                    sel <= 2'd1; st <= S_REF;  // code changes with the switch to REF: the sink's bias
+                end                                // (about 0.7 us) settles before the first discharge
             end
             S_SENS: begin  // R11: SENS must oscillate before valid
                 if (rise_p && tmr > 12'(HOLDOFF_CYC)) begin
@@ -162,7 +141,7 @@ module ivr_cal #(
                     cal_err <= 1'b1; st <= S_END;
                 end else tmr <= tmr + 12'd1;
             end
-            S_END: run_en <= 1'b0;
+            S_END: run_en <= 1'b0;  // every end (valid or cal_err) stops the clock: no hang
             default: st <= S_END;
             endcase
         end

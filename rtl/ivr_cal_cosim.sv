@@ -15,4 +15,22 @@ module ivr_cal_cosim (
                    .sel_sens(sel_sens), .sel_ref(sel_ref), .sel_dum(sel_dum), .valid(valid),
                    .cal_err(cal_err));
     assign out = {seg, bin, trim, sel_sens, sel_ref, sel_dum, valid, cal_err};
+
+    // progress for the bench's log (scripts/whole.tcl prints these lines as they come): each trial's
+    // D against the target, then valid or cal_err; into cal_progress.txt in the run folder
+    integer fp;
+    initial fp = $fopen("cal_progress.txt", "w");
+    always @(u_cal.d) if (u_cal.rst_i) begin  // a trial's end, not the reset
+        $fdisplay(fp, "%0.1f us: trial at code %0d gave D %0d half-counts (target %0d)",
+                  $realtime / 1000.0, trim, u_cal.d, u_cal.TARGET);
+        $fflush(fp);
+    end
+    always @(posedge valid) begin
+        $fdisplay(fp, "%0.1f us: valid with code %0d", $realtime / 1000.0, trim);
+        $fflush(fp);
+    end
+    always @(posedge cal_err) begin
+        $fdisplay(fp, "%0.1f us: cal_err with code %0d", $realtime / 1000.0, trim);
+        $fflush(fp);
+    end
 endmodule

@@ -1,27 +1,4 @@
-# whole.tcl: the whole bench (a signoff command bench). The whole circuit calibrates itself once with
-# its logic acting (ivr_core with ivr_cal in Icarus by d_cosim, from power-up, the sensor from 0 V), runs
-# on until one whole SENS period after valid, and then the transfer is measured at the code it picked.
-#
-#   1. cal:     calibration from power-up, stopped one OUT rising edge after the edge that raised valid
-#   2. pre010, pre100: code 29 (m = 1) with 10 and 100 pF, started beside the calibration
-#   3. cNNN:    the picked code with 0, 10, 22, 47, 68 and 100 pF, started together once valid has risen
-#               (the calibration run writes its code at that moment and goes on to its SENS period)
-# Each fixed-code run starts from the operating point, measures one period between the first two rising
-# OUT edges after 8 us, and stops at the second (scripts/runs.tcl).
-#
-# Prints (name = value):
-#   valid, cal_err, code, t_valid_us (from VDD reaching 90 %), k_us_per_pf (the confirming trial's
-#   periods, (T_REF - T_DUM) / 10 pF), t_ref_us, t_dum_us, t_sens_us (the first SENS period after
-#   valid, design review R11), k_sens_us_per_pf
-#   k_cal_us_per_pf, lin_pct_fs, t0_us: best-fit slope over 10 ... 100 pF at the picked code, its worst
-#   residual against T(100 pF), the period with the pin stray only
-#   k_pretrim_us_per_pf: (T(100 pF) - T(10 pF)) / 90 pF at code 29
-#   unpulsed_edges: OUT edges with no s or r pulse past VDD/2 before them, over every run (review Q1)
-#   cpu_s_NAME: each run's CPU seconds (for the CPU table in docs/)
-# Parameters (SIGNOFF_<NAME>, as `signoff sim ... --at csens=47p` sets them): csens (default 100p),
-# tramp (VDD ramp, 10u), trst (rst_n after VDD reaches 1.62 V, 10u), tstop (bound on the calibration
-# run, tramp + 1.5 ms). Runs in $SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Exits non-zero when a
-# simulation or a measurement fails.
+# whole.tcl: the whole bench, a signoff command bench (what it runs and prints: docs/benches.md).
 set root [pwd]
 source [file join $root scripts runs.tcl]
 source [file join $root scripts calfig.tcl]
@@ -96,8 +73,29 @@ foreach {name cs} {pre010 10e-12 pre100 100e-12} {
 }
 set code ""
 set fixed {c000 0 c010 10e-12 c022 22e-12 c047 47e-12 c068 68e-12 c100 100e-12}
+# progress for whoever watches the bench's log (make sim follows it): the logic's trials as the
+# co-simulation wrapper writes them (cal_progress.txt), then each run as it ends. Lines start with
+# "whole:" and hold no "name = value", which signoff would read as a figure.
+set told 0
+set ended {}
+proc progress {} {
+    global told ended
+    if {[file exists cal_progress.txt]} {
+        set lines [split [string trim [runs::slurp cal_progress.txt]] \n]
+        foreach line [lrange $lines $told end] { puts "whole: calibration, $line" }
+        set told [llength $lines]
+    }
+    foreach name [lsort [dict keys $runs::cpu]] {
+        if {$name ni $ended && ![dict exists $runs::live $name]} {
+            lappend ended $name
+            puts [format "whole: run %s ended after %.0f CPU-s" $name [runs::cpu_of $name]]
+        }
+    }
+    flush stdout
+}
 proc watch {} {
     global code fixed vdd cal_attempt cal_t0
+    progress
     # an ngspice error in the calibration (a device or stimulus it could not read) ends the bench: ngspice
     # itself may run on (a d_source that can't read its file leaves the clock stopped)
     if {[dict exists $runs::live cal] && [file exists cal.log]} {
@@ -117,6 +115,7 @@ proc watch {} {
                 set code none
             } else {
                 set code $c
+                puts "whole: valid with code $code; the transfer's six runs at that code start"
                 foreach {name cs} $fixed {
                     runs::fixed_deck $name $code $cs $vdd
                     runs::launch $name
@@ -139,7 +138,10 @@ proc watch {} {
         runs::launch cal
     }
 }
+puts [format "whole: the calibration from power-up (%g pF on SENS from 0 V) and the code-29 runs start" [expr {$csens * 1e12}]]
+flush stdout
 runs::wait_all watch
+progress
 
 # ---- 3. figures
 runs::print_cpu
@@ -181,5 +183,9 @@ foreach x $xs y $ys { puts [format "t_%03dpf_us = %.4f" $x $y] }
 puts [format "k_cal_us_per_pf = %.5f" [dict get $line slope]]
 puts [format "lin_pct_fs = %.4f" [expr {abs([dict get $line worst]) / [lindex $ys end] * 100}]]
 puts [format "t0_us = %.4f" [expr {$T(c000) * 1e6}]]
+# design review T8, the small-C bend: the calibration's DUM-to-REF secant against the 10 ... 100 pF fit,
+# and T(0 pF) against the fit's intercept
+puts [format "bend_k_pct = %.4f" [expr {([dict get $r k] / [dict get $line slope] - 1) * 100}]]
+puts [format "bend_t0_us = %.4f" [expr {$T(c000) * 1e6 - [dict get $line offset]}]]
 puts [format "k_pretrim_us_per_pf = %.5f" [runs::k_us_per_pf $T(pre010) $T(pre100)]]
 puts "unpulsed_edges = $unpulsed"
