@@ -26,10 +26,15 @@ $(VVP): $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $(RTL)
 
-# the drawn core: one script draws the four cells from their schematics (layout/draw.py)
+# the drawn core: a cell with its own placement script (layout/CELL.py, written coordinates and paths)
+# is drawn by it; the others still by layout/draw.py from their schematics
+SCRIPTED := ivr_latch
+OLDDRAW  := $(filter-out $(SCRIPTED),$(DRAWN))
 layout: $(GDS)
-$(GDS) &: layout/draw.py $(DRAWN:%=cells/%.spice)
-	$(PYTHON) layout/draw.py build/gds $(DRAWN)
+$(OLDDRAW:%=build/gds/%.gds) &: layout/draw.py $(OLDDRAW:%=cells/%.spice)
+	$(PYTHON) layout/draw.py build/gds $(OLDDRAW)
+$(SCRIPTED:%=build/gds/%.gds): build/gds/%.gds: layout/%.py layout/lib.py
+	$(PYTHON) layout/$*.py build/gds
 
 # the layout pictures for the docs (committed): KLayout renders each GDS
 png: layout
