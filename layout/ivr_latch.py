@@ -89,7 +89,9 @@ def main(outdir):
                               ("XN3", 6, 0.42, "s"),                           # c = not a
                               ("XN4", 7, 1.0, "s")]:                           # qb driver
         nf[name] = mos(c, XG[k] - 0.365, YN, w, L, 1, "nfet", "top", first)
-    # ---- pfet row (gate bar below); the drivers XP2, XP4 as two fingers of W = 1 (VDD | out | VDD)
+    # ---- pfet row (gate bar below); the drivers XP2, XP4 as two fingers of W = 1 (VDD | out | VDD),
+    # with one gate contact between the fingers drawn here rather than by lib.mos (which contacts every
+    # gate itself): the planted layout fault (tests/faults/latch_missing_contact.patch) leaves out XP2's
     pf = {}
     for name, k in [("XPA1", 0), ("XPA2", 1), ("XPB1", 2), ("XPB2", 3), ("XP1", 4), ("XP3", 6)]:
         pf[name] = mos(c, XG[k] - 0.365, YP, 0.84, L, 1, "pfet", "bottom", "s")
