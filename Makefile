@@ -28,7 +28,7 @@ $(VVP): $(RTL)
 
 # the drawn core: a cell with its own placement script (layout/CELL.py, written coordinates and paths)
 # is drawn by it; the others still by layout/draw.py from their schematics
-SCRIPTED := ivr_latch
+SCRIPTED := ivr_latch ivr_switch
 OLDDRAW  := $(filter-out $(SCRIPTED),$(DRAWN))
 layout: $(GDS)
 $(OLDDRAW:%=build/gds/%.gds) &: layout/draw.py $(OLDDRAW:%=cells/%.spice)
