@@ -81,3 +81,61 @@ ivr_latch: ![ivr_latch](layout-ivr_latch.png)
 ivr_switch: ![ivr_switch](layout-ivr_switch.png)
 
 ivr_mirror: ![ivr_mirror](layout-ivr_mirror.png)
+
+## ivr_latch and ivr_switch: one placement script each (design review T1, T5)
+
+These two cells are no longer drawn by draw.py: `layout/ivr_latch.py` and `layout/ivr_switch.py` each
+draw their cell at written coordinates, every net on a written path, and read no netlist (LVS compares
+the GDS with cells/CELL.spice). `make layout` runs them; draw.py still draws ivr_comp and ivr_mirror.
+What the sections above say of draw.py's rows, tracks and spines no longer holds for these two.
+
+- **ivr_latch** (12.2 x 8.0 um): one gate column a net, left to right r, qbi (NOR A), s, qi (NOR B),
+  qi (a = not qi), a (q driver), a (c), c (qb driver); the nfets in a p+ ring, the pfets in an n-well
+  with its n+ ring, each gate on one metal-2 vertical from the nfet's gate contact up to the pfet's,
+  each stage's output on its own vertical 0.6 um right of it. Two metal-1 tracks between the rings carry
+  qi, a and c forward and qbi back. The sources drop onto a metal-1 rail inside each ring that meets the
+  ring only at its left end, where the supply port is: the ring is the tie, with its own strap.
+- **ivr_switch** (31.8 x 44.1 um): nfets in a p+ ring, pfets in an n-well with its n+ ring, every gate
+  contacted on the outer side of its row (q, qb and the selects there), so that the analog channel
+  between the rings holds only tn's and ts's metal-1 tracks. Each transmission gate's n and p halves
+  share their columns (force and steering: pin or isink outside, tn or dump in the centre; sense: pin
+  outside, ts in the centre), so tn, ts, each pin, isink and dump cross the channel on one metal-2
+  vertical. SENS, REF and DUM are the same block 6.0 um apart (select inverter, force gate, sense gate),
+  and the tn and ts tracks extend so that each channel's risers cross them alike (R4). The steering
+  pair and the dump diode sit at the left; Cint (31.5 x 31.5 um) above the rows, its top plate on tn by
+  one riser and a via stack 1.25 um clear of the bottom plate's metal 3, its bottom plate on VSS by its
+  metal-2 strip down the left edge to the p+ ring.
+
+Checks: `signoff run signoff/ivr_latch.toml` and `signoff run signoff/ivr_switch.toml` both end SIGNOFF
+PASS (DRC in KLayout and Magic, LVS, extraction, their rows at tt, ss, ss_hot, ff); the planted fault
+latch_contact, now a patch of ivr_latch.py that draws XP2's gate contact without its licon, is caught
+by LVS (a's net splits: XP2's gate alone).
+
+| cell | area (signoff, um2) draw.py / script | row (tt, ss, ss_hot, ff) draw.py | script |
+|---|---|---|---|
+| ivr_latch | 242.7 / 97.8 | latch_sr 0 errors; t_sq 0.68, 1.07, 1.00, 0.49 ns | 0 errors; t_sq 0.52, 0.82, 0.77, 0.37 ns |
+| ivr_switch | 2332.7 / 1402.8 | q_on 3.47, 2.30, -8.61, 2.53 fC; q_off -3.17, -5.26, -1.00, 0.02 fC | q_on 2.01, 2.08, -7.08, 0.48 fC; q_off -2.93, -5.34, -0.46, 0.80 fC |
+
+Extracted wiring (signoff's CELL.wiring_fF): ivr_latch 34 fF with draw.py, 23.2 now; ivr_switch 208 and 160.9 fF.
+switch_charge (the larger edge): 3.47, 5.26, 8.61, 2.53 fC with draw.py's switch, 2.93, 5.34, 7.08, 0.80
+fC with the script's. The latch's t_sq is the s-to-q delay at 300 ns on its bench (t_rq 0.41 to 0.34 ns
+at tt).
+
+Extracted capacitance (fF, sum of each net's extracted capacitors, `signoff extract`; tn includes its
+93 to 98 fF to VSS, most of which is Cint's own plate: the MIM alone, drawn by lib.mim, extracts 86 fF
+to VSS and 5 fF to the substrate):
+
+| cell | net | draw.py | script | the script's largest couplings |
+|---|---|---|---|---|
+| ivr_switch | tn | 114.8 (17.1 without tn-VSS) | 103.2 (10.0 without tn-VSS) | ts 1.56, VDD 1.42, isink 1.09, each pin 1.09 |
+| ivr_switch | ts | 15.0 | 7.4 | VDD 1.92, tn 1.56, VSS 0.79, each pin 0.62 |
+| ivr_switch | isink, dump | 11.4, 9.6 | 4.8, 3.4 | each other 1.23 |
+| ivr_switch | q, qb | 7.3, 7.0 | 4.0, 3.5 | each other 1.13 |
+| ivr_switch | sens, ref, dum | 11.5, 11.3, 10.7 | 4.32, 4.32, 4.28 | tn 1.09, ts 0.62 each |
+| ivr_latch | qi, qbi | 6.5, 7.2 | 4.6, 3.6 | each other 1.37 |
+| ivr_latch | q, qb | 3.9, 4.0 | 1.8, 1.6 | q-a 0.76, qb-c 0.46 |
+
+Coupling of the digital nets (q, qb, sel_*, selb_*) into tn: 7.4 fF with draw.py, 2.4 fF now; into
+ts: 6.8 and 1.2 fF.
+
+The pictures above (layout-ivr_latch.png, layout-ivr_switch.png) are rendered from these scripts' GDS.
