@@ -7,7 +7,7 @@ invaric swq: charge that the switch's steering edges move into the timing node
 * Figures (charge into the timing node, fC; the sink's steady 1 uA taken out): q_on_fc over 0.5 us from
 * q's rise, q_off_fc from q's fall, q_edge_max_fc = the larger magnitude, i_after_ua = the sink's
 * current from the node 0.5 us after q rises (1 uA expected).
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .include cells/ivr_switch.spice
 .include cells/ivr_comp.spice
@@ -38,7 +38,10 @@ XCL vdd 0 vbn vl ts r ivr_comp
 .save v(q) i(VTN) v(isink)
 .control
 set num_threads=1
-tran 0.2n 4u 0 0.2n
+* 1 ns largest step: q_on and q_off within 0.0006 fC of their 0.2 ns figures at tt (3.4699 and -3.1678
+* against 3.4703 and -3.1673 fC), for 4.2 CPU-s against 12.8 (ngspice by hand on the model bench's deck;
+* docs/cpu-time.md)
+tran 1n 4u 0 1n
 * i(VTN): current from tnh into tn, i.e. what the node gives to the switch
 let tw = 0.5u
 meas tran ion find i(VTN) at=1.5u

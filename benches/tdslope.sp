@@ -14,7 +14,7 @@ invaric tdslope: each comparator with its latch at three ramp slopes, for the mo
 * q falls), i.e. to the OUT edge; it holds the comparator's offset too, as Vos / S (negative where the
 * offset leads), which the model takes from it (it interpolates t_d in 1/S). Prints offset_hi_mv, offset_lo_mv, s1..s3_v_per_s (the three slopes),
 * td_hi_1..3_ns, td_lo_1..3_ns.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .include cells/ivr_comp.spice
 .include cells/ivr_latch.spice
@@ -74,9 +74,12 @@ XSWL vdd 0 ql qbl iskl tnl tsxl 0 0 0 snl rnl dnl ivr_switch
 .save v(vdd) v(s) v(r) v(tshi) v(tslo) v(vh) v(vl) v(qh) v(ql)
 .control
 set num_threads=1
-* 2 ns largest step, as compcal (measured there against 0.5 ns); stopped at the end of the slowest ramp
-* (63.7 us: 60 mV past the threshold, room for a mismatch sample's offset of up to 45 mV at 3.8 mV/us)
-tran 2n 64u 0 2n
+* 10 ns largest step: on the drawn comparators at tt every delay within 0.13 ns of its 2 ns figure and
+* the offsets within 0.002 mV, for 13.0 CPU-s against 40.6 (ngspice by hand on the model bench's deck;
+* docs/cpu-time.md); the model takes t_d in 1/S, where 0.13 ns is 1e-6 of a 100 pF period. Stopped at
+* the end of the slowest ramp (63.7 us: 60 mV past the threshold, room for a mismatch sample's offset of
+* up to 45 mV at 3.8 mV/us)
+tran 10n 64u 0 10n
 let half = v(vdd)[0]/2
 meas tran tos_h when v(s)=$&half rise=1
 meas tran tos_l when v(r)=$&half rise=1

@@ -11,9 +11,13 @@ invaric tnode: the timing node's own capacitance Cs and its leakage If, for the 
 * slope on top during each ramp:
 *   cs_pf     = the charging phase's: (held current - current during the ramp) / slope
 *   csdis_pf  = the discharging phase's, the sink's drain (isink) now on the node too
-*   inet_na   = the current at 0.9 V (Io - If); io_na = the mirror's own output into a source on io alone
-*   if_na     = io_na - inet_na: what the node loses (junctions, gates, the parked sink's switch)
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+*   inet_na   = the current at 0.9 V (Io - If)
+* The model bench takes If as the mirror block run's Io at code 29 (mirror.sp: the same bias stand-in,
+* io held at the same 0.9 V) less inet_na. A second mirror here, its io into a source, gave the same Io
+* as mirror.sp to 0.01 nA at tt (495.02 nA both, If under 10 pA), and this run took 63.4 CPU-s with it
+* against 26.0 without (the model bench at tt on the drawn mirror, the same figures); in a mismatch
+* sample either way compares two draws of the mirror.
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .include cells/ivr_mirror.spice
 .include cells/ivr_switch.spice
@@ -39,10 +43,6 @@ RS6 seg6 0 1k
 RB1 bin1 0 1k
 * the node's mirror: io onto tn; isink held near where the sink's switch holds it
 XM vdd 0 vbp vbpc seg0 seg1 seg2 seg3 seg4 seg5 seg6 bin0 bin1 bin2 tn isk ivr_mirror
-* a second mirror alone, its io into a source: Io without the node's leakage
-XM2 vdd 0 vbp vbpc seg0 seg1 seg2 seg3 seg4 seg5 seg6 bin0 bin1 bin2 io2 isk2 ivr_mirror
-VIO2 io2 0 0.9
-VISK2 isk2 0 0.9
 * ---- the switch: q low until 7 us, then high (5 ns edges, through the latch's drive as 1 kOhm); REF
 * ---- selected, its pin bare
 VQ q0 0 PWL(0 0 7u 0 7.005u {vdd})
@@ -69,25 +69,22 @@ XCH vdd 0 nb ts vh s ivr_comp
 XCL vdd 0 nb vl ts r ivr_comp
 * ---- the source on tn
 VTN tn 0 PWL(0 0.9 4u 0.9 6u 1.0 10u 1.0 12u 0.9)
-.save i(VTN) i(VIO2) v(tn) v(pinr)
+.save i(VTN) v(tn) v(pinr)
 .control
 set num_threads=1
-tran 5n 12u 0 5n
+* 20 ns largest step: cs_pf and csdis_pf within 0.007 % of their 5 ns figures at tt, for 14.5 CPU-s
+* against 24.0 (ngspice by hand on the model bench's deck; docs/cpu-time.md)
+tran 20n 12u 0 20n
 * the current that the source takes from tn (positive: the node gives it): -i(VTN) is what flows in
 meas tran ihold avg i(VTN) from=3u to=4u
 meas tran iramp avg i(VTN) from=5u to=6u
 meas tran ihold2 avg i(VTN) from=9u to=10u
 meas tran iramp2 avg i(VTN) from=11u to=12u
-meas tran io2 avg i(VIO2) from=3u to=4u
 let cs_pf = (-(iramp - ihold)) / 0.05e6 * 1e12
 let csdis_pf = (iramp2 - ihold2) / 0.05e6 * 1e12
 echo "csdis_pf = $&csdis_pf"
 let inet_na = ihold * 1e9
-let io_na = io2 * 1e9
-let if_na = io_na - inet_na
 echo "cs_pf = $&cs_pf"
 echo "inet_na = $&inet_na"
-echo "io_na = $&io_na"
-echo "if_na = $&if_na"
 .endc
 .end

@@ -15,7 +15,7 @@
 #            offset within it as Vos / S (tdslope.sp); the offsets themselves are printed only
 #   swq      the switch's charge into the node at each OUT edge
 #   tnode    the node's own capacitance Cs (charging; csdis with the sink's drain joined, discharging)
-#            and its leakage If (tnode.sp)
+#            and its net current at code 29; its leakage If is the mirror's Io at code 29 less that (tnode.sp)
 #   refstart (nominal runs only) the reference's start-up on transistors, the fast ramp
 #            (scripts/refstart.tcl): the model's reference settles that long after VDD reaches 90 %
 # Pins: REF 10 pF and DUM nothing, each with 3.3 pF of pin stray, as the whole bench.
@@ -30,13 +30,16 @@
 # code 29, on the model) and k29_85c_us_per_pf, k29_m20c_us_per_pf; cpu_s_NAME for each block run. In a mismatch sample (the header's MC_MM_SWITCH=1)
 # every block run has its own draw, and the reference's start-up is not run: no t_valid_us (nor in
 # the agree mode, which has no calibration).
-# Parameter mode (SIGNOFF_MODE): "model" (default) or "agree" (the agree bench: the model and ivr_core at
+# Parameter mode (SIGNOFF_MODE): "model" (default), "agree" (the agree bench: the model and ivr_core at
 # 47 pF, code 29, the same corner, one fixed-code transistor run beside the blocks; prints t_model_us,
-# t_tr_us and dt_pct = 100 |model - transistors| / transistors).
+# t_tr_us and dt_pct = 100 |model - transistors| / transistors) or "table" (the modeltable bench: the
+# mirror's block run alone and the model's Io table from it, dnl_max_step and monotonic, as the model
+# mode prints them: the row that the planted mirror fault aims at, so that the fault reruns one block
+# run at each corner and not the whole model).
 set root [pwd]
 source [file join $root scripts runs.tcl]
 set bench [expr {[info exists ::env(SIGNOFF_MODE)] ? $::env(SIGNOFF_MODE) : "model"}]
-if {$bench ni {model agree}} { puts stderr "model: mode '$bench' is neither model nor agree"; exit 2 }
+if {$bench ni {model agree table}} { puts stderr "model: mode '$bench' is none of model, agree, table"; exit 2 }
 set vdd [runs::enter $bench]
 set temp [expr {[info exists ::env(SIGNOFF_TEMP)] ? $::env(SIGNOFF_TEMP) : 27.0}]
 set dir [pwd]
@@ -73,8 +76,22 @@ proc figures {name want} {
     return $r
 }
 
-# ---- the block runs, side by side
-foreach b {mirror refblk tdslope swq tnode} {
+# the model's Io table from the mirror's run: its largest step against the mean step (DNL, in steps),
+# and whether it rises at every code
+proc print_table {mir} {
+    set lsb [expr {([dict get $mir io_na_c63] - [dict get $mir io_na_c0]) / 63.0}]
+    set dnl 0.0; set mono 1
+    for {set c 0} {$c < 63} {incr c} {
+        set st [expr {([dict get $mir io_na_c[expr {$c + 1}]] - [dict get $mir io_na_c$c]) / $lsb}]
+        if {abs($st - 1.0) > $dnl} { set dnl [expr {abs($st - 1.0)}] }
+        if {$st <= 0} { set mono 0 }
+    }
+    puts [format "dnl_max_step = %.4f" $dnl]
+    puts "monotonic = $mono"
+}
+
+# ---- the block runs, side by side (the table mode, the modeltable bench, needs the mirror alone)
+foreach b [expr {$bench eq "table" ? {mirror} : {mirror refblk tdslope swq tnode}}] {
     convert $root/benches/$b.sp $b
     runs::launch $b
 }
@@ -99,10 +116,13 @@ if {[catch {
     set want {isink_ratio_c0 isink_ratio_c29 isink_ratio_c63}
     for {set c 0} {$c < 64} {incr c} { lappend want io_na_c$c }
     set mir [figures mirror $want]
+    if {$bench eq "table"} { print_table $mir; exit 0 }
     set ref [figures refblk {iref_ua ivbp_ua vh_v vl_v}]
     set tds [figures tdslope {offset_hi_mv offset_lo_mv s1_v_per_s s2_v_per_s s3_v_per_s td_hi_1_ns td_hi_2_ns td_hi_3_ns td_lo_1_ns td_lo_2_ns td_lo_3_ns}]
     set swq [figures swq {q_on_fc q_off_fc}]
-    set tnd [figures tnode {cs_pf csdis_pf if_na inet_na io_na}]
+    set tnd [figures tnode {cs_pf csdis_pf inet_na}]
+    # If: the mirror's Io at code 29 less the node's net current at the same 0.9 V (tnode.sp)
+    dict set tnd if_na [expr {[dict get $mir io_na_c29] - [dict get $tnd inet_na]}]
 } err]} { puts stderr "$bench: $err"; exit 1 }
 
 # ---- the parameters
@@ -151,16 +171,7 @@ puts [format "iref_ua = %.5f" [dict get $ref iref_ua]]
 puts [format "ivbp_ua = %.5f" [dict get $ref ivbp_ua]]
 puts [format "io29_na = %.3f" [expr {[dict get $mir io_na_c29] * $scale}]]
 puts [format "r29 = %.5f" [dict get $mir isink_ratio_c29]]
-# the model's Io table: its largest step against the mean step (DNL, in steps) and monotonicity
-set lsb [expr {([dict get $mir io_na_c63] - [dict get $mir io_na_c0]) / 63.0}]
-set dnl 0.0; set mono 1
-for {set c 0} {$c < 63} {incr c} {
-    set st [expr {([dict get $mir io_na_c[expr {$c + 1}]] - [dict get $mir io_na_c$c]) / $lsb}]
-    if {abs($st - 1.0) > $dnl} { set dnl [expr {abs($st - 1.0)}] }
-    if {$st <= 0} { set mono 0 }
-}
-puts [format "dnl_max_step = %.4f" $dnl]
-puts "monotonic = $mono"
+print_table $mir
 puts [format "cs_pf = %.4f" [dict get $tnd cs_pf]]
 puts [format "csdis_pf = %.4f" [dict get $tnd csdis_pf]]
 puts [format "if_na = %.4f" [expr {[dict get $tnd if_na] * $scale}]]

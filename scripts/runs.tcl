@@ -8,7 +8,16 @@ namespace eval runs {
     variable live [dict create]   ;# name -> pid of each run still going
     variable cpu  [dict create]   ;# name -> CPU seconds, last read while it ran
     variable bench ""             ;# the bench's name, for its messages (runs::enter)
+    variable queue {}             ;# runs launched while every core had one, in launch order
 }
+# the cores this process may use (its affinity: 2 under taskset -c 0,1): at most that many of a bench's
+# runs at once, so that on a small machine its runs do not crowd each other out of the caches. nproc
+# without OMP_NUM_THREADS, which signoff sets to 1 for every bench (nproc would follow it)
+proc runs::cores {} {
+    if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} n] || ![string is integer -strict $n] || $n < 1} { return 1 }
+    return $n
+}
+set runs::cap [runs::cores]
 
 # a file's whole text
 proc runs::slurp {path} { set f [open $path]; set s [read $f]; close $f; return $s }
@@ -112,7 +121,9 @@ proc runs::stat_fields {pid} {
 }
 proc runs::launch {name} {
     variable live
+    variable queue
     file delete -force $name.dat
+    if {[dict size $live] >= $runs::cap} { lappend queue $name; return }
     dict set live $name [exec sh -c "exec ngspice -b $name.sp > $name.log 2>&1" &]
 }
 proc runs::kill {name} {
@@ -134,11 +145,18 @@ proc runs::poll {} {
     }
     if {[dict size $still] < [dict size $live]} { catch {exec true} }   ;# lets Tcl reap the ended
     set live $still
+    # the queue's first runs take the cores that the ended ones left
+    variable queue
+    while {[llength $queue] > 0 && [dict size $live] < $runs::cap} {
+        set queue [lassign $queue name]
+        runs::launch $name
+    }
 }
-# polls every second until no run is left; HOOK is evaluated at each poll
+# polls every second until no run is left, queued or live; HOOK is evaluated at each poll
 proc runs::wait_all {{hook {}}} {
     variable live
-    while {[dict size $live] > 0} {
+    variable queue
+    while {[dict size $live] > 0 || [llength $queue] > 0} {
         after 1000
         runs::poll
         if {$hook ne {}} { uplevel #0 $hook }

@@ -72,7 +72,8 @@ foreach {name cs} {pre010 10e-12 pre100 100e-12} {
     runs::launch $name
 }
 set code ""
-set fixed {c000 0 c010 10e-12 c022 22e-12 c047 47e-12 c068 68e-12 c100 100e-12}
+# the longest first: where cores are few (runs::cap), the 100 pF run, the chain's last link, starts first
+set fixed {c100 100e-12 c068 68e-12 c047 47e-12 c022 22e-12 c010 10e-12 c000 0}
 # progress for whoever watches the bench's log (make sim follows it): the logic's trials as the
 # co-simulation wrapper writes them (cal_progress.txt), then each run as it ends. Lines start with
 # "whole:" and hold no "name = value", which signoff would read as a figure.
