@@ -26,10 +26,14 @@ $(VVP): $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $(RTL)
 
-# the drawn core: one script draws the four cells from their schematics (layout/draw.py)
+# the drawn core: ivr_mirror by its own placement script (layout/ivr_mirror.py, which reads no netlist);
+# the others still by layout/draw.py from their schematics, until their own scripts come
+BYDRAW  := ivr_comp ivr_latch ivr_switch
 layout: $(GDS)
-$(GDS) &: layout/draw.py $(DRAWN:%=cells/%.spice)
-	$(PYTHON) layout/draw.py build/gds $(DRAWN)
+$(BYDRAW:%=build/gds/%.gds) &: layout/draw.py $(BYDRAW:%=cells/%.spice)
+	$(PYTHON) layout/draw.py build/gds $(BYDRAW)
+build/gds/ivr_mirror.gds: layout/ivr_mirror.py layout/lib.py
+	$(PYTHON) layout/ivr_mirror.py build/gds
 
 # the layout pictures for the docs (committed): KLayout renders each GDS
 png: layout
