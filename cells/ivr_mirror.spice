@@ -5,8 +5,8 @@
 * isink : sinks 2*Io (current into the pin) for V(isink) >= ~0.5 V.
 * Two identical arrays of 130 separate W=2 L=16 units (67 always on + 7x8 segments + 4+2+1 binary),
 * one device each so that every unit draws its own mismatch; array A feeds io, array B feeds the
-* diode of the NMOS 1:2 sink, so 2Io tracks Io at every code. Layout: A and B units interdigitated
-* (A/B alternate in one common-centroid row per group).
+* diode of the NMOS 1:2 sink, so 2Io tracks Io at every code. Layout (layout/ivr_mirror.py): A and B
+* units interleaved A B B A along each row; every group's rows centred on the array's middle row.
 * A unit group that is trimmed off is steered (behind its cascode) to VSS through a PMOS whose
 * gate is at 0 V: the cascode drain then sits at one |Vgs| with body effect (~1 V), inside the io range,
 * so the cascode and its units stay saturated and the current through vbp never changes.
