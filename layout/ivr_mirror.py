@@ -20,7 +20,9 @@ reads the netlist (LVS compares the result with cells/ivr_mirror.spice). Floor p
   net; every net has its own spine, so a via joins a track to its own spine only.
 - Slices: each group's cascode and steering switches (array B in the lower half, array A in the upper
   half, so io and the sink's ncp never run side by side) stand on the rows' grid; a slice's unit-drain
-  stub enters the spines at the row's free track height (slot 3), where no row track runs.
+  stub enters the spines at the row's free track height (slot 3), where no row track runs, or on the
+  row's own track where the row carries the same net.
+- Six n+ tap strips cross the well between rows (latch-up), symmetric about the middle row.
 - The trim lines run on metal 3 at the far left, from their inverters up to the switch gates; the VSS
   spine stands between them and the switches, and io/ncp on the other side of the switches.
 """
@@ -118,8 +120,8 @@ RING = None     # the well's n+ ring, set below (row_y)
 # ---- the unit array's pattern, bottom row first (array rows 1 ... 33): the group of each of the four
 # A|B pairs; D is a dummy pair. Segment k at distance d from the middle row (17) on both sides:
 # s6 2, s4 4, s2 6, s0 8, s1 10, s3 12, s5 14 (alternately nearer and farther, so that the running sum
-# of a radial error stays small as the segments turn on); b2 in the middle row, b1 at two opposite
-# corners of the middle, b0 beside it.
+# of a radial error stays small as the segments turn on); b2 in the middle row, b1's two pairs on
+# opposite sides of the middle (point-symmetric), b0 beside one of them.
 PATTERN = [
     "on on on on",  # 1
     "on on on on",
