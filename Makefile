@@ -27,8 +27,8 @@ $(VVP): $(RTL)
 	iverilog -g2012 -o $@ $(RTL)
 
 # the drawn core: a cell with its own placement script (layout/CELL.py, written coordinates and paths)
-# is drawn by it; the others still by layout/draw.py from their schematics
-SCRIPTED := ivr_latch ivr_switch
+# is drawn by it; ivr_comp still by layout/draw.py from its schematic, until its own script comes
+SCRIPTED := ivr_latch ivr_switch ivr_mirror
 OLDDRAW  := $(filter-out $(SCRIPTED),$(DRAWN))
 layout: $(GDS)
 $(OLDDRAW:%=build/gds/%.gds) &: layout/draw.py $(OLDDRAW:%=cells/%.spice)
