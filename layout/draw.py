@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""Draws invaric's core cells (ivr_latch, ivr_comp, ivr_switch, ivr_mirror) on SKY130 with klayout.db.
+"""Draws invaric's comparator ivr_comp on SKY130 with klayout.db, from its schematic: the first drawing's
+router, kept until the comparator's own placement script replaces it (ivr_latch, ivr_switch and
+ivr_mirror have theirs: layout/CELL.py).
 
 Usage: $PYTHON_EXE layout/draw.py OUTDIR [CELL ...]  ->  OUTDIR/CELL.gds
 
@@ -476,15 +478,6 @@ class Layout:
 
 
 # ---------------------------------------------------------------- the cells
-def ivr_latch():
-    lo = Layout("ivr_latch")
-    # both NORs side by side, then the buffer chain; pfet row over nfet row
-    lo.row(["XNA1", "XNA2", "XNB1", "XNB2", "XN1", "XN2", "XN3", "XN4"])
-    lo.row(["XPA1", "XPA2", "XPB1", "XPB2", "XP1", "XP2", "XP3", "XP4"])
-    lo.build()
-    return lo
-
-
 def ivr_comp():
     lo = Layout("ivr_comp")
     nf = {"XM1": 2, "XM2": 2, "XM3": 2, "XM4": 2}
@@ -509,67 +502,7 @@ def ivr_comp():
     return lo
 
 
-def ivr_switch():
-    lo = Layout("ivr_switch")
-    # steering pair and dump, then the three channels (select inverter, force gate, sense gate): the
-    # same devices in the same order and orientation, side by side
-    lo.row(["XMSN", "XMDN", "XISB_XN", "XFSN", "XSSN", "XIRB_XN", "XFRN", "XSRN",
-            "XIDB_XN", "XFDN", "XSDN"])
-    lo.row(["XMSP", "XMDP", "XMDL", "XISB_XP", "XFSP", "XSSP", "XIRB_XP", "XFRP", "XSRP",
-            "XIDB_XP", "XFDP", "XSDP"])
-    lo.build(cap=lo.devs["XCINT"])
-    return lo
-
-
-MIRROR_GROUPS = [("on", 67)] + [("s%d" % k, 8) for k in range(7)] + [("b2", 4), ("b1", 2), ("b0", 1)]
-
-
-def ivr_mirror():
-    lo = Layout("ivr_mirror")
-    unit = lo.devs["XUA_on_0"]
-    du = ("dummy", unit["w"], unit["l"], unit["model"])
-    # the 2 x 130 units, A and B interleaved unit by unit, group after group, 10 pairs a row with a
-    # dummy unit at each end of every row
-    seq = []
-    for gname, n in MIRROR_GROUPS:
-        for i in range(n):
-            seq += ["XUA_%s_%d" % (gname, i), "XUB_%s_%d" % (gname, i)]
-    for k in range(0, len(seq), 20):
-        lo.row([du] + seq[k:k + 20] + [du])
-    # cascodes, A and B alternating; the always-on pair in 10 fingers each
-    nf = {"XCA_on": 10, "XCB_on": 10, "XSA_on_o": 4, "XSB_on_o": 4}
-    cas = []
-    for gname, _ in MIRROR_GROUPS:
-        k = nf.get("XCA_" + gname, 1)
-        for _ in range(k):
-            cas += ["XCA_" + gname, "XCB_" + gname]
-    lo.row(cas, nf)
-    # steering switches: output and dump switch of each group, A then B
-    sw = []
-    for _ in range(4):
-        sw += ["XSA_on_o", "XSB_on_o"]
-    for gname, _ in MIRROR_GROUPS[1:]:
-        sw += ["XSA_%s_o" % gname, "XSA_%s_d" % gname, "XSB_%s_o" % gname, "XSB_%s_d" % gname]
-    lo.row(sw, nf)
-    # the trim lines' local inverters
-    lines = ["seg%d" % k for k in range(7)] + ["bin0", "bin1", "bin2"]
-    lo.row(["XINVP_" + t for t in lines])
-    lo.row(["XINVN_" + t for t in lines])
-    # NMOS 1:2 sink: bottom units (in, a, b) interleaved between dummies; the wide tops in 20
-    # fingers each, interleaved in, a, b
-    nb = lo.devs["XNB_in"]
-    dn = ("dummy", nb["w"], nb["l"], nb["model"])
-    lo.row([dn, "XNB_a", "XNB_in", "XNB_b", dn])
-    nt = {"XNT_in": 20, "XNT_a": 20, "XNT_b": 20}
-    tops = []
-    for _ in range(20):
-        tops += ["XNT_a", "XNT_in", "XNT_b"]
-    lo.row(tops, nt)
-    lo.build()
-    return lo
-
-
-CELLS = {"ivr_latch": ivr_latch, "ivr_comp": ivr_comp, "ivr_switch": ivr_switch, "ivr_mirror": ivr_mirror}
+CELLS = {"ivr_comp": ivr_comp}
 
 
 def main():
