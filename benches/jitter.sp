@@ -1,7 +1,7 @@
 invaric jitter: period jitter at 100 pF, an estimate from .noise (ngspice has no periodic noise analysis)
 * ivr_ref biases ivr_ladder and the two comparators as in ivr_core. Contributors, each integrated over
 * 1 kHz ... 100 MHz: the ladder taps' noise (v(vh), v(vl); poly resistors make noise only with
-* `set enable_noisy_r`, design review R9, which signoff's [spice] init sets) and each comparator's
+* `set enable_noisy_r`, design review R9, which scripts/jitter.tcl sets for this run) and each comparator's
 * input-referred noise, with the comparator held at its threshold by a DC-only feedback (an inductor
 * from out to the sensed input, that input AC-grounded: bench elements, not part of the IP).
 * Estimate (architecture.md, budgets): sigma_T = sqrt(6) * sigma_v / S, S = Io / C at 100 pF

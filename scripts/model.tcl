@@ -45,25 +45,6 @@ set temp [expr {[info exists ::env(SIGNOFF_TEMP)] ? $::env(SIGNOFF_TEMP) : 27.0}
 set dir [pwd]
 set sample [regexp {MC_MM_SWITCH=1} [runs::slurp $::env(SIGNOFF_HEADER)]]
 
-# a deck of benches/ with the run's header and netlist in place of its own .lib, .include cells/ and
-# .param vdd lines
-proc convert {src name} {
-    set out {}
-    set inc 0
-    foreach line [split [runs::slurp $src] \n] {
-        if {[regexp {^\.lib\s} $line]} {
-            lappend out ".include $::env(SIGNOFF_HEADER)"
-        } elseif {[regexp {^\.include\s+cells/} $line]} {
-            if {!$inc} { lappend out ".include $::env(SIGNOFF_NETLIST)"; set inc 1 }
-        } elseif {[regexp {^\.param\s+vdd\s*=} $line]} {
-            continue
-        } else {
-            lappend out $line
-        }
-    }
-    if {!$inc} { error "$src has no .include of cells/" }
-    set f [open $name.sp w]; puts -nonewline $f [join $out \n]; close $f
-}
 # the figures a block run echoed (name = value), or an error naming the missing ones
 proc figures {name want} {
     if {![file exists $name.log]} { error "$name wrote no log" }
@@ -92,7 +73,7 @@ proc print_table {mir} {
 
 # ---- the block runs, side by side (the table mode, the modeltable bench, needs the mirror alone)
 foreach b [expr {$bench eq "table" ? {mirror} : {mirror refblk tdslope swq tnode}}] {
-    convert $root/benches/$b.sp $b
+    runs::convert $root/benches/$b.sp $b
     runs::launch $b
 }
 if {$bench eq "model" && !$sample} {

@@ -63,6 +63,26 @@ proc runs::deck_head {title vdd} {
         ".include $root/cells/ivr_core.spice" ".param vdd=$vdd"] "\n"]
 }
 
+# NAME.sp in the run folder: the deck SRC of benches/ with the run's header and netlist in place of its
+# own .lib, .include cells/ and .param vdd lines (what signoff does for a plain deck)
+proc runs::convert {src name} {
+    set out {}
+    set inc 0
+    foreach line [split [runs::slurp $src] \n] {
+        if {[regexp {^\.lib\s} $line]} {
+            lappend out ".include $::env(SIGNOFF_HEADER)"
+        } elseif {[regexp {^\.include\s+cells/} $line]} {
+            if {!$inc} { lappend out ".include $::env(SIGNOFF_NETLIST)"; set inc 1 }
+        } elseif {[regexp {^\.param\s+vdd\s*=} $line]} {
+            continue
+        } else {
+            lappend out $line
+        }
+    }
+    if {!$inc} { error "$src has no .include of cells/" }
+    set f [open $name.sp w]; puts -nonewline $f [join $out \n]; close $f
+}
+
 # A fixed-code run starts from the operating point at VDD (benches/inc/fixed.inc) and measures
 # runs::periods periods between the first rising OUT edges after runs::settle (8 us), and stops at the
 # last of them. On the drawn core at all four corners, code 29 at 0, 10 and 100 pF, every period after
