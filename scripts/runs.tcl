@@ -110,6 +110,12 @@ proc runs::fixed_deck {name code cs vdd {save {}} {extra {}} {inc {}}} {
     puts $f ".param code=$code csens=$cs"
     if {$extra ne {}} { puts $f $extra }
     puts $f ".include $inc"
+    # KLU in place of Sparse 1.3: a 100 pF run at tt (1.80 V, code 29) gave the same period to 1e-6 us
+    # with both the old and the new comparator, for 12 to 13 % less CPU; at ss, ss_hot and ff (10 pF at
+    # 1.62 V, 100 pF at 1.80 V) within 0.013 % (the most at ss, 10 pF) for 20 to 35 % less, no uncaused
+    # edge (docs/cpu-time.md). Not for every deck: refblk with KLU took over 12 CPU-minutes against
+    # 15 s, and .noise refuses it
+    puts $f ".option klu"
     puts $f ".tran $runs::step [runs::tbound $cs]"
     puts $f ".control
 set num_threads=1
