@@ -10,8 +10,18 @@ invaric compcal: each comparator with its latch at the calibration ramps: offset
 *                about 60 ns on the drawn comparator, adds about 0.3 mV at this slope)
 *   21 us        back 0.3 V (the window), then the ramp of the DUM channel (2.3 pF at 0.5 uA, 0.217 V/us)
 *   27 us        back 0.3 V, then the REF channel's ramp (12.3 pF, 0.041 V/us)
-* Delay: from the input crossing its threshold to the output crossing VDD/2. Design review R6:
-* dtd_r6_ns = 4 * (t_d(12.3 pF) - t_d(2.3 pF)), the worse of the two roles. The thresholds and the
+* Delay (design review R6, T4): from the input crossing the comparator's own static trip point (its
+* threshold plus its static offset, found by this bench) to the output crossing VDD/2;
+* dtd_r6_ns = 4 * (t_d(12.3 pF) - t_d(2.3 pF)), the worse of the two roles. A static offset is a window
+* change that calibration takes out and the offset rows bound; counted from the threshold itself it
+* would add Vos * (1/S_REF - 1/S_DUM), 79 ns of R6 per mV. That old figure (from the threshold) is
+* printed beside it as dtd_r6_static_ns.
+* Static trip point: the slow ramp's crossing holds the ramp's own lag (5 mV/us x t_d, ~0.1 to 0.3 mV,
+* which at the REF ramp's 0.041 V/us is 3 to 7 ns of t_d). So a second, short run (2 us, after
+* alterparam and reset, same mismatch sample) holds each input 0.8 mV under the slow ramp's crossing
+* and then approaches it at 0.6 mV/us; the two crossings extrapolate to zero slope:
+* vos = v(0.6) - (v(5) - v(0.6)) * 0.6 / (5 - 0.6) (printed as vos_hi_static_mv, vos_lo_static_mv).
+* The thresholds and the
 * bias stand-in follow the temperature as the PTAT reference makes them (vh = 1.05 V, vl = 0.75 V,
 * 0.5 uA at 27 C, each times T / 300.15 K).
 * Input range (design review R5), a third hi comparator with its latch: inn = 1.30 V, inp = 1.30 V
@@ -28,6 +38,8 @@ invaric compcal: each comparator with its latch at the calibration ramps: offset
 
 .param s23={0.5u/2.3p} s123={0.5u/12.3p} dwin=0.3 dov=0.1
 .param t1=21u t2=27u
+* final approach to the static trip point (the second run): off in the first run
+.param ph2=0 f0h=0 f0l=0
 * crossing times of the two calibration ramps
 .param tx1={t1 + 0.1u + dwin/s23} tx2={t2 + 0.1u + dwin/s123}
 
@@ -49,8 +61,10 @@ RRST rst0 rst 1k
 VH vh vhref 0
 VTSH tsh vhref PWL(0 -45m 2u -45m 20u 45m {t1} 45m {t1+0.1u} {-dwin} {tx1} 0 {tx1+dov/s23} {dov}
 + {t2} {dov} {t2+0.1u} {-dwin} {tx2} 0 {tx2+dov/s123} {dov})
+* the final approach (second run only, ph2 = 1): a step to f0h, then 0.9 mV up at 0.6 mV/us
+VFH tshx tsh PWL(0 {ph2*f0h} 0.5u {ph2*f0h} 2u {ph2*(f0h+0.9m)})
 XBH vdd 0 nbh vbnsrc
-RTSH tsh tshi 1k
+RTSH tshx tshi 1k
 XCH vdd 0 nbh tshi vh s ivr_comp
 XLH vdd 0 s rst qh qbh ivr_latch
 CQH qh 0 30f
@@ -60,8 +74,10 @@ CQBH qbh 0 30f
 VL vl vlref 0
 VTSL tsl vlref PWL(0 45m 2u 45m 20u -45m {t1} -45m {t1+0.1u} {dwin} {tx1} 0 {tx1+dov/s23} {-dov}
 + {t2} {-dov} {t2+0.1u} {dwin} {tx2} 0 {tx2+dov/s123} {-dov})
+* the final approach (second run only): vl - TS steps to f0l - 45 mV, then 0.9 mV up at 0.6 mV/us
+VFL tsl tslx PWL(0 {ph2*f0l} 0.5u {ph2*f0l} 2u {ph2*(f0l+0.9m)})
 XBL vdd 0 nbl vbnsrc
-RTSL tsl tslo 1k
+RTSL tslx tslo 1k
 XCL vdd 0 nbl vl tslo r ivr_comp
 XLL vdd 0 rst r ql qbl ivr_latch
 CQL ql 0 30f
@@ -106,23 +122,14 @@ meas tran il1 when v(tslo)=v(vl) fall=1 td=$&t1v
 meas tran ol1 when v(r)=$&half rise=1 td=$&t1v
 meas tran il2 when v(tslo)=v(vl) fall=1 td=$&t2v
 meas tran ol2 when v(r)=$&half rise=1 td=$&t2v
-let td_hi_2p3_ns = (oh1 - ih1) * 1e9
-let td_hi_12p3_ns = (oh2 - ih2) * 1e9
-let td_lo_2p3_ns = (ol1 - il1) * 1e9
-let td_lo_12p3_ns = (ol2 - il2) * 1e9
-let r6h = 4 * (td_hi_12p3_ns - td_hi_2p3_ns)
-let r6l = 4 * (td_lo_12p3_ns - td_lo_2p3_ns)
-let dtd = r6h
-if r6l > r6h
-  let dtd = r6l
+* the old figure: delays from the threshold itself (the static offset counted as delay)
+let r6hs = 4 * ((oh2 - ih2) - (oh1 - ih1)) * 1e9
+let r6ls = 4 * ((ol2 - il2) - (ol1 - il1)) * 1e9
+let dtds = r6hs
+if r6ls > r6hs
+  let dtds = r6ls
 end
-echo "td_hi_2p3_ns = $&td_hi_2p3_ns"
-echo "td_hi_12p3_ns = $&td_hi_12p3_ns"
-echo "td_lo_2p3_ns = $&td_lo_2p3_ns"
-echo "td_lo_12p3_ns = $&td_lo_12p3_ns"
-echo "dtd_r6_hi_ns = $&r6h"
-echo "dtd_r6_lo_ns = $&r6l"
-echo "dtd_r6_ns = $&dtd"
+echo "dtd_r6_static_ns = $&dtds"
 * ---- input range at 1.30 V: low at 2.9 us, high at 5.9 us, low at 8.9 us
 meas tran vr1 find v(ro) at=2.9u
 meas tran vr2 find v(ro) at=5.9u
@@ -146,5 +153,59 @@ meas tran tro when v(ro)=$&half rise=1 td=1.5u
 meas tran tqr when v(qr)=$&half rise=1 td=1.5u
 let early = (tqh lt tos_h) + (tql lt tos_l) + (tqr lt tro)
 echo "latch_early = $&early"
+* ---- static trip points: the second run, each input from 0.8 mV under its slow-ramp crossing
+let v5h = ofh - vhv
+let v5l = vlv - ofl
+let f0hv = v5h + 45m - 0.8m
+let f0lv = v5l + 45m - 0.8m
+set v5hs = "$&v5h"
+set v5ls = "$&v5l"
+alterparam f0h = $&f0hv
+alterparam f0l = $&f0lv
+alterparam ph2 = 1
+reset
+tran 2n 2u 0 2n
+let half2 = v(vdd)[0]/2
+meas tran tsh2 when v(s)=$&half2 rise=1 td=0.5u
+meas tran tsl2 when v(r)=$&half2 rise=1 td=0.5u
+meas tran vsh find v(tshi) at=$&tsh2
+meas tran vhh find v(vh) at=$&tsh2
+meas tran vsl find v(tslo) at=$&tsl2
+meas tran vll find v(vl) at=$&tsl2
+let vah = vsh - vhh
+let val = vll - vsl
+let vosh = vah - ($v5hs - vah) * 0.6 / (5 - 0.6)
+let vosl = val - ($v5ls - val) * 0.6 / (5 - 0.6)
+let vos_hi_static_mv = vosh * 1e3
+let vos_lo_static_mv = vosl * 1e3
+echo "vos_hi_static_mv = $&vos_hi_static_mv"
+echo "vos_lo_static_mv = $&vos_lo_static_mv"
+set vhs = "$&vosh"
+set vls = "$&vosl"
+* ---- delays (R6, T4): from each input crossing its own static trip point, on the first run
+setplot tran1
+let dh = v(tshi) - v(vh)
+let dl = v(vl) - v(tslo)
+meas tran jh1 when dh=$vhs rise=1 td=$&t1v
+meas tran jh2 when dh=$vhs rise=1 td=$&t2v
+meas tran jl1 when dl=$vls rise=1 td=$&t1v
+meas tran jl2 when dl=$vls rise=1 td=$&t2v
+let td_hi_2p3_ns = (oh1 - jh1) * 1e9
+let td_hi_12p3_ns = (oh2 - jh2) * 1e9
+let td_lo_2p3_ns = (ol1 - jl1) * 1e9
+let td_lo_12p3_ns = (ol2 - jl2) * 1e9
+let r6h = 4 * (td_hi_12p3_ns - td_hi_2p3_ns)
+let r6l = 4 * (td_lo_12p3_ns - td_lo_2p3_ns)
+let dtd = r6h
+if r6l > r6h
+  let dtd = r6l
+end
+echo "td_hi_2p3_ns = $&td_hi_2p3_ns"
+echo "td_hi_12p3_ns = $&td_hi_12p3_ns"
+echo "td_lo_2p3_ns = $&td_lo_2p3_ns"
+echo "td_lo_12p3_ns = $&td_lo_12p3_ns"
+echo "dtd_r6_hi_ns = $&r6h"
+echo "dtd_r6_lo_ns = $&r6l"
+echo "dtd_r6_ns = $&dtd"
 .endc
 .end
