@@ -3,7 +3,7 @@
 * out = VDD when inp > inn, 0 otherwise; rail-to-rail CMOS, drives the SR latch (~5 fF).
 * No hysteresis is built in (no positive feedback anywhere).
 *
-* How it works (docs/failures/comp-offset-and-r6.md has the attempts that led here):
+* How it works (the attempts that led here: the failure note "Comparator offset and R6: from the three-stage mirror comparator to resistor-loaded stages"):
 * - Six resistor-loaded differential stages (S1 ... S6), then a symmetric OTA with a replica stage,
 *   then three inverters. A resistor-loaded stage has no slewing node: its outputs swing at most 2*I*R
 *   and follow the input with a fixed lag R*C, the same at every ramp slope. The gain before the
@@ -96,6 +96,6 @@ XI4  z2 z1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=
 XI5  out z2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XI6  out z2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * wire loads: none here (no kit-free capacitor may sit in the cell for LVS); the design runs put
-* estimates bench-side (docs/failures/comp-offset-and-r6.md: 3 fF to ground on every signal node,
+* estimates bench-side (same failure note: 3 fF to ground on every signal node,
 * 1.5 fF between each stage output and the next stage's opposite-phase output)
 .ends ivr_comp

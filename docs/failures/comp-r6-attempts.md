@@ -29,3 +29,8 @@ Left: the row stays pending with its figures. A next attempt would lower x's swi
 rests about 0.4 V from balance) without loading x at balance, or give the pair more current within the
 power row's margin (21.35 uW against 36) if the architecture's 3 uA budget for the comparator is
 revised by the specification's owner.
+
+**Follow-up.** The three-stage mirror comparator was replaced (resistor-loaded stages, a symmetric OTA
+and a replica stage): comp_r6 6.56 / 6.76 / 6.20 / 7.36 ns on the schematic, 17 to 20 ns with estimated
+wire loads; attempts and figures in the note "Comparator offset and R6: from the three-stage mirror
+comparator to resistor-loaded stages".

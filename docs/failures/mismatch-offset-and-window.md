@@ -36,3 +36,8 @@ comparator's -27.83 mV in one sample: the stage-2 devices and the clamps, W=0.42
 resized), and comp_r6 grew by two thirds at tt and ss from the larger load on x. Not kept: the drawn
 comparator keeps the first sizing, and both offset rows stay pending. The drawn comparator's routing
 capacitance (docs/failures/comp-routing-capacitance.md) now weighs more on R6 than this sizing did.
+
+Follow-up (ivr_comp, the note "Comparator offset and R6: from the three-stage mirror comparator to
+resistor-loaded stages"): the mirror loads are gone; the input stage is an lvt pair W=10 L=1 on matched
+res_xhigh_po loads, with no added capacitance on a slewing node, and later stages' mismatch divided by
+the gain before them.
