@@ -26,14 +26,9 @@ $(VVP): $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $(RTL)
 
-# the drawn core: a cell with its own placement script (layout/CELL.py, written coordinates and paths)
-# is drawn by it; ivr_comp still by layout/draw.py from its schematic, until its own script comes
-SCRIPTED := ivr_latch ivr_switch ivr_mirror
-OLDDRAW  := $(filter-out $(SCRIPTED),$(DRAWN))
+# the drawn core: each cell has its own placement script (layout/CELL.py: written coordinates and paths)
 layout: $(GDS)
-$(OLDDRAW:%=build/gds/%.gds) &: layout/draw.py $(OLDDRAW:%=cells/%.spice)
-	$(PYTHON) layout/draw.py build/gds $(OLDDRAW)
-$(SCRIPTED:%=build/gds/%.gds): build/gds/%.gds: layout/%.py layout/lib.py
+$(GDS): build/gds/%.gds: layout/%.py layout/lib.py
 	$(PYTHON) layout/$*.py build/gds
 
 # the layout pictures for the docs (committed): KLayout renders each GDS

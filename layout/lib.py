@@ -297,3 +297,40 @@ def mim(c, x, y, w, l):
     top = (x + 0.1, y + 0.1, x + w - 0.1, y + l - 0.1)
     c.box("m4", *top)
     return bot, top
+
+
+# ---------------------------------------------------------------- poly resistor
+# the kit's res_xhigh_po (p+ poly, ~2 kOhm/sq) needs three more layers: its implant (urpm), the
+# resistor-body marker on poly (poly datatype 13) and p+ select over all of it
+LY["urpm"] = (79, 20)
+LY["polyres"] = (66, 13)
+
+XHPO_W = 0.35        # the kit's narrowest res_xhigh_po (sky130_fd_pr__res_xhigh_po_0p35)
+XHPO_HEAD = 2.08     # poly from the body's end over the 0.19 x 2.0 contact slot (0.08 past it)
+XHPO_PITCH = 0.83    # centre to centre of two side-by-side bodies (poly spacing 0.48 under urpm)
+
+
+def res_xhpo(c, x, y, l):
+    """one straight sky130_fd_pr__res_xhigh_po_0p35 (w = 0.35 um): body from (x, y) to (x, y + l),
+    centred on x, with a contact head past each end as the kit's device generator draws them (a
+    0.19 x 2.0 licon slot in the poly, li over it, six mcons and a metal-1 strip; npc, psdm and urpm
+    around the whole). A longer resistor is several of these in series, their heads joined by the cell
+    (li between neighbours, metal 1 across). Returns the metal-1 strips of the bottom and top heads as
+    boxes (x0, y0, x1, y1)."""
+    h = XHPO_W / 2
+    c.box("poly", x - h, y - XHPO_HEAD, x + h, y + l + XHPO_HEAD)
+    c.box("polyres", x - h, y, x + h, y + l)
+    c.box("psdm", x - h - 0.11, y - XHPO_HEAD - 0.11, x + h + 0.11, y + l + XHPO_HEAD + 0.11)
+    c.box("npc", x - h - 0.095, y - XHPO_HEAD - 0.095, x + h + 0.095, y + l + XHPO_HEAD + 0.095)
+    c.box("urpm", x - h - 0.46, y - XHPO_HEAD - 0.2, x + h + 0.46, y + l + XHPO_HEAD + 0.2)
+    heads = []
+    for y0, y1 in ((y - 2.0, y), (y + l, y + l + 2.0)):
+        c.box("licon", x - 0.095, y0, x + 0.095, y1)
+        c.box("li", x - h, y0 - 0.08, x + h, y1 + 0.08)
+        for i in range(6):
+            yy = y0 + 0.01 + 0.36 * i
+            c.box("mcon", x - 0.085, yy, x + 0.085, yy + 0.17)
+        m = (x - 0.125, y0 - 0.055, x + 0.125, y1 + 0.05)
+        c.box("m1", *m)
+        heads.append(m)
+    return heads[0], heads[1]

@@ -27,7 +27,7 @@ the system's power-on reset, high only once VDD >= 1.62 V), VALID, CAL_ERR, TRIM
 ## Results
 
 **View.** The core is drawn (docs/layout.md): ivr_comp, ivr_latch, ivr_switch and ivr_mirror are
-simulated from their extracted netlists (Magic, C only, signoff's extraction of layout/draw.py's GDS);
+simulated from their extracted netlists (Magic, C only, signoff's extraction of the GDS that each cell's placement script layout/CELL.py writes);
 ivr_ref and ivr_ladder, not drawn yet, from their schematics; the calibration logic acts in ngspice
 through Icarus. signoff calls such a figure "on the schematic" while any block of the bench is
 undrawn. Every figure below names its run.
@@ -159,8 +159,8 @@ ivr_switch.toml, ivr_mirror.toml): DRC, LVS, extraction and one row of its own o
 
 ## Repository
 
-cells/ (one hand-written SPICE subcircuit a block) · layout/ (draw.py, the script that draws the core
-from the cells' netlists; png.py, the pictures) · rtl/ (ivr_cal.sv, and the d_cosim wrapper) · model/ (ivr_model.sv, the real-number model of the core;
+cells/ (one hand-written SPICE subcircuit a block) · layout/ (one placement script a drawn cell, CELL.py, and lib.py, their drawing helpers
+; png.py, the pictures) · rtl/ (ivr_cal.sv, and the d_cosim wrapper) · model/ (ivr_model.sv, the real-number model of the core;
 tb_model.sv, the model bench's top; tb_rtl.sv, the logic's self-checking bench) · flow/ (ivr_cal's ORFS configuration and SDC; sta.tcl, the routed block's timing) ·
 benches/ (ngspice decks: compcal, mirror, refblk, jitter, comp, and the drawn cells' latchsr and swq;
 the model's block decks tdslope and tnode;
