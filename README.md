@@ -159,8 +159,8 @@ ivr_switch.toml, ivr_mirror.toml): DRC, LVS, extraction and one row of its own o
 
 ## Repository
 
-cells/ (one hand-written SPICE subcircuit a block) · layout/ (one placement script a drawn cell, CELL.py, and lib.py, their drawing helpers
-; png.py, the pictures) · rtl/ (ivr_cal.sv, and the d_cosim wrapper) · model/ (ivr_model.sv, the real-number model of the core;
+cells/ (one hand-written SPICE subcircuit a block) · layout/ (one placement script a drawn cell, CELL.py; lib.py, their drawing
+helpers; png.py, the pictures) · rtl/ (ivr_cal.sv, and the d_cosim wrapper) · model/ (ivr_model.sv, the real-number model of the core;
 tb_model.sv, the model bench's top; tb_rtl.sv, the logic's self-checking bench) · flow/ (ivr_cal's ORFS configuration and SDC; sta.tcl, the routed block's timing) ·
 benches/ (ngspice decks: compcal, mirror, refblk, jitter, comp, and the drawn cells' latchsr and swq;
 the model's block decks tdslope and tnode;

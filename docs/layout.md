@@ -1,9 +1,15 @@
 # The drawn core
 
-ivr_comp, ivr_latch, ivr_switch and ivr_mirror are drawn by one script, `layout/draw.py` (klayout.db,
-run by `make layout` with $PYTHON_EXE), into build/gds/CELL.gds. GDS is never committed; the pictures
-below are rendered from the script's GDS by `make png` (layout/png.py, KLayout without a window).
-ivr_ref and ivr_ladder are not drawn yet: every bench simulates them from their schematics.
+ivr_comp, ivr_latch, ivr_switch and ivr_mirror are each drawn by their own placement script,
+`layout/CELL.py` (klayout.db, helpers in layout/lib.py, run by `make layout` with $PYTHON_EXE), into
+build/gds/CELL.gds: every device at a written coordinate, every net on a written path; nothing reads a
+netlist, and LVS compares the GDS with cells/CELL.spice. GDS is never committed; the pictures below are
+rendered from the scripts' GDS by `make png` (layout/png.py, KLayout without a window). ivr_ref and
+ivr_ladder are not drawn yet: every bench simulates them from their schematics.
+
+The next four sections ("How the script draws" to "Extracted capacitance") describe the first drawing
+by one general script, layout/draw.py, which read the netlists and routed them (design review T1); it
+is gone. What each cell's script does is in the sections after the pictures.
 
 ## How the script draws
 
@@ -139,3 +145,68 @@ Coupling of the digital nets (q, qb, sel_*, selb_*) into tn: 7.4 fF with draw.py
 ts: 6.8 and 1.2 fF.
 
 The pictures above (layout-ivr_latch.png, layout-ivr_switch.png) are rendered from these scripts' GDS.
+
+## ivr_comp: its own placement script (design review T1, T5)
+
+`layout/ivr_comp.py` draws the six-stage comparator (cells/ivr_comp.spice) in 58.3 x 39.0 um (2274 um2,
+signoff's figure; 132.6 fF of extracted wiring in all). The signal runs left to right:
+
+- **Stages in columns.** Each gain stage is one column: its tail (W=2 L=4, gate bar below, on one vbn
+  line), its pair above it (every pair's top at the same height, gate contacts above), its two loads
+  above the p+ ring. Each output rises from its pair's outer column on metal 3 to its load's bottom
+  head, and meets on the way its own metal-2 line to the next stage's gates, 5 um to the right. The
+  pairs alternate A|B and B|A, so that each stage's left output drives the next stage's left gate and no
+  lines cross.
+- **A grounded line between successive stages.** Stages 1, 3, 5 put their outputs on two metal-2
+  levels, stages 2, 4, 6 on two levels above, and a VSS line runs between the two pairs of levels over
+  the whole chain. Over each pair, where the lines coming in and the lines going out overlap, the VSS
+  line stands between them: no output runs beside the next stage's output of the opposite phase.
+- **S1.** Its own p+ ring, strapped to VSS at its own corner. Pair XA1/XB1: one diffusion of four
+  fingers W=5 L=1, A B B A (inp on the outer gates, on a poly bar above inn's contacts), a shorted lvt
+  dummy of the same size on each side. Loads: twelve strips of res_xhigh_po w=0.35, 13.5 um each
+  (6 x 13.5 = 81 um a load), in the order A B B A A B B A A B B A (common centroid), with a shorted
+  dummy strip at each end; A's strips in series by metal-1 jumpers above the top heads and li between
+  neighbours at the bottom, B's the other way round. S2 ... S6: three strips of 18 um a load (54 um),
+  each load's strips side by side, the outputs on the two middle strips next to their pair.
+- **OTA and replica stage.** XO1/XO2 are the seventh column; their pfets (XO5|XO3, XZ1|XZ2, XO6|XO4,
+  lvt) stand in an n-well with its n+ ring to VDD above the p+ ring, their nfets (XO8|XO7, XC2|XC1, XZ3)
+  right of the pair. y, n5 and z meet in a channel of metal-2 tracks between the two rings, with a VSS
+  track between y and z.
+- **Inverters.** XI1 ... XI6 in their own p+ ring and n-well ring with their own source rails, like
+  ivr_latch; each ring joins the supply at one point. Gate columns 2 um apart.
+- **Resistor.** lib.res_xhpo draws one straight res_xhigh_po of w = 0.35 um as the kit's device
+  generator draws it (poly, the body marker 66/13, the 0.19 x 2.0 um contact slots, li, mcons, metal 1;
+  npc, psdm and urpm around it); extraction reports each strip's drawn body length (13.5 or 18 um) and
+  LVS merges the series strips.
+
+Checks on commit (this section's): `signoff run signoff/ivr_comp.toml`: DRC (KLayout and Magic), LVS
+and extraction pass; comp_r6 on the extracted comparator and latch is 8.88 (tt), 9.44 (ss), 9.08
+(ss_hot) and 12.40 ns (ff), against 6.56 / 6.76 / 6.20 / 7.36 ns on the schematic and a bar of 30;
+inrange_ok 1 and latch_early 0 at all four corners; static offsets 5 to 13 uV. The run ends SIGNOFF
+FAIL only because its pending row ivr_comp:spec:comp_r6 no longer fails ("remove the row").
+
+Extracted capacitance of the high-impedance nodes (fF): the sum of each net's extracted capacitors
+(`signoff extract signoff/ivr_comp.toml ivr_comp`), its largest couplings, and the devices' own at the
+operating point (ngspice op on the schematic at tt, Iref 0.5 uA, inp 1 mV under inn at 1.05 V: the sum
+of BSIM4 cgg of the gates on the node and cdb of the drains on it; the load resistors' own capacitance
+is not counted):
+
+| net | extracted | largest couplings | devices' own (gates + drains) |
+|---|---|---|---|
+| a1, b1 | 7.69, 6.11 | to VSS 3.47, 2.31; a1-b1 1.14; inp 0.83, inn 0.65 | 9.35, 9.24 (XB2's, XA2's gate W=2 L=1: 7.5) |
+| a2, b2 | 4.08, 4.47 | a2-b2 1.35; VSS 1.5, 2.0; a2-a3 0.37 (same phase) | 2.23, 2.17 |
+| a3, b3 | 3.72, 3.83 | a3-b3 1.40; VSS 1.2, 1.4; b3-b4 0.29 (same phase) | 1.99, 1.84 |
+| a4, b4 | 3.94, 4.16 | a4-b4 1.48; VSS 1.4, 1.6 | 2.02, 1.68 |
+| a5, b5 | 3.71, 3.83 | a5-b5 1.40; VSS 1.2, 1.4 | 2.03, 1.42 |
+| a6, b6 | 3.88, 4.11 | a6-b6 1.48; VSS 1.4, 1.6; a6-d1 0.28 | 2.22, 1.35 |
+| d1, d2 | 3.63, 3.75 | VDD 1.2 each; d1-y 0.55; d1-d2 0.46; d2-z 0.45 | 2.68, 4.30 |
+| y, n5 | 4.82, 3.10 | y to VSS 2.58; y-n5 0.72; y-d1 0.55 | 1.07, 3.51 |
+| z | 4.42 | VSS 2.00, VDD 0.96, d2 0.45, z1 0.40 | 0.73 |
+| z1, z2 | 2.19, 2.19 | z1-z2 0.42, z2-out 0.37 | 0.72, 0.95 |
+
+Between successive stages' outputs of opposite phase (a_k with b_k+1, b_k with a_k+1) no coupling
+above 0.22 fF is extracted (a1-b2); the wire-load estimate of the design runs had 1.5 fF there. The
+largest couplings left are between the two outputs of one stage (1.1 to 1.5 fF: their lines on
+neighbouring levels and their load strips side by side), which the next stage does not multiply.
+
+Picture: ![ivr_comp](layout-ivr_comp.png) (above).
