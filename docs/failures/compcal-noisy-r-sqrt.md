@@ -1,0 +1,29 @@
+# compcal under invaric.toml: "out of range for sqrt" in res_xhigh_po voids every run
+
+**Seen.** With the comparator drawn by its placement script, `signoff sim signoff/invaric.toml compcal
+--corner tt,ss,ss_hot,ff --samples 0` printed, at every corner, ngspice errors such as
+"Error: -16518.1 out of range for sqrt, in line b.xcr.x83.x0.brbody_1", and signoff counted no value
+for comp_r6, comp_inrange or comp_latch_early ("not measured"). The 30-seed run (`--samples 30`) gave
+the same errors in its first samples. The same deck, on the same extracted netlists, run by
+`signoff run signoff/ivr_comp.toml` printed no error, and its figures are the same to the last digit
+(dtd_r6_ns 8.88 / 9.44 / 9.08 / 12.40 ns, inrange_ok 1, latch_early 0 at tt, ss, ss_hot, ff).
+
+**Cause (as far as found).** The only difference between the two runs is `set enable_noisy_r` in
+invaric.toml's [spice] init (design review R9: poly resistors noisy in .noise). With it, ngspice builds
+the kit's res_xhigh_po body (a resistor whose value is an expression of its own voltage, with a square
+root) as a behavioural source, and during the dynamic gmin stepping of the operating point that
+expression is evaluated with node voltages far from any solution; the error is printed there, and
+the stepping then completes. Not the drawing: the schematic comparator gives the same errors under
+invaric.toml (an operating point of the compcal deck with cells/ivr_comp.spice in place of the
+extracted cell: "b.xcl.xra6.brbody_1"; and the design's own 30-seed schematic run on invaric.toml,
+whose rows were all "not measured" for the same message). Merging the extracted load strips back into
+one resistor per load does not remove it either. The stretch jitter row's "out of range for sqrt" at
+ss is likely the same.
+
+**Workaround used.** The 30-seed figures of the drawn comparator were taken from the very decks that
+signoff wrote for `--samples 30` (seed N for sample N, mismatch switch on), run by ngspice by hand
+with the run folder's init minus `enable_noisy_r` (three at a time, one thread each).
+
+**Left.** invaric.toml's compcal rows need runs without this error: the init is the project's
+configuration (not the lock), so the fix belongs to whoever owns R9's setting (for example noisy
+resistors only in the benches that run .noise); not changed here.
