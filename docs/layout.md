@@ -184,6 +184,14 @@ and extraction pass; comp_r6 on the extracted comparator and latch is 8.88 (tt),
 (ss_hot) and 12.40 ns (ff), against 6.56 / 6.76 / 6.20 / 7.36 ns on the schematic and a bar of 30;
 inrange_ok 1 and latch_early 0 at all four corners; static offsets 5 to 13 uV. The run ends SIGNOFF
 FAIL only because its pending row ivr_comp:spec:comp_r6 no longer fails ("remove the row").
+`signoff sim signoff/invaric.toml compcal` gives the same figures but counts none of them: ngspice
+prints "out of range for sqrt" in the loads' bodies under invaric.toml's noisy resistors (schematic
+too; failure note "compcal under invaric.toml: out of range for sqrt in res_xhigh_po voids every run").
+Under mismatch (signoff's 30-seed decks run by hand without noisy resistors, tt, 15 of 30 seeds run):
+offset_hi -2.98 ... +4.56 mV, offset_lo -4.73 ... +3.31 mV, comp_r6 6.92 ... 15.80 ns; 8 of the 15
+print an error in a load strip's body at an operating point, mostly in a strip whose ends are both
+inner series nodes (same note): the loads should
+become one straight strip each.
 
 Extracted capacitance of the high-impedance nodes (fF): the sum of each net's extracted capacitors
 (`signoff extract signoff/ivr_comp.toml ivr_comp`), its largest couplings, and the devices' own at the

@@ -27,3 +27,14 @@ with the run folder's init minus `enable_noisy_r` (three at a time, one thread e
 **Left.** invaric.toml's compcal rows need runs without this error: the init is the project's
 configuration (not the lock), so the fix belongs to whoever owns R9's setting (for example noisy
 resistors only in the benches that run .noise); not changed here.
+
+**Second finding: the drawn loads' series strips under mismatch.** In those hand runs (no noisy
+resistors), 8 of the first 15 seeds still print an error at an operating point, in a load strip's body:
+seven "Error: 3.4e+163, 2 out of range for ^" (the body's voltage term overflowing), six of them in a
+strip of S6's loads whose two ends are both inner series nodes, and one "0, -inf out of range for -"; the runs go on and give figures, but signoff would void such a sample. An operating point
+of the same decks, seeds 11, 12, 13, 20, 21, 22: one error each with the extracted loads as drawn
+(three or six strips in series), none with each load's strips merged back into one resistor of the same
+length, none with the schematic comparator. The inner nodes between strips, reached only through two
+130 kOhm bodies, are where the gmin stepping diverges. Fix proposed, not drawn yet: one straight strip
+a load (81 um for S1 side by side with dummies, 54 um for S2 ... S6), no inner series node; the cell
+grows to about 100 um in height.
