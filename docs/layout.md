@@ -7,76 +7,23 @@ netlist, and LVS compares the GDS with cells/CELL.spice. GDS is never committed;
 rendered from the scripts' GDS by `make png` (layout/png.py, KLayout without a window). ivr_ref and
 ivr_ladder are not drawn yet: every bench simulates them from their schematics.
 
-The next four sections ("How the script draws" to "Extracted capacitance") describe the first drawing
-by one general script, layout/draw.py, which read the netlists and routed them (design review T1); it
-is gone. What each cell's script does is in the sections after the pictures.
+Until the comparator issue one general script, layout/draw.py, read the four netlists, placed their
+devices in rows and routed every net on channel tracks and metal-3 spines (design review T1); it is
+gone. What it gave, against the placement scripts (signoff's figures; the extracted wiring is signoff's
+CELL.wiring_fF; draw.py's from the clean-clone CI runs on 9166336 and 0caa17b and from signoff extract
+of its GDS, the scripts' from `signoff run signoff/CELL.toml` on the helpers' trees and on this one):
 
-## How the script draws
-
-- **Devices from the schematic.** The script reads each cell's own netlist (cells/CELL.spice, local
-  subcircuits flattened), so the layout and the schematic cannot drift apart in devices or nets; a
-  device the rows leave out, or place twice, stops the script. Wide devices are split into equal
-  fingers (LVS merges them back); an m=N array is drawn as its N units.
-- **One finger, one diffusion island.** Source contacts on the left, drain contacts on the right, the
-  gate contacted on a poly pad above the diffusion, each on its own metal-1 column. The diffusion
-  beside the gate is 0.30 um, or 0.47 um at L = 0.15 um, where three columns need the room.
-- **Rows.** Each row holds one device type: nfets on the substrate with p+ taps, pfets in an n-well with
-  n+ taps, a tap at each end and at least every 12 um. Under each row a metal-1 rail carries the row's
-  own supply (VSS under nfets, VDD under pfets); every terminal on that supply drops onto it.
-- **Channel router, correct by construction.** Every other terminal rises on its metal-1 column into
-  the channel above its row, where each net of the row has one horizontal metal-2 track; a via1 joins a
-  column to its own net's track only. The row's inner nets take the tracks nearest the devices. A net
-  found in more than one row has a vertical metal-3 spine, placed at the middle of its terminals on the
-  nearest free slot, joined by via2 to its track (or rail) in each row. Metal 1 runs only vertically in
-  the channels and metal 2 only horizontally, so two nets meet only through a via the script placed
-  for one net.
-- **Ports** are labelled on their metal-2 track (pin and text on 69/16, text on 69/5), or on their
-  metal-1 rail where they have no track; inner nets carry a text label, so that the extracted netlist
-  keeps the schematic's names (the sink's nsa and nsb are alike to LVS without them).
-
-## Matching
-
-| cell | structure | as drawn |
-|---|---|---|
-| ivr_comp | input pair | M1 and M2 in two fingers each, A B B A, between two dummy fingers of the pair's size (lvt nfet, all terminals on VSS) |
-| ivr_comp | the pair's loads | M3 and M4 in two fingers each, A B B A between two dummies (lvt pfet, on VDD), in the row above the pair |
-| ivr_mirror | the 2 x 130 units | A and B interleaved unit by unit, group after group (on, s0 ... s6, b2, b1, b0), ten pairs a row, a dummy unit (W=2 L=16, on VDD) at each end of all 13 rows |
-| ivr_mirror | cascodes, steering switches | A and B alternating; the always-on cascodes in 10 fingers each |
-| ivr_mirror | NMOS 1:2 sink | bottom units a, in, b side by side between two dummies (W=4 L=16, on VSS); the wide tops in 20 fingers each, interleaved a, in, b |
-| ivr_switch | the three pin channels | select inverter, force gate and sense gate of SENS, REF and DUM: the same devices in the same order and orientation, side by side in each row; Cint (2 pF of kit MIM, 31.5 x 31.5 um) above the rows |
-
-## Checks (signoff, each cell's own configuration signoff/CELL.toml)
-
-DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and netgen) and C extraction pass for
-all four cells (`signoff run signoff/CELL.toml --only drc,lvs,pex` on this tree, and the clean-clone CI
-runs on commits 9166336 and 0caa17b). Sizes from the GDS:
-
-| cell | devices (extracted, dummies included) | width x height (um) | area (signoff, um2) | extracted wiring (fF, signoff) |
-|---|---|---|---|---|
-| ivr_latch | 16 | 12.9 x 18.9 | 243 | 34 |
-| ivr_comp | 49 | 49.6 x 38.2 | 1,898 | 115 |
-| ivr_switch | 24 | 35.8 x 65.2 | 2,333 | 208 |
-| ivr_mirror | 459 | 388.1 x 220.7 | 85,667 | 5,898 |
-
-The planted layout fault `latch_contact` (tests/faults/latch_missing_contact.patch: the licon of the q
-driver's PMOS gate left out) is caught by LVS (`signoff run signoff/ivr_latch.toml`, faults: 1 of 1).
-
-## Extracted capacitance on the nodes that matter (fF, sum of each net's extracted capacitors)
-
-| cell | net | extracted | schematic's wire-load estimate (removed) |
+| cell | draw.py: size (um), area (um2), wiring (fF) | script: size (um), area (um2), wiring (fF) | own row, script (tt / ss / ss_hot / ff) |
 |---|---|---|---|
-| ivr_comp | d1, x (stage 1) | 10.6, 9.0 | 2, 1 |
-| ivr_comp | n5, y (stage 2) | 6.9, 7.7 | 1, 1 |
-| ivr_comp | z, z2, out | 8.8, 6.6, 5.1 | 1, 1, (5 in the core) |
-| ivr_mirror | io, isink, vbp, vbpc | 47.2, 7.7, 25.2, 119.1 | 100, 50, 100, 100 |
-| ivr_switch | tn, ts | 17.1, 15.0 | 30, 15 |
-| ivr_latch | qi, qbi | 6.5, 7.2 | 2, 2 |
+| ivr_latch | 12.9 x 18.9, 243, 34 | 12.2 x 8.0, 97.8, 23.2 | latch_sr 0 errors at all four |
+| ivr_switch | 35.8 x 65.2, 2,333, 208 | 31.8 x 44.1, 1,402.8, 160.9 | switch_charge 2.93 / 5.34 / 7.08 / 0.80 fC |
+| ivr_mirror | 388.1 x 220.7, 85,667, 5,898 | 225.5 x 136.5, 30,792, 5,758 | mirror_monotonic 1 at all four |
+| ivr_comp | 49.6 x 38.2, 1,898, 115 (the old three-stage comparator) | 58.3 x 39.0, 2,274, 132.6 (the six-stage comparator) | comp_r6 8.88 / 9.44 / 9.08 / 12.40 ns |
 
-The comparator's nodes carry five to ten times the estimate, and its delay follows: on the compcal
-bench, drawn, t_d at the DUM and REF ramps is 60.2 / 76.3 ns at tt (about 23 / 31 ns with the wiring
-capacitors taken out of the netlist), and comp_r6 is 64.4 (tt), 74.0 (ss), 72.2 (ss_hot) and 64.3 ns
-(ff) against 30 (signoff/ivr_comp.toml in the clean-clone CI run on commit 9166336). How the first
-drawing's 112 ns came down, and what is left: docs/failures/comp-routing-capacitance.md.
+Every cell: DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and netgen) and C
+extraction pass in its own configuration (signoff/CELL.toml). The planted layout fault latch_contact
+(tests/faults/latch_missing_contact.patch, now a patch of layout/ivr_latch.py that draws XP2's gate
+contact without its licon) is caught by LVS.
 
 ## Pictures (from build/gds by make png)
 
@@ -90,10 +37,8 @@ ivr_mirror: ![ivr_mirror](layout-ivr_mirror.png)
 
 ## ivr_latch and ivr_switch: one placement script each (design review T1, T5)
 
-These two cells are no longer drawn by draw.py: `layout/ivr_latch.py` and `layout/ivr_switch.py` each
-draw their cell at written coordinates, every net on a written path, and read no netlist (LVS compares
-the GDS with cells/CELL.spice). `make layout` runs them; draw.py still draws ivr_comp and ivr_mirror.
-What the sections above say of draw.py's rows, tracks and spines no longer holds for these two.
+`layout/ivr_latch.py` and `layout/ivr_switch.py` each draw their cell at written coordinates, every net
+on a written path, and read no netlist (LVS compares the GDS with cells/CELL.spice).
 
 - **ivr_latch** (12.2 x 8.0 um): one gate column a net, left to right r, qbi (NOR A), s, qi (NOR B),
   qi (a = not qi), a (q driver), a (c), c (qb driver); the nfets in a p+ ring, the pfets in an n-well
@@ -145,6 +90,47 @@ Coupling of the digital nets (q, qb, sel_*, selb_*) into tn: 7.4 fF with draw.py
 ts: 6.8 and 1.2 fF.
 
 The pictures above (layout-ivr_latch.png, layout-ivr_switch.png) are rendered from these scripts' GDS.
+
+## ivr_mirror: its own placement script (design review T1)
+
+`layout/ivr_mirror.py` draws the trimmed mirror in 225.5 x 136.5 um (30,792 um2; draw.py's was 85,667).
+
+- **Unit array.** 33 rows of four A|B pairs of W=2 L=16 units (the two units of a pair share their VDD
+  source), a dummy unit at both ends of every row and a dummy row at the bottom and the top. Within each
+  group A and B alternate A B B A along the rows, so that half of A's units sit left of their B twin and
+  half right (interleaving by pairs, not unit by unit).
+- **Groups.** Each thermometer segment fills two whole rows at equal distance above and below the middle
+  row, so every segment is centred on the array; the binary groups sit in the three middle rows, b1's
+  two pairs point-symmetric about the centre (b0, one pair, cannot be centred).
+- **Cascodes and switches** in slices on the rows' grid: array B's in the lower half, A's in the upper,
+  so that io and the sink's copy (ncp) never run side by side; the trim lines and their inverters at the
+  far left, the VSS spine between them and the switches, io on the switches' other side.
+- **Wells and rings.** The pfets in an n-well with an n+ ring to VDD and six n+ tap strips across it
+  (Magic's latch-up rule: docs/failures/mirror-latchup-taps.md); the sink's nfets and the inverters' in
+  p+ rings to VSS.
+- **Planted fault.** tests/faults/mirror_segments_one_line.patch changes the schematic (segment s3's
+  switch gates on seg2's lines) and the one line of ivr_mirror.py that wires s3's slices alike, so LVS
+  still matches and the model's Io table skips a segment (design review B3).
+
+Figures (the helper's runs on its tree, `signoff run signoff/ivr_mirror.toml` and `signoff sim
+signoff/invaric.toml mirror`, extracted): mirror_monotonic 1 at all four corners; nominal DNL 0.0044 /
+0.0061 / 0.0032 / 0.0038 step (draw.py's mirror: 0.010 / 0.015 / 0.007 / 0.009); 30 seeds at tt 0.060 to
+0.210 step (0.050 to 0.243), all monotonic.
+
+Extracted capacitance (fF: the sum of every extracted capacitor on the net, and in brackets its part to
+VDD and VSS; `signoff extract` of each GDS):
+
+| net | draw.py | script |
+|---|---|---|
+| io | 75.8 (29.6) | 13.2 (3.9) |
+| isink | 119.6 (20.9) | 45.5 (1.3), of which 32.9 to ncp: the tops' drain columns beside their ncp gates (draw.py's: 26.5) |
+| vbp | 1659 (1183) | 1461 (1097) |
+| vbpc | 187.0 (67.9) | 53.0 (22.5) |
+| ncp | 194.6 (64.7) | 131.3 (44.3) |
+| nsi, nsa, nsb | 83.6, 82.2, 79.9 | 24.4, 23.4, 23.3 |
+
+io no longer couples to the trim lines: its largest coupling is 3.0 fF to vbpc, where draw.py's had
+about 3 fF to each seg_b line.
 
 ## ivr_comp: its own placement script (design review T1, T5)
 

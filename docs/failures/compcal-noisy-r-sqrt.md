@@ -24,9 +24,10 @@ ss is likely the same.
 signoff wrote for `--samples 30` (seed N for sample N, mismatch switch on), run by ngspice by hand
 with the run folder's init minus `enable_noisy_r` (three at a time, one thread each).
 
-**Left.** invaric.toml's compcal rows need runs without this error: the init is the project's
-configuration (not the lock), so the fix belongs to whoever owns R9's setting (for example noisy
-resistors only in the benches that run .noise); not changed here.
+**Fix.** invaric.toml's [spice] init no longer sets `enable_noisy_r`; the jitter bench, the one bench
+that runs .noise, sets it for its own run (scripts/jitter.tcl gives its ngspice a start-up file of its
+own: signoff's and that line). The jitter bench at ss still voids with this message: its operating
+point meets the same behavioural bodies with noisy resistors on.
 
 **Second finding: the drawn loads' series strips under mismatch.** In those hand runs (no noisy
 resistors), 8 of the first 15 seeds still print an error at an operating point, in a load strip's body:
@@ -35,6 +36,6 @@ strip of S6's loads whose two ends are both inner series nodes, and one "0, -inf
 of the same decks, seeds 11, 12, 13, 20, 21, 22: one error each with the extracted loads as drawn
 (three or six strips in series), none with each load's strips merged back into one resistor of the same
 length, none with the schematic comparator. The inner nodes between strips, reached only through two
-130 kOhm bodies, are where the gmin stepping diverges. Fix proposed, not drawn yet: one straight strip
-a load (81 um for S1 side by side with dummies, 54 um for S2 ... S6), no inner series node; the cell
-grows to about 100 um in height.
+130 kOhm bodies, are where the gmin stepping diverges. Fix: one straight strip a load (81 um for S1
+side by side with dummies, 54 um for S2 ... S6), no inner series node (docs/failures/
+comp-resistor-strips-sim-cost.md: the strips also made every bench 2 to 3 times slower).
