@@ -200,3 +200,10 @@ of its two runs it would take the 18.5.
 | compcal's largest step 2 ns in place of 0.5 ns | the nominal compcal deck on the drawn comparators and latches at tt and ss_hot, ngspice by hand, 0.5, 2 and 5 ns | 2 ns: every delay within 0.1 ns (tt) and 0.05 ns (ss_hot), dtd_r6 64.16 against 64.44 ns (tt) and 72.16 against 72.20 (ss_hot), offsets within 0.001 mV, inrange_ok 1 and latch_early 0 as before; 22.6 CPU-s against 84.8 at tt, 19.1 at ss_hot. 5 ns moves dtd_r6 by 0.5 ns (tt 63.92, ss_hot 71.84), not taken |
 | both fixed-code levers together on the whole bench | `signoff sim signoff/invaric.toml whole --corner ss_hot` on this tree | the same code (45), valid time (668.1 us), confirming-trial K (1.1921) as CI's run of 0caa17b; k_cal 1.1842 (1.1842), lin_pct_fs 0.0246 (0.027), t0 7.3212 (7.32); each fixed-code run 14 to 33 CPU-s against 10 to 17 CPU-minutes under CI's load; the calibration 351.5 CPU-s |
 | both on the ksupply bench | `signoff sim signoff/invaric.toml ksupply --corner ss` on this tree | k_change_pct 0.0323 % (CI's run of 0caa17b: 0.034), K at 1.80 V 1.3835, no uncaused edge; 22 to 30 CPU-s a run |
+| tdslope's largest step 10 ns in place of 2 ns (the comparator issue) | the model bench's tdslope deck at tt (the old comparator, drawn), ngspice by hand, 2, 5 and 10 ns | every delay within 0.13 ns of its 2 ns figure, offsets within 0.002 mV; 13.0 CPU-s against 40.6 |
+| tnode's largest step 20 ns in place of 5 ns, and no second mirror (If from the mirror run's Io at code 29) | the model bench's tnode deck at tt, 5, 20 and 50 ns by hand; the model bench at tt with and without the second mirror | cs_pf, csdis_pf within 0.007 %; the second mirror's Io equalled mirror.sp's to 0.01 nA (495.02 nA); 63.4 CPU-s with the mirror at 5 ns, 26.0 without, about 14 at 20 ns; the model's K (1.19912) and valid time unchanged |
+| swq's largest step 1 ns in place of 0.2 ns | the model bench's swq deck at tt by hand, 0.2, 0.5 and 1 ns | q_on, q_off within 0.0006 fC; 4.2 CPU-s against 12.8 |
+| model_dnl on its own bench (modeltable: the model's Io table from the mirror's run alone) | `signoff sim signoff/invaric.toml modeltable --corner tt` | the same dnl_max_step (0.0102) as the model bench; 21 CPU-s, where the planted mirror fault reran the whole model bench (about 5.4 CPU-minutes) at each corner |
+| a command bench runs at most as many ngspice at once as its cores (affinity; signoff sets OMP_NUM_THREADS=1, which nproc would follow) | ksupply at tt under `taskset -c 0,1` | two runs at a time, k_change_pct 0.0102 % as with six at once |
+| the fixed-code runs' sensor pin started just under VH (not taken) | ksupply at the four corners, 0.7 V against the raised start | periods within 0.0015 %, 15 to 25 % less CPU for the 100 pF runs, but one run of 24 set its latch at 0.3 ns with no pulse (the pin inside the window leaves the latch's state to the operating point; docs/failures/bench-pin-start-in-window.md) |
+| KLU in place of Sparse 1.3 for the fixed-code decks and the calibration deck | a 100 pF run at tt (old and new comparator), 10 pF at 1.62 V and 100 pF at 1.80 V at ss, ss_hot, ff, by hand on ksupply's decks; the calibration deck's first 150 us at tt | the same period to 1e-6 us at tt; within 0.013 % at the other corners (the most at ss, 10 pF), no uncaused edge; the calibration's OUT edges within 2 ps; 12 to 35 % less CPU. Not taken for every deck: refblk took over 12 CPU-minutes with KLU (15 s without), and .noise refuses it |
