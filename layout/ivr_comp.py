@@ -6,14 +6,17 @@ Usage: $PYTHON_EXE layout/ivr_comp.py OUTDIR  ->  OUTDIR/ivr_comp.gds
 
 Floor plan (um, origin at the lower left corner of S1's p+ ring), the signal flowing left to right:
 
-  y 15.9 ... 38.1   S1's loads (12 strips A B B A ..., dummies)  S2 ... S6 loads (6 strips)  | VDD rail 38.7
+  y 15.9 ... 101.1  S1's loads (D A B D, 81 um)                  |           VDD rail 101.7 over S1,
+  y 15.9 ...  74.1                    S2 ... S6 loads (2 strips each, 54 um)    74.7 over S2 ... S6
   y 17.5 ... 21.1                                                 OTA pfets (n-well, n+ ring)
   y 14.2 ... 17.1                                                 OTA channel: y | VSS | n5 | z
   y  0   ... 13.7   [S1 p+ ring: pair, dummies, tail]  [p+ ring: S2 ... S6, OTA pair, OTA nfets]  inverters
                                                                                           (own rings)
 - Each gain stage is a column: tail (W=2 L=4, gate bar below, on the vbn line at y 1.165), pair above
-  it (tops at y 9.2, gate heads above), its two loads above the ring. A pair's outer columns are its
-  outputs; each rises on metal 3 to its load and, on the way, meets its own metal-2 line to the next
+  it (tops at y 9.2, gate heads above), its two loads above the ring: each load is one straight strip
+  of res_xhigh_po w=0.35 of its full length, its output at the bottom head and VDD at the top. A pair's
+  outer columns are its outputs; each rises on metal 3 to its load and, on the way, meets its own
+  metal-2 line to the next
   stage's gates. The left output of a stage drives the next stage's left gate (the pairs alternate
   A|B and B|A), so no lines cross.
 - Lines between stages (metal 2): stages 1, 3, 5 on y 10.9 / 11.4, stages 2, 4, 6 on y 12.4 / 12.9,
@@ -22,9 +25,14 @@ Floor plan (um, origin at the lower left corner of S1's p+ ring), the signal flo
   beside the next stage's output of the opposite phase.
 - S1 in its own p+ ring, strapped to VSS at its own corner: pair A B B A in fingers of W=5 L=1 (inp on
   the outer gates, inn on the inner ones), a shorted dummy each side, tail of two fingers below.
-  Its loads: twelve strips of 13.5 um in the order A B B A A B B A A B B A (common centroid), a shorted
-  dummy strip at each end; A's strips in series by metal-1 jumpers above the top heads and li between
-  neighbours at the bottom, B's the other way round.
+  Its loads XRA1/XRB1: one strip of 81 um each, side by side in the order A B (with one strip each, A
+  B B A is not possible), between two dummy strips of the same length whose heads are all on VDD (the
+  bottom ones on a VDD line under the heads, the top ones on the rail). B stands over the pair's middle
+  column, so b1 rises straight; a1 jogs in from the pair's left column. Each load is one device: the
+  extracted comparator holds 12 res_xhigh_po plus these 2 dummies, not a chain of strips in series
+  (each of the kit's res_xhigh_po is a behavioural body, and every strip costs simulation time).
+- S2 ... S6: each load one strip of 54 um, the two side by side over their pair's middle, without
+  dummies; the outputs jog inwards from the pair's outer columns to the strips' bottom heads.
 - OTA: pair XO1/XO2 as a seventh column; its pfets (XO5|XO3, XZ1|XZ2, XO6|XO4) in an n-well with
   its n+ ring above the p+ ring; its nfets (XO8|XO7, XC2|XC1, XZ3) right of the pair. y, n5 and z meet
   in a channel of metal-2 tracks between the two rings, with a VSS track between y and z.
@@ -54,7 +62,11 @@ Y_SH = 11.9          # grounded line between the two pairs of levels
 RING_TOP = 13.74     # the p+ rings' top edge
 Y_JOG = 14.3         # metal-3 jogs from the pairs' drains to the loads
 Y_RB = 18.0          # load bodies' bottom
-Y_VDD = 38.7         # VDD rail over the loads' top heads
+L1 = 81.0            # S1's loads XRA1/XRB1: one strip each
+L_RES = 54.0         # S2 ... S6 loads: one strip each
+Y_VDD = Y_RB + L1 + 2.7         # VDD rail over S1's top heads (101.7)
+Y_VDD2 = Y_RB + L_RES + 2.7     # and over those of S2 ... S6 (74.7)
+X_VSTEP = 10.5                  # where the rail steps down, between S1's loads and S2's
 
 # ---- columns (x of each pair's middle column, the tail's drain)
 XC1 = 6.4            # S1
@@ -201,41 +213,27 @@ for xd, outer in ((px - 0.27 - (2 * SD + 1.0), 0), (r4 + SD / 2 + 0.27, 1)):
 # a1 on both outer columns (joined on metal 2 inside the pair), b1 on the middle one
 v12(r4, YP1 + 1.0)
 wire(c, "m2", [(r0, YP1 + 1.0), (r4, YP1 + 1.0)], 0.32)
-# S1's loads: strips at XC1 + (p - 5.5) * pitch, p = 0 ... 11, dummies at -1 and 12
-L1S = 13.5                                        # 6 x 13.5 = 81 um per load
-rx = {p: XC1 + (p - 5.5) * XHPO_PITCH for p in range(-1, 13)}
-hd = {p: res_xhpo(c, rx[p], Y_RB, L1S) for p in range(-1, 13)}
+# S1's loads: dummy | A | B | dummy, B over the pair's middle column (b1 rises straight up to it)
+rx = {p: XC1 + (p - 2) * XHPO_PITCH for p in range(4)}   # 0, 3 dummies; 1 = XRA1; 2 = XRB1 (x = r2)
+hd = {p: res_xhpo(c, rx[p], Y_RB, L1) for p in range(4)}
 ymid_b = Y_RB - 1.0
-rise(r0, YP1 + 1.0, [LV[1]], rx[0], ymid_b)       # a1 -> strip 0 (XRA1's a1 end)
-rise(r2, YP1 + 3.5, [LV[2]], rx[10], ymid_b)      # b1 -> strip 10 (XRB1's b1 end)
+rise(r0, YP1 + 1.0, [LV[1]], rx[1], ymid_b)       # a1 -> XRA1's bottom head
+v13(r2, YP1 + 3.5)                                # b1 -> XRB1's bottom head, straight up
+v23(r2, LV[2])
+wire(c, "m3", [(r2, YP1 + 3.5), (rx[2], ymid_b)], W3)
+v13(rx[2], ymid_b)
 c.label("a1", "m2", r0 + 1.0, LV[1])
 c.label("b1", "m2", r2 + 1.0, LV[2])
-yt_top = Y_RB + L1S + 2.08                        # top heads' end
+yt_top = Y_RB + L1 + 2.08                         # top heads' end
 yb_bot = Y_RB - 2.08
-
-
-def li_bridge(pa, pb, top, y0, y1):
-    c.box("li", rx[pa] - 0.175, y0, rx[pb] + 0.175, y1)
-
-
-# A (a1 ... VDD): 0 -T- 3 -B- 4 -T- 7 -B- 8 -T- 11 ; B (b1 ... VDD): 10 -T- 9 -B- 6 -T- 5 -B- 2 -T- 1
-for pa, pb in ((0, 3), (4, 7), (8, 11)):          # A's jumpers above the top heads (metal 1)
-    wire(c, "m1", [(rx[pa], yt_top - 0.2), (rx[pa], yt_top + 0.4), (rx[pb], yt_top + 0.4),
-                   (rx[pb], yt_top - 0.2)], W1)
-for pa, pb in ((2, 5), (6, 9)):                   # B's jumpers under the bottom heads (metal 1)
-    wire(c, "m1", [(rx[pa], yb_bot + 0.2), (rx[pa], yb_bot - 0.4), (rx[pb], yb_bot - 0.4),
-                   (rx[pb], yb_bot + 0.2)], W1)
-for pa, pb in ((3, 4), (7, 8)):                   # A's neighbours at the bottom (li)
-    li_bridge(pa, pb, False, yb_bot, yb_bot + 0.8)
-for pa, pb in ((1, 2), (5, 6), (9, 10)):          # B's neighbours at the top (li)
-    li_bridge(pa, pb, True, yt_top - 0.8, yt_top)
-# VDD ends (strips 1 and 11, bottom) and the shorted dummies onto a VDD line under the heads
+# top heads (both loads' VDD ends, the dummies' tops) up onto the rail; the dummies' bottom heads onto a
+# VDD line under the heads
+for p in range(4):
+    m1(rx[p] - 0.125, yt_top - 0.5, rx[p] + 0.125, Y_VDD)
 Y_V1 = 15.0
-wire(c, "m1", [(-0.6, Y_V1), (rx[12], Y_V1)], 0.3)
-for p in (1, 11):
-    m1(rx[p] - 0.115, Y_V1, rx[p] + 0.115, yb_bot + 0.2)
-for p in (-1, 12):
-    m1(rx[p] - 0.125, Y_V1, rx[p] + 0.125, yt_top - 0.1)       # over the dummy: both heads shorted
+wire(c, "m1", [(-0.6, Y_V1), (rx[3], Y_V1)], 0.3)
+for p in (0, 3):
+    m1(rx[p] - 0.125, Y_V1, rx[p] + 0.125, yb_bot + 0.2)
 wire(c, "m1", [(-0.6, Y_V1), (-0.6, Y_VDD)], 0.3)               # S1's VDD line up to the rail
 
 # ================================================================ S2 ... S6 and the OTA pair
@@ -251,7 +249,6 @@ STAGES = {
 }
 # the previous stage's outputs (x of their via on the line, level): S1's a1 and b1 first
 prev = {"left": (r0, LV[1]), "right": (r2, LV[2])}
-L_RES = 18.0                                     # S2 ... S6 loads: 3 x 18 = 54 um
 drain_x = {}
 for k in range(2, 8):
     ldev, lnet, rdev, rnet, w, l = STAGES[k]
@@ -272,17 +269,14 @@ for k in range(2, 8):
     # outputs: levels 3/4 for even stages, 1/2 for odd ones (the OTA's d1, d2 go up to the pfets)
     ll, lr = (LV[3], LV[4]) if k % 2 == 0 else (LV[1], LV[2])
     if k < 7:
-        rl = {p: xc + (p - 2.5) * XHPO_PITCH for p in range(6)}
-        hh = {p: res_xhpo(c, rl[p], Y_RB, L_RES) for p in range(6)}
-        rise(cl, yp + w / 2, [ll], rl[2], ymid_b)
-        rise(cr, yp + w / 2, [lr], rl[3], ymid_b)
+        rl = {0: xc - XHPO_PITCH / 2, 1: xc + XHPO_PITCH / 2}    # left load, right load
+        for p in (0, 1):
+            res_xhpo(c, rl[p], Y_RB, L_RES)
+        rise(cl, yp + w / 2, [ll], rl[0], ymid_b)
+        rise(cr, yp + w / 2, [lr], rl[1], ymid_b)
         ytop = Y_RB + L_RES + 2.08
-        # left load: 2 (output) -T- 1 -B- 0 (VDD); right load: 3 (output) -T- 4 -B- 5 (VDD)
-        for pa, pb, y0, y1 in ((1, 2, ytop - 0.8, ytop), (0, 1, yb_bot, yb_bot + 0.8),
-                               (3, 4, ytop - 0.8, ytop), (4, 5, yb_bot, yb_bot + 0.8)):
-            c.box("li", rl[pa] - 0.175, y0, rl[pb] + 0.175, y1)
-        for p in (0, 5):
-            m1(rl[p] - 0.125, ytop - 0.5, rl[p] + 0.125, Y_VDD)
+        for p in (0, 1):                                     # VDD ends: top heads up to the rail
+            m1(rl[p] - 0.125, ytop - 0.5, rl[p] + 0.125, Y_VDD2)
         c.label(lnet, "m2", cl + 0.6, ll)
         c.label(rnet, "m2", cr + 0.6, lr)
         prev = {"left": (cl, ll), "right": (cr, lr)}
@@ -290,8 +284,9 @@ for k in range(2, 8):
         v13(cl, yp + w / 2)
         v13(cr, yp + w / 2)
         drain_x = {"d1": cl, "d2": cr}
-# the VDD rail over every load, down to the OTA's n+ ring
-wire(c, "m1", [(-0.6, Y_VDD), (XO - 1.5, Y_VDD), (XO - 1.5, 20.75)], 0.4)
+# the VDD rail over every load (stepping down from S1's to the shorter loads'), down to the OTA's n+ ring
+wire(c, "m1", [(-0.6, Y_VDD), (X_VSTEP, Y_VDD), (X_VSTEP, Y_VDD2), (XO - 1.5, Y_VDD2),
+               (XO - 1.5, 20.75)], 0.4)
 c.port("VDD", "m1", 3.0, Y_VDD)
 
 # ================================================================ OTA: pfets (n-well, n+ ring)
