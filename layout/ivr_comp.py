@@ -16,9 +16,8 @@ Floor plan (um, origin at the lower left corner of S1's p+ ring), the signal flo
   it (tops at y 9.2, gate heads above), its two loads above the ring: each load is one straight strip
   of res_xhigh_po w=0.35 of its full length, its output at the bottom head and VDD at the top. A pair's
   outer columns are its outputs; each rises on metal 3 to its load and, on the way, meets its own
-  metal-2 line to the next
-  stage's gates. The left output of a stage drives the next stage's left gate (the pairs alternate
-  A|B and B|A), so no lines cross.
+  metal-2 line to the next stage's gates. The left output of a stage drives the next stage's left gate
+  (the pairs alternate A|B and B|A), so no lines cross.
 - Lines between stages (metal 2): stages 1, 3, 5 on y 10.9 / 11.4, stages 2, 4, 6 on y 12.4 / 12.9,
   and a VSS line at y 11.9 between the two pairs of levels. Where two successive stages' lines run side
   by side (over the later stage's pair), the grounded line stands between them: an output never runs

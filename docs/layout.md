@@ -148,12 +148,13 @@ The pictures above (layout-ivr_latch.png, layout-ivr_switch.png) are rendered fr
 
 ## ivr_comp: its own placement script (design review T1, T5)
 
-`layout/ivr_comp.py` draws the six-stage comparator (cells/ivr_comp.spice) in 58.3 x 39.0 um (2274 um2,
-signoff's figure; 132.6 fF of extracted wiring in all). The signal runs left to right:
+`layout/ivr_comp.py` draws the six-stage comparator (cells/ivr_comp.spice) in 58.3 x 102.0 um (5946 um2,
+signoff's figure; 118.0 fF of extracted wiring in all). The signal runs left to right; the cell is tall
+because each load resistor is one straight strip of its full length (81 or 54 um):
 
 - **Stages in columns.** Each gain stage is one column: its tail (W=2 L=4, gate bar below, on one vbn
   line), its pair above it (every pair's top at the same height, gate contacts above), its two loads
-  above the p+ ring. Each output rises from its pair's outer column on metal 3 to its load's bottom
+  above the p+ ring, the output at the strip's bottom head and VDD at its top. Each output rises from its pair's outer column on metal 3 to its load's bottom
   head, and meets on the way its own metal-2 line to the next stage's gates, 5 um to the right. The
   pairs alternate A|B and B|A, so that each stage's left output drives the next stage's left gate and no
   lines cross.
@@ -163,11 +164,14 @@ signoff's figure; 132.6 fF of extracted wiring in all). The signal runs left to 
   line stands between them: no output runs beside the next stage's output of the opposite phase.
 - **S1.** Its own p+ ring, strapped to VSS at its own corner. Pair XA1/XB1: one diffusion of four
   fingers W=5 L=1, A B B A (inp on the outer gates, on a poly bar above inn's contacts), a shorted lvt
-  dummy of the same size on each side. Loads: twelve strips of res_xhigh_po w=0.35, 13.5 um each
-  (6 x 13.5 = 81 um a load), in the order A B B A A B B A A B B A (common centroid), with a shorted
-  dummy strip at each end; A's strips in series by metal-1 jumpers above the top heads and li between
-  neighbours at the bottom, B's the other way round. S2 ... S6: three strips of 18 um a load (54 um),
-  each load's strips side by side, the outputs on the two middle strips next to their pair.
+  dummy of the same size on each side. Loads XRA1/XRB1: one strip of res_xhigh_po w=0.35 and 81 um
+  each, side by side in the order A B (with one strip a load, A B B A is not possible), between two
+  dummy strips of the same length whose four heads are all on VDD (the bottom ones on a VDD line under
+  the heads, the top ones on the rail). XRB1 stands over the pair's middle column, so b1 rises
+  straight; a1 jogs in from the pair's left column. S2 ... S6: one strip of 54 um a load, the two side
+  by side over their pair's middle, no dummies; the outputs jog inwards to the bottom heads. The VDD
+  rail runs over S1's top heads (y 101.7) and steps down to run over the others' (y 74.7), then down
+  to the OTA's n+ ring.
 - **OTA and replica stage.** XO1/XO2 are the seventh column; their pfets (XO5|XO3, XZ1|XZ2, XO6|XO4,
   lvt) stand in an n-well with its n+ ring to VDD above the p+ ring, their nfets (XO8|XO7, XC2|XC1, XZ3)
   right of the pair. y, n5 and z meet in a channel of metal-2 tracks between the two rings, with a VSS
@@ -176,14 +180,24 @@ signoff's figure; 132.6 fF of extracted wiring in all). The signal runs left to 
   ivr_latch; each ring joins the supply at one point. Gate columns 2 um apart.
 - **Resistor.** lib.res_xhpo draws one straight res_xhigh_po of w = 0.35 um as the kit's device
   generator draws it (poly, the body marker 66/13, the 0.19 x 2.0 um contact slots, li, mcons, metal 1;
-  npc, psdm and urpm around it); extraction reports each strip's drawn body length (13.5 or 18 um) and
-  LVS merges the series strips.
+  npc, psdm and urpm around it). Each load is one such strip, so the extracted comparator holds the
+  schematic's 12 res_xhigh_po (l = 81 and 54) plus S1's 2 dummies, 14 in all. The first version of
+  this script drew each load as strips in series (six of 13.5 um for S1's, three of 18 um for the
+  others'), 44 res_xhigh_po in all; each of the kit's res_xhigh_po is a behavioural body with
+  voltage-dependent terms, and every bench that holds the comparators ran 2 to 3 times slower for it.
 
-Checks on commit (this section's): `signoff run signoff/ivr_comp.toml`: DRC (KLayout and Magic), LVS
-and extraction pass; comp_r6 on the extracted comparator and latch is 8.88 (tt), 9.44 (ss), 9.08
-(ss_hot) and 12.40 ns (ff), against 6.56 / 6.76 / 6.20 / 7.36 ns on the schematic and a bar of 30;
-inrange_ok 1 and latch_early 0 at all four corners; static offsets 5 to 13 uV. The run ends SIGNOFF
-FAIL only because its pending row ivr_comp:spec:comp_r6 no longer fails ("remove the row").
+Checks (one strip a load): `signoff run signoff/ivr_comp.toml --only drawn`: DRC (KLayout and Magic),
+LVS (50 devices and 6 ports match) and extraction pass; the extracted netlist holds 14 res_xhigh_po
+(12 loads, 2 dummies). `signoff sim signoff/ivr_comp.toml compcal` at tt, ss, ss_hot, ff: comp_r6 on
+the extracted comparator and latch is 8.56, 8.96, 8.72 and 12.20 ns (8.88 / 9.44 / 9.08 / 12.40 ns with
+the loads as strips in series; 6.56 / 6.76 / 6.20 / 7.36 ns on the schematic; bar 30); inrange_ok 1
+and latch_early 0 at all four; offsets on the ramps 0.26 to 0.34 mV, static ones 6 to 13 uV. Under
+mismatch (`signoff sim signoff/invaric.toml compcal --samples 30`): offsets -8.04 ... 5.86 mV (hi)
+and -4.67 ... 6.65 mV (lo) against +-10, comp_r6 5.6 ... 14.96 ns against 30, in all 30 samples. Simulation cost, the model bench at tt without samples
+(`signoff sim signoff/invaric.toml model --corner tt --samples 0 -j 1`, nothing else running, CPU
+seconds as the bench prints them): tdslope 28.4, swq 10.5, tnode 9.6 with one strip a load, against
+73.1, 23.2 and 23.1 with the strips in series (the same run on the earlier drawing);
+model_valid_time 671.2 us and model_k_1pct 1.1972 us/pF in both.
 
 Extracted capacitance of the high-impedance nodes (fF): the sum of each net's extracted capacitors
 (`signoff extract signoff/ivr_comp.toml ivr_comp`), its largest couplings, and the devices' own at the
@@ -193,12 +207,12 @@ is not counted):
 
 | net | extracted | largest couplings | devices' own (gates + drains) |
 |---|---|---|---|
-| a1, b1 | 7.69, 6.11 | to VSS 3.47, 2.31; a1-b1 1.14; inp 0.83, inn 0.65 | 9.35, 9.24 (XB2's, XA2's gate W=2 L=1: 7.5) |
-| a2, b2 | 4.08, 4.47 | a2-b2 1.35; VSS 1.5, 2.0; a2-a3 0.37 (same phase) | 2.23, 2.17 |
-| a3, b3 | 3.72, 3.83 | a3-b3 1.40; VSS 1.2, 1.4; b3-b4 0.29 (same phase) | 1.99, 1.84 |
-| a4, b4 | 3.94, 4.16 | a4-b4 1.48; VSS 1.4, 1.6 | 2.02, 1.68 |
-| a5, b5 | 3.71, 3.83 | a5-b5 1.40; VSS 1.2, 1.4 | 2.03, 1.42 |
-| a6, b6 | 3.88, 4.11 | a6-b6 1.48; VSS 1.4, 1.6; a6-d1 0.28 | 2.22, 1.35 |
+| a1, b1 | 7.80, 5.84 | to VSS 3.36, 1.98; a1-b1 1.70; inp 0.85, inn 0.64 | 9.35, 9.24 (XB2's, XA2's gate W=2 L=1: 7.5) |
+| a2, b2 | 3.97, 4.36 | a2-b2 1.35; VSS 1.67, 2.20; a2-a3 0.42 (same phase) | 2.23, 2.17 |
+| a3, b3 | 3.60, 3.72 | a3-b3 1.40; VSS 1.32, 1.58; b3-b4 0.34 (same phase) | 1.99, 1.84 |
+| a4, b4 | 3.83, 4.05 | a4-b4 1.48; VSS 1.56, 1.77 | 2.02, 1.68 |
+| a5, b5 | 3.59, 3.72 | a5-b5 1.40; VSS 1.33, 1.58 | 2.03, 1.42 |
+| a6, b6 | 3.79, 4.00 | a6-b6 1.48; VSS 1.62, 1.78; a6-d1 0.28 | 2.22, 1.35 |
 | d1, d2 | 3.63, 3.75 | VDD 1.2 each; d1-y 0.55; d1-d2 0.46; d2-z 0.45 | 2.68, 4.30 |
 | y, n5 | 4.82, 3.10 | y to VSS 2.58; y-n5 0.72; y-d1 0.55 | 1.07, 3.51 |
 | z | 4.42 | VSS 2.00, VDD 0.96, d2 0.45, z1 0.40 | 0.73 |
@@ -206,7 +220,9 @@ is not counted):
 
 Between successive stages' outputs of opposite phase (a_k with b_k+1, b_k with a_k+1) no coupling
 above 0.22 fF is extracted (a1-b2); the wire-load estimate of the design runs had 1.5 fF there. The
-largest couplings left are between the two outputs of one stage (1.1 to 1.5 fF: their lines on
-neighbouring levels and their load strips side by side), which the next stage does not multiply.
+largest couplings left are between the two outputs of one stage (1.4 to 1.7 fF: their lines on
+neighbouring levels and their load strips side by side; a1-b1 is 1.70 fF, 1.14 with the strips in
+series, since XRA1 and XRB1 and their last risers now stand side by side), which the next stage does
+not multiply.
 
 Picture: ![ivr_comp](layout-ivr_comp.png) (above).
