@@ -314,8 +314,9 @@ def res_xhpo(c, x, y, l):
     """one straight sky130_fd_pr__res_xhigh_po_0p35 (w = 0.35 um): body from (x, y) to (x, y + l),
     centred on x, with a contact head past each end as the kit's device generator draws them (a
     0.19 x 2.0 licon slot in the poly, li over it, six mcons and a metal-1 strip; npc, psdm and urpm
-    around the whole). A longer resistor is several of these in series, their heads joined by the cell
-    (li between neighbours, metal 1 across). Returns the metal-1 strips of the bottom and top heads as
+    around the whole). Strips in series would each be a kit instance in the extracted netlist, with an
+    inner node between them (docs/failures/comp-resistor-strips-sim-cost.md): draw each resistor as
+    one strip of its full length. Returns the metal-1 strips of the bottom and top heads as
     boxes (x0, y0, x1, y1)."""
     h = XHPO_W / 2
     c.box("poly", x - h, y - XHPO_HEAD, x + h, y + l + XHPO_HEAD)

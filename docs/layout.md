@@ -18,7 +18,7 @@ of its GDS, the scripts' from `signoff run signoff/CELL.toml` on the helpers' tr
 | ivr_latch | 12.9 x 18.9, 243, 34 | 12.2 x 8.0, 97.8, 23.2 | latch_sr 0 errors at all four |
 | ivr_switch | 35.8 x 65.2, 2,333, 208 | 31.8 x 44.1, 1,402.8, 160.9 | switch_charge 2.93 / 5.34 / 7.08 / 0.80 fC |
 | ivr_mirror | 388.1 x 220.7, 85,667, 5,898 | 225.5 x 136.5, 30,792, 5,758 | mirror_monotonic 1 at all four |
-| ivr_comp | 49.6 x 38.2, 1,898, 115 (the old three-stage comparator) | 58.3 x 39.0, 2,274, 132.6 (the six-stage comparator) | comp_r6 8.88 / 9.44 / 9.08 / 12.40 ns |
+| ivr_comp | 49.6 x 38.2, 1,898, 115 (the old three-stage comparator) | 58.3 x 102.0, 5,946, 118.0 (the six-stage comparator, one strip a load) | comp_r6 8.56 / 8.96 / 8.72 / 12.20 ns |
 
 Every cell: DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and netgen) and C
 extraction pass in its own configuration (signoff/CELL.toml). The planted layout fault latch_contact

@@ -20,5 +20,10 @@ the model bench alone would have taken about two CPU-hours.
 Cause: a drawing choice (short strips for a compact cell and a common-centroid S1), multiplied by the
 kit resistor's cost per instance.
 
-Fix: each load drawn as one straight strip of its full length (12 instances, as the schematic), the
-cell taller: see docs/layout.md (the ivr_comp section) for the figures of the redrawn cell.
+Fix: each load drawn as one straight strip of its full length (12 instances and 2 dummies, as the
+schematic), the cell 58.3 x 102.0 um where it was 58.3 x 39.0. The model bench at tt without samples,
+nothing else running (the redraw's helper, `signoff sim signoff/invaric.toml model --corner tt
+--samples 0 -j 1` on both drawings): cpu_s_tdslope 28.4, swq 10.5, tnode 9.6 against 73.1, 23.2, 23.1
+with the strips in series, model_valid_time and model_k_1pct identical; comp_r6 drawn 8.56 / 8.96 /
+8.72 / 12.20 ns (8.88 / 9.44 / 9.08 / 12.40 before); no operating-point error in the 30 mismatch
+samples of compcal (docs/layout.md, the ivr_comp section).
