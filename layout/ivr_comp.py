@@ -73,16 +73,7 @@ XC = {k: 14.8 + 5.0 * (k - 2) for k in range(2, 8)}   # S2 ... S6, and 7 = the O
 XO = XC[7]
 
 
-def v12(x, y):
-    via(c, x, y, "m1", "m2")
 
-
-def v13(x, y):
-    via(c, x, y, "m1", "m3")
-
-
-def v23(x, y):
-    via(c, x, y, "m2", "m3")
 
 
 def m1(x0, y0, x1, y1):
@@ -140,7 +131,7 @@ def tail(xc, name, nf=1):
         x = xc - SD / 2 - 4.0 - SD
         t = mos(c, x, Y_TAIL, 2.0, 4.0, nf, "nfet", "bottom", "s")
     gx = x + SD + 2.0
-    v12(gx, Y_VBN)
+    via(c, gx, Y_VBN, "m1", "m2")
     for col in t.s:
         m1(col[0] - 0.115, 0.1, col[0] + 0.115, col[1] + 0.1)
     c.label(name, "m1", xc, Y_TAIL + 1.0)
@@ -150,11 +141,11 @@ def tail(xc, name, nf=1):
 def rise(x, y0, ys, xr, yr):
     """a pair output: metal 3 from the drain's via stack at (x, y0) up to the jog height, across to the
     load's head at xr and up to it (yr); via2s where it meets its lines at the heights ys"""
-    v13(x, y0)
+    via(c, x, y0, "m1", "m3")
     for yl in ys:
-        v23(x, yl)
+        via(c, x, yl, "m2", "m3")
     wire(c, "m3", [(x, y0), (x, Y_JOG), (xr, Y_JOG), (xr, yr)], W3)
-    v13(xr, yr)
+    via(c, xr, yr, "m1", "m3")
 
 
 # ================================================================ rings and supplies
@@ -167,7 +158,7 @@ c.port("VSS", "m1", 12.0, 0.17)
 # the grounded line between the stage levels, across both rings, on their sides
 wire(c, "m2", [(R1[0] + 0.17, Y_SH), (R2[2] - 0.17, Y_SH)], W2)
 for x in (R1[0] + 0.17, R1[2] - 0.17, R2[0] + 0.17, R2[2] - 0.17):
-    v12(x, Y_SH)
+    via(c, x, Y_SH, "m1", "m2")
 # vbn: one metal-2 line over every tail's gate contact
 wire(c, "m2", [(-1.0, Y_VBN), (XO + 2.145, Y_VBN)], W2)
 c.port("vbn", "m2", -0.9, Y_VBN)
@@ -187,8 +178,8 @@ ya, yb = (hb[0][1] + hb[0][3]) / 2, (hb[1][1] + hb[1][3]) / 2
 m1(hb[0][0], hb[0][1], hb[3][2], hb[0][3])                      # inp strip
 m1(hb[1][0] - 2.2, hb[1][1], hb[2][2], hb[1][3])                # inn strip, out to the left
 m1(hb[0][0] - 1.2, hb[0][1], hb[0][2], hb[0][3])
-v12(hb[0][0] - 1.05, ya)
-v12(hb[1][0] - 2.05, yb)
+via(c, hb[0][0] - 1.05, ya, "m1", "m2")
+via(c, hb[1][0] - 2.05, yb, "m1", "m2")
 wire(c, "m2", [(-1.0, ya), (hb[0][0] - 1.05, ya)], W2)
 wire(c, "m2", [(-1.0, yb), (hb[1][0] - 2.05, yb)], W2)
 c.port("inp", "m2", -0.9, ya)
@@ -210,17 +201,17 @@ for xd, outer in ((px - 0.27 - (2 * SD + 1.0), 0), (r4 + SD / 2 + 0.27, 1)):
     xr = R1[0] + 0.17 if outer == 0 else R1[2] - 0.17
     m1(min(co, xr), YP1 + 2.3, max(co, xr), YP1 + 2.7)                  # to the ring's side
 # a1 on both outer columns (joined on metal 2 inside the pair), b1 on the middle one
-v12(r4, YP1 + 1.0)
+via(c, r4, YP1 + 1.0, "m1", "m2")
 wire(c, "m2", [(r0, YP1 + 1.0), (r4, YP1 + 1.0)], 0.32)
 # S1's loads: dummy | A | B | dummy, B over the pair's middle column (b1 rises straight up to it)
 rx = {p: XC1 + (p - 2) * XHPO_PITCH for p in range(4)}   # 0, 3 dummies; 1 = XRA1; 2 = XRB1 (x = r2)
 hd = {p: res_xhpo(c, rx[p], Y_RB, L1) for p in range(4)}
 ymid_b = Y_RB - 1.0
 rise(r0, YP1 + 1.0, [LV[1]], rx[1], ymid_b)       # a1 -> XRA1's bottom head
-v13(r2, YP1 + 3.5)                                # b1 -> XRB1's bottom head, straight up
-v23(r2, LV[2])
+via(c, r2, YP1 + 3.5, "m1", "m3")                                # b1 -> XRB1's bottom head, straight up
+via(c, r2, LV[2], "m2", "m3")
 wire(c, "m3", [(r2, YP1 + 3.5), (rx[2], ymid_b)], W3)
-v13(rx[2], ymid_b)
+via(c, rx[2], ymid_b, "m1", "m3")
 c.label("a1", "m2", r0 + 1.0, LV[1])
 c.label("b1", "m2", r2 + 1.0, LV[2])
 yt_top = Y_RB + L1 + 2.08                         # top heads' end
@@ -263,7 +254,7 @@ for k in range(2, 8):
         gx = (hbx[0] + hbx[2]) / 2
         x0, lv = prev[side]
         m1(gx - 0.115, hbx[1], gx + 0.115, lv)
-        v12(gx, lv)
+        via(c, gx, lv, "m1", "m2")
         wire(c, "m2", [(x0, lv), (gx, lv)], W2)
     # outputs: levels 3/4 for even stages, 1/2 for odd ones (the OTA's d1, d2 go up to the pfets)
     ll, lr = (LV[3], LV[4]) if k % 2 == 0 else (LV[1], LV[2])
@@ -280,8 +271,8 @@ for k in range(2, 8):
         c.label(rnet, "m2", cr + 0.6, lr)
         prev = {"left": (cl, ll), "right": (cr, lr)}
     else:
-        v13(cl, yp + w / 2)
-        v13(cr, yp + w / 2)
+        via(c, cl, yp + w / 2, "m1", "m3")
+        via(c, cr, yp + w / 2, "m1", "m3")
         drain_x = {"d1": cl, "d2": cr}
 # the VDD rail over every load (stepping down from S1's to the shorter loads'), down to the OTA's n+ ring
 wire(c, "m1", [(-0.6, Y_VDD), (X_VSTEP, Y_VDD), (X_VSTEP, Y_VDD2), (XO - 1.5, Y_VDD2),
@@ -317,16 +308,16 @@ m1(xd2_p - 0.115, g[1], g[2], g[3])
 m1(xd2_p - 0.115, g[1], xd2_p + 0.115, YPP + 0.3)
 m1(p2h[1][0], g[1], g[2], g[3])
 for x in (xy_p, xd1_p, xz_p, xd2_p, xn5_p):
-    v13(x, YPP + 0.5 if x != xz_p else YPP + 0.25)
+    via(c, x, YPP + 0.5 if x != xz_p else YPP + 0.25, "m1", "m3")
 
 # d1 and d2 from the OTA pair's drains: metal 3 up, a metal-2 jog, metal 3 up to the pfets
 Y_D2, Y_D1 = 16.5, 17.1
 for net, yj, xp_ in (("d1", Y_D1, xd1_p), ("d2", Y_D2, xd2_p)):
     xd = drain_x[net]
     wire(c, "m3", [(xd, Y_PTOP - 0.5), (xd, yj)], W3)
-    v23(xd, yj)
+    via(c, xd, yj, "m2", "m3")
     wire(c, "m2", [(xd, yj), (xp_, yj)], W2)
-    v23(xp_, yj)
+    via(c, xp_, yj, "m2", "m3")
     wire(c, "m3", [(xp_, yj), (xp_, YPP + 0.5)], W3)
     c.label(net, "m2", (xd + xp_) / 2, yj)
 
@@ -352,27 +343,27 @@ xa = n1.d[0][0]
 g = n1.gate
 m1(xa - 0.115, g[1], g[2], g[3])
 m1(xa - 0.115, YNN + 0.2, xa + 0.115, Y_N5L)
-v12(xa, Y_N5L)
+via(c, xa, Y_N5L, "m1", "m2")
 xb = n2c[0]
 m1(xb - 0.115, n2h[0][1], n2h[0][2], n2h[0][3])
 m1(xb - 0.115, YNN + 0.2, xb + 0.115, Y_N5L)
-v13(xb, Y_N5L)
+via(c, xb, Y_N5L, "m1", "m3")
 wire(c, "m2", [(xa, Y_N5L), (xb, Y_N5L)], W2)
 # y: N1's right column, N2's right column and right gate (diode), N3's gate
 xa = n1.d[1][0]
 m1(xa - 0.115, YNN + 0.2, xa + 0.115, Y_YL)
-v12(xa, Y_YL)
+via(c, xa, Y_YL, "m1", "m2")
 xb = n2c[2]
 m1(n2h[1][0], n2h[1][1], xb + 0.115, n2h[1][3])
 m1(xb - 0.115, YNN + 0.2, xb + 0.115, Y_YL)
-v13(xb, Y_YL)
+via(c, xb, Y_YL, "m1", "m3")
 g = n3.gate
 xg3 = (g[0] + g[2]) / 2
 m1(xg3 - 0.115, g[1], xg3 + 0.115, Y_YL)
-v12(xg3, Y_YL)
+via(c, xg3, Y_YL, "m1", "m2")
 wire(c, "m2", [(xa, Y_YL), (xg3, Y_YL)], W2)
 xz_n = n3.d[0][0]
-v13(xz_n, YNN + 0.25)
+via(c, xz_n, YNN + 0.25, "m1", "m3")
 
 # ---- the OTA channel (metal-2 tracks): y, VSS, n5, z from bottom to top
 Y_TY, Y_TS, Y_TN, Y_TZ = 14.2, 14.75, 15.3, 15.85
@@ -380,24 +371,24 @@ XI0 = XO + 10.4                   # the inverters' rings' left edge
 XG = [XI0 + 1.2 + 2.0 * k for k in range(3)]
 # y: N2's right column rises, the track, XO5's drain comes down
 wire(c, "m3", [(n2c[2], Y_YL), (n2c[2], Y_TY)], W3)
-v23(n2c[2], Y_TY)
+via(c, n2c[2], Y_TY, "m2", "m3")
 wire(c, "m2", [(xy_p, Y_TY), (n2c[2], Y_TY)], W2)
-v23(xy_p, Y_TY)
+via(c, xy_p, Y_TY, "m2", "m3")
 wire(c, "m3", [(xy_p, Y_TY), (xy_p, YPP + 0.5)], W3)
 c.label("y", "m2", (xy_p + n2c[2]) / 2, Y_TY)
 # VSS track between y and z, down onto the p+ ring's top side at both ends
 wire(c, "m2", [(XO - 1.0, Y_TS), (R2[2] - 0.5, Y_TS)], W2)
 for x in (XO - 1.0, R2[2] - 0.5):
     m1(x - 0.115, RING_TOP - 0.25, x + 0.115, Y_TS)
-    v12(x, Y_TS)
+    via(c, x, Y_TS, "m1", "m2")
 # n5: N2's left column rises, XO6's drain comes down
 wire(c, "m3", [(n2c[0], Y_N5L), (n2c[0], Y_TN), (xn5_p, Y_TN), (xn5_p, YPP + 0.5)], W3)
 c.label("n5", "m3", n2c[0], Y_TN - 1.0)
 # z: XZ3's drain rises, XZ1/XZ2's drain comes down, the track on to the first inverter's gate
 wire(c, "m3", [(xz_n, YNN + 0.25), (xz_n, Y_TZ)], W3)
-v23(xz_n, Y_TZ)
+via(c, xz_n, Y_TZ, "m2", "m3")
 wire(c, "m3", [(xz_p, Y_TZ), (xz_p, YPP + 0.25)], W3)
-v23(xz_p, Y_TZ)
+via(c, xz_p, Y_TZ, "m2", "m3")
 # on to the first inverter: down left of its pfet, across the channel between its rings to the gates
 wire(c, "m2", [(xz_p, Y_TZ), (XG[0] - 0.7, Y_TZ), (XG[0] - 0.7, 11.9), (XG[0], 11.9)], W2)
 c.label("z", "m2", (xz_p + xz_n) / 2, Y_TZ)
@@ -426,22 +417,22 @@ for k, (pn, nn, wp) in enumerate((("XI1", "XI2", 0.42), ("XI3", "XI4", 0.42), ("
     m1(p.s[0][0] - 0.115, YP + 0.2, p.s[0][0] + 0.115, YVDD)
     # gate column (metal 2): nfet gate contact up to the pfet's
     yn = (n.gate[1] + n.gate[3]) / 2
-    v12(x, yn)
-    v12(x, YP - 0.335)
+    via(c, x, yn, "m1", "m2")
+    via(c, x, YP - 0.335, "m1", "m2")
     wire(c, "m2", [(x, yn), (x, YP - 0.335)], W2)
     # output: drains onto a metal-2 vertical 0.6 right of the gate column
     xo = x + 0.6
     yd_n, yd_p = YN + 0.21, YP + wp / 2
-    v12(n.d[0][0], yd_n)
-    v12(p.d[0][0], yd_p)
+    via(c, n.d[0][0], yd_n, "m1", "m2")
+    via(c, p.d[0][0], yd_p, "m1", "m2")
     wire(c, "m2", [(n.d[0][0], yd_n), (xo, yd_n)], 0.32)
     wire(c, "m2", [(p.d[0][0], yd_p), (xo, yd_p)], 0.32)
     wire(c, "m2", [(xo, yd_n), (xo, yd_p)], W2)
     if k < 2:
         # to the next gate column on a metal-1 track in the channel between the rings
         yt = YI + 3.87
-        v12(xo, yt)
-        v12(XG[k + 1], yt)
+        via(c, xo, yt, "m1", "m2")
+        via(c, XG[k + 1], yt, "m1", "m2")
         wire(c, "m1", [(xo, yt), (XG[k + 1], yt)], W1)
         c.label(nets[k + 1], "m2", xo, YI + 4.2)
     else:

@@ -38,16 +38,7 @@ TW = 0.2      # metal-2 track width
 M3W = 0.3     # metal-3 spine and line width
 
 
-def v12(x, y):
-    via(c, x, y, "m1", "m2")
 
-
-def v23(x, y):
-    via(c, x, y, "m2", "m3")
-
-
-def v13(x, y):
-    via(c, x, y, "m1", "m3")
 
 
 def h2(y, xa, xb):
@@ -73,7 +64,7 @@ class Vert:
         self.x, self.ys = x, []
 
     def join(self, y, stack=False):
-        (v13 if stack else v23)(self.x, y)
+        via(c, self.x, y, "m1" if stack else "m2", "m3")
         self.ys.append(y)
 
     def draw(self):
@@ -219,28 +210,28 @@ for r in range(NROW):
     for xd, outer in ((AX0, "s"), (XRD, "d")):
         d = mos(c, xd, y, UW, UL, 1, "pfet", "top", "s")
         for col in d.s + d.d:
-            v12(col[0], yv)
+            via(c, col[0], yv, "m1", "m2")
         tie_gate(d, (d.s if outer == "s" else d.d)[0])
     for k in range(4):
         g = groups[k] if groups else "D"
         p = mos(c, SITE[k], y, UW, UL, 2, "pfet", "top", "d")
-        v12(p.s[0][0], yv)
+        via(c, p.s[0][0], yv, "m1", "m2")
         if g == "D":
-            v12(p.d[0][0], yv)
-            v12(p.d[1][0], yv)
+            via(c, p.d[0][0], yv, "m1", "m2")
+            via(c, p.d[1][0], yv, "m1", "m2")
             tie_gate(p, p.d[0])
             continue
         # checkerboard: A left of B at even (row + site), right of it at odd
         ca, cb = (p.d[0], p.d[1]) if (r + k) % 2 == 0 else (p.d[1], p.d[0])
         for net, col in (("mA_" + g, ca), ("mB_" + g, cb)):
-            v12(col[0], trk[net])
+            via(c, col[0], trk[net], "m1", "m2")
             reach[net] = max(reach.get(net, 0), col[0])
         gxv = SITE[k] + SD + UL / 2
-        v12(gxv, slot(r, 5))
+        via(c, gxv, slot(r, 5), "m1", "m2")
         reach["vbp"] = gxv
     # VDD along the row to the ring on the right
     h2(yv, AX0 + SD / 2, XRING_R)
-    v12(XRING_R, yv)
+    via(c, XRING_R, yv, "m1", "m2")
     # unit drains and vbp left to their spines
     for net, xr in reach.items():
         ty = slot(r, 5) if net == "vbp" else trk[net]
@@ -306,25 +297,25 @@ def slice_(arr, g):
         # output switch (gate on VSS) W=8 in four fingers: c on the sources, the output on the drains
         sw = mos(c, XS, y0, 2.0, 0.5, 4, "pfet", "top", "s")
         for col in sw.s:
-            v12(col[0], y0 + 0.2)
+            via(c, col[0], y0 + 0.2, "m1", "m2")
         for col in sw.d:
-            v12(col[0], y0 + 1.5)
+            via(c, col[0], y0 + 1.5, "m1", "m2")
         h2(y0 + 1.5, sw.d[0][0], OUTX)
         o.join(y0 + 1.5)
-        v12(XS + SD + 0.25, y0 + 2.335)
+        via(c, XS + SD + 0.25, y0 + 2.335, "m1", "m2")
         h2(y0 + 2.335, VSSX, XS + SD + 0.25)
         vss.join(y0 + 2.335)
         # cascode W=33.5 L=1 in ten fingers: the unit drains on the sources (six columns), c on the drains
         cs = mos(c, XC, y0, 3.35, 1.0, 10, "pfet", "top", "s")
         for col in cs.d:
-            v12(col[0], y0 + 0.2)
+            via(c, col[0], y0 + 0.2, "m1", "m2")
         h2(y0 + 0.2, sw.s[0][0], cs.d[-1][0])
         for col in cs.s:
-            v12(col[0], ys)
+            via(c, col[0], ys, "m1", "m2")
         h2(ys, cs.s[0][0], m.x)
         m.join(ys)
         gx = XC + SD + 0.5
-        v12(gx, y0 + 3.35 + 0.335)
+        via(c, gx, y0 + 3.35 + 0.335, "m1", "m2")
         h2(y0 + 3.685, XV, gx)
         vbpc.join(y0 + 3.685)
         c.label(cnet, "m2", XC + 0.6, y0 + 0.2)
@@ -333,31 +324,31 @@ def slice_(arr, g):
     # dump switch (gate t) and output switch (gate t_b) on one diffusion: VSS | t | c | t_b | out
     sd = mos(c, XS, y0, 1.0, 0.5, 1, "pfet", "top", "s")
     so = mos(c, XS + SD + 0.5, y0, 1.0, 0.5, 1, "pfet", "top", "s")
-    v12(sd.s[0][0], y0 + 0.5)
+    via(c, sd.s[0][0], y0 + 0.5, "m1", "m2")
     h2(y0 + 0.5, VSSX, sd.s[0][0])
     vss.join(y0 + 0.5)
-    v12(so.d[0][0], y0 + 0.8)
+    via(c, so.d[0][0], y0 + 0.8, "m1", "m2")
     h2(y0 + 0.8, so.d[0][0], OUTX)
     o.join(y0 + 0.8)
     gd = XS + SD + 0.25
-    v12(gd, y0 + 1.335)
+    via(c, gd, y0 + 1.335, "m1", "m2")
     h2(y0 + 1.335, line[t].x, gd)
     line[t].join(y0 + 1.335)
     go = so.gate[0] + 0.145
     m1(so.gate[0], so.gate[1], so.gate[2], y0 + 1.8)
-    v12(go, y0 + 1.9)
+    via(c, go, y0 + 1.9, "m1", "m2")
     h2(y0 + 1.9, line[t + "_b"].x, go)
     line[t + "_b"].join(y0 + 1.9)
     # cascode: W/L = 1/2 per unit (s: W=4 in two fingers, unit drains on both outer columns)
     w, l, nf = {"b2": (2.0, 1.0, 1), "b1": (1.0, 1.0, 1), "b0": (1.0, 2.0, 1)}.get(g, (2.0, 1.0, 2))
     cs = mos(c, XC, y0, w, l, nf, "pfet", "top", "d" if nf == 1 else "s")
     cc = cs.d[0]                       # c: the left column (nf 1) or the middle one (nf 2)
-    v12(sd.d[0][0], y0 + 0.2)
-    v12(cc[0], y0 + 0.2)
+    via(c, sd.d[0][0], y0 + 0.2, "m1", "m2")
+    via(c, cc[0], y0 + 0.2, "m1", "m2")
     h2(y0 + 0.2, sd.d[0][0], cc[0])
     ym = ys if w >= 2 else y0 + 0.8    # W=1: the stub at 0.8, then up to the free track on metal 2
     for col in cs.s:
-        v12(col[0], ym)
+        via(c, col[0], ym, "m1", "m2")
     xm = cs.s[-1][0]
     if ym != ys:
         wire(c, "m2", [(xm, ym), (xm + 0.6, ym), (xm + 0.6, ys)], TW)
@@ -366,7 +357,7 @@ def slice_(arr, g):
         h2(ys, cs.s[0][0], m.x)
     m.join(ys)
     gx = XC + SD + l / 2
-    v12(gx, y0 + w + 0.335)
+    via(c, gx, y0 + w + 0.335, "m1", "m2")
     h2(y0 + w + 0.335, XV, gx)
     vbpc.join(y0 + w + 0.335)
     c.label(cnet, "m2", sd.d[0][0] + 0.3, y0 + 0.2)
@@ -398,7 +389,7 @@ for i, (name, first) in enumerate((("D", "s"), ("a", "d"), ("in", "d"), ("b", "s
         tie_gate(b, b.s[0])
         continue
     bot[name] = b
-    v12(x + SD + 8.0, YB - 0.335)
+    via(c, x + SD + 8.0, YB - 0.335, "m1", "m2")
 h2(YB - 0.335, OUTX, bot["b"].gate[2] - 0.145)
 ncp.join(YB - 0.335)
 # tops W=160 L=2, ten fingers of 16 each: a, in, b over their bottoms (sources on the bars below)
@@ -419,9 +410,9 @@ for i, name in enumerate(("a", "in", "b")):
     # drain strap: isink (a, b) at mid-height; in's (ncp, the diode) higher, clear of the isink bridge
     yd = YT + (12.0 if name == "in" else 8.0)
     for col in t.d:
-        v12(col[0], yd)
+        via(c, col[0], yd, "m1", "m2")
     h2(yd, t.d[0][0], t.d[-1][0])
-    v12(x + SD + 1.0, YT + 16.335)
+    via(c, x + SD + 1.0, YT + 16.335, "m1", "m2")
 # gates: one metal-2 line over the tops' gate strips; in's drains (the diode) up to it
 h2(YT + 16.335, OUTX, tops["b"].gate[0] + 0.145)
 ncp.join(YT + 16.335)
@@ -429,8 +420,8 @@ xi = tops["in"].d[0][0]
 wire(c, "m2", [(xi, YT + 12.0), (xi, YT + 16.335)], TW)
 # isink: a's and b's drains joined on metal 3 over in, where only in's metal-1 columns lie under it
 xa, xb = tops["a"].d[0][0], tops["b"].d[-1][0]
-v23(xa, YT + 8.0)
-v23(xb, YT + 8.0)
+via(c, xa, YT + 8.0, "m2", "m3")
+via(c, xb, YT + 8.0, "m2", "m3")
 wire(c, "m3", [(xa, YT + 8.0), (xb, YT + 8.0)], M3W)
 
 # ================================================================ lines, ports and labels

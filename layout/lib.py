@@ -251,19 +251,16 @@ def ring(c, x0, y0, x1, y1, kind="p", w=0.34):
         c.box("li", a + 0.085, b + 0.085, cc - 0.085, d - 0.085)
         c.box("m1", a + 0.05, b + 0.05, cc - 0.05, d - 0.05)
     step = LIC + 0.25
-    # horizontal sides: licons along x, mcons along x; vertical sides along y (corners once)
+    # licons and mcons along each side's middle line, clear of the corners: the horizontal sides along
+    # x, the vertical ones along y
+    spots = []
     for yy in (y0 + w / 2, y1 - w / 2):
-        n = int((x1 - x0 - 2 * w) / step)
-        for i in range(n):
-            xc = x0 + w + step / 2 + i * step
-            c.box("licon", xc - LIC / 2, yy - LIC / 2, xc + LIC / 2, yy + LIC / 2)
-            c.box("mcon", xc - LIC / 2, yy - LIC / 2, xc + LIC / 2, yy + LIC / 2)
+        spots += [(x0 + w + step / 2 + i * step, yy) for i in range(int((x1 - x0 - 2 * w) / step))]
     for xx in (x0 + w / 2, x1 - w / 2):
-        n = int((y1 - y0 - 2 * w) / step)
-        for i in range(n):
-            yc = y0 + w + step / 2 + i * step
-            c.box("licon", xx - LIC / 2, yc - LIC / 2, xx + LIC / 2, yc + LIC / 2)
-            c.box("mcon", xx - LIC / 2, yc - LIC / 2, xx + LIC / 2, yc + LIC / 2)
+        spots += [(xx, y0 + w + step / 2 + i * step) for i in range(int((y1 - y0 - 2 * w) / step))]
+    for xc, yc in spots:
+        c.box("licon", xc - LIC / 2, yc - LIC / 2, xc + LIC / 2, yc + LIC / 2)
+        c.box("mcon", xc - LIC / 2, yc - LIC / 2, xc + LIC / 2, yc + LIC / 2)
     return [(a + 0.05, b + 0.05, cc - 0.05, d - 0.05) for (a, b, cc, d) in sides]
 
 
