@@ -1,5 +1,43 @@
 # CPU time of CI's run
 
+## The run of commit 0e02e84 (the comparator issue)
+
+`.ci/run` on a clean clone of commit 0e02e84 beside a copy of shared/, with an empty HOME, on this
+machine (8 cores; beside it for its first minutes the comparator layout helper's model and compcal runs
+on up to three cores), 2026-12-26, under `/usr/bin/time -v`: **3071 s (51.2 minutes)** of wall time,
+green ("27 passed, 0 failed"); user 21412 s and system 226 s, **360.6 CPU-minutes** in all, 704 % of
+a core on average. signoff's spec check of invaric.toml took 2800 s and its fault check 256 s; the four
+cell configurations passed beside it. **Both of the issue's time bars are missed:** 51.2 minutes against
+45 on 8 cores, and 360.6 CPU-minutes is at least three hours on 2 cores against 100 minutes (pending
+rows ci-8core and ci-2core). No 2-core run of this tree was made.
+
+CPU-minutes as the command benches print them (`cpu_s_NAME`, summed over the bench's corners and
+samples), under this run's load: whole 114.6 (each calibration 1141 to 1181 CPU-s; the chain), model
+60.5 (four corners and 30 samples), refstart 32.6 (its runs carry the comparators as loads), ksupply
+25.3, agree 12.3, modeltable 1.6, power 1.1, jitter 1.1. The deck benches (compcal's 34 runs, mirror's
+34, refblk's 30, swq, latchsr) print no CPU time: the rest of the 360.6, about 110, is theirs,
+signoff's extractions and checks, the flow and the faults.
+
+What made it heavier than the run of 35600a5 (27.7 minutes, about 170 CPU-minutes): the new comparator
+(docs/failures/comp-offset-and-r6.md) has twelve kit res_xhigh_po loads, each a behavioural body with
+voltage-dependent terms; every deck that holds the two comparators (the whole core's, tdslope, swq,
+tnode, refstart's loads, compcal's three) solves them. Measured on the same 100 pF fixed-code deck at
+tt: 83.9 CPU-s with the new comparator's schematic against 65.9 with the old (27 % more); the first
+drawing's load strips (44 instances a comparator) made it 2 to 3 times (docs/failures/
+comp-resistor-strips-sim-cost.md), which the redraw took back. compcal itself went from about 20 to
+about 54 CPU-s a run (the resistors, and T4's second run for the static trip point).
+
+Levers taken in this issue, each measured before it was relied on (the table at the end): tdslope,
+tnode and swq's largest steps, tnode without its second mirror, the mirror fault on a one-block-run
+bench (modeltable), KLU for the fixed-code and calibration decks, at most as many ngspice a command
+bench as it has cores. Not taken: the fixed-code runs' pin started near VH (a latch state left to
+chance). Left for the next issue: the comparator's simulation cost itself (fewer or cheaper load
+resistors, or a bench-side equivalent that no bench may use), the whole bench's calibrations (the
+chain), refstart's comparators as loads.
+
+The longest chain: the whole bench at ss, its calibration (1180.5 CPU-s under the load) and then its
+100 pF run (90.4): about 21 CPU-minutes, which took about 40 minutes of wall time inside the 51.
+
 ## The run of commit 35600a5 (the model issue's last)
 
 `.ci/run` on a clean clone of commit 35600a5 beside a copy of shared/, with an empty HOME, on this

@@ -4,7 +4,7 @@ Capacitance-to-period converter for a capacitive pressure sensor, SKY130 (sky130
 calibration against the sensor die's 10 pF reference. Analog core at transistor level; calibration
 logic in synthesisable SystemVerilog (rtl/ivr_cal.sv).
 
-**Where the figures come from.** "CI" is the clean-clone run of `.ci/run` on commit 35600a5
+**Where the figures come from.** "CI" is the clean-clone run of `.ci/run` on commit 0e02e84
 (2026-12-26, this machine, 8 cores), whose records drew the curves (`make datasheet`:
 scripts/datasheet.py, which names each picture's bench and view in its title). Views: *extracted* = the four drawn cells
 (ivr_comp, ivr_latch, ivr_switch, ivr_mirror) simulated from their extracted netlists, ivr_ref and
@@ -31,7 +31,8 @@ its schematic. The corners are the lock's: tt (1.80 V, 27 C), ss (1.62 V, -20 C)
 ## Operating range
 
 Supply 1.62 to 1.98 V; -20 to 85 C; sensor 10 to 100 pF. Supply power at 1.8 V, 27 C, 47 pF, clock
-stopped: **21.56 uW** (11.98 uA; power bench, extracted, CI), limit 36 uW.
+stopped: **27.96 uW** (15.53 uA; power bench, extracted, CI), limit 36 uW. Each comparator takes
+about 5 uA (README, "The comparator").
 
 ## Transfer after calibration (extracted, CI)
 
@@ -39,31 +40,38 @@ The calibration picks a trim code at power-up; then, at that code:
 
 | corner | code | K, best fit 10 ... 100 pF (us/pF) | linearity (% of T(100 pF)) | T with the pin stray only, t0 (us) | T(100 pF) (us) |
 |---|---|---|---|---|---|
-| tt | 30 | 1.1893 | 0.023 | 7.315 | 126.32 |
-| ss | 45 | 1.1866 | 0.036 | 7.503 | 126.25 |
-| ss_hot | 45 | 1.1842 | 0.025 | 7.321 | 125.82 |
-| ff | 16 | 1.1881 | 0.020 | 7.078 | 125.97 |
+| tt | 30 | 1.1870 | 0.016 | 7.077 | 125.84 |
+| ss | 45 | 1.1831 | 0.023 | 7.250 | 125.62 |
+| ss_hot | 44 | 1.1927 | 0.018 | 7.172 | 126.50 |
+| ff | 16 | 1.1893 | 0.012 | 6.848 | 125.84 |
 
 Limits: K 1.176 ... 1.224 us/pF (1.2 within 2 %), linearity 0.25 %, t0 10 us.
 
 ![T(C)](datasheet-transfer.png)
 
-**K before trim and after calibration.** At code 29 (m = 1), before trim, K is 1.2018 (tt), 1.3838 (ss),
-1.3812 (ss_hot) and 1.0266 us/pF (ff): the window resistor's spread (whole bench, extracted, CI). The
-calibration takes it out: K from the confirming trial 1.1969, 1.1950, 1.1921, 1.1961 us/pF.
+**K before trim and after calibration.** At code 29 (m = 1), before trim, K is 1.1995 (tt), 1.3802 (ss),
+1.3791 (ss_hot) and 1.0271 us/pF (ff): the window resistor's spread (whole bench, extracted, CI). The
+calibration takes it out: K from the confirming trial 1.1923, 1.1886, 1.1975, 1.1948 us/pF.
+
+**The small-C bend** (design review T8; whole bench, extracted, CI): the calibration measures K
+between DUM (3.3 pF) and REF (13.3 pF), and below 10 pF the transfer bends, so the confirming trial's K
+sits above the 10 ... 100 pF fit by 0.444 (tt), 0.462 (ss), 0.403 (ss_hot) and 0.465 % (ff), and T(0 pF)
+under the fit's intercept by 0.075, 0.082, 0.074 and 0.073 us. Before the comparator issue (the old
+comparator and cells, the whole bench on the tree of commit 4fd3452): 0.641, 0.710, 0.669, 0.671 % and
+0.100, 0.126, 0.108, 0.099 us. K after calibration sits that much under the confirming trial's.
 
 **K against supply** (code 29, before trim; ksupply bench, extracted, CI): the change over 1.62,
-1.80 and 1.98 V is 0.011 % (tt), 0.032 % (ss), 0.002 % (ss_hot), 0.101 % (ff); limit 0.3 %.
+1.80 and 1.98 V is 0.012 % (tt), 0.026 % (ss), 0.004 % (ss_hot), 0.110 % (ff); limit 0.3 %.
 
 ![K against supply](datasheet-ksupply.png)
 
 ## Power-up to VALID
 
 With 100 pF on SENS and every pin from 0 V, a 10 us supply ramp and RST_N 10 us after VDD reaches
-1.62 V: VALID rises 642.0 (tt), 671.3 (ss), 668.1 (ss_hot) and 605.0 us (ff) after VDD reaches 90 %
+1.62 V: VALID rises 630.6 (tt), 658.2 (ss), 659.5 (ss_hot) and 599.2 us (ff) after VDD reaches 90 %
 (whole bench, extracted, CI; the project's own bound 720 us). On the model, with the reference's
-start-up taken from the transistor run: 682.1 (tt), 719.2 (ss), 726.8 (ss_hot) and 622.5 us (ff)
-(model bench, model, CI; limit 800 us). The model reaches VALID 2.9 to 8.8 % later than the transistors.
+start-up taken from the transistor run: 671.2 (tt), 707.1 (ss), 715.8 (ss_hot) and 611.6 us (ff)
+(model bench, model, CI; limit 800 us). The model reaches VALID 2.1 to 8.5 % later than the transistors.
 
 The sequence: SENS selected at the top code through reset and a 100 us wait (the reference settles in
 under 43 us at every corner, refstart bench, extracted, CI); then six search trials and a confirming
@@ -79,26 +87,28 @@ text's coefficient put back by a stand-in (ktemp bench, schematic, `make ktemp` 
 after a calibration at 27 C is 1.3361 at -20 C (+12.3 %) and 1.0302 us/pF at 85 C (-13.4 %): about
 -0.245 %/K, so K holds 2 % only within about 8 K of the calibration's temperature. **Pulse RST_N to
 calibrate again** at the working temperature (power-up to VALID as above, under 720 us), or compute C
-ratiometrically from the three channels. docs/temperature.md has the run. The model's own figures for
-this (review Q5) are not built yet (signoff/pending: model-q5).
+ratiometrically from the three channels. docs/temperature.md has the run. The model prints the same
+figures (review Q5): after a calibration at 27 C, K is 1.0365 us/pF at 85 C and 1.3434 at -20 C (model
+bench at tt, model, CI).
 
 ## Mismatch
 
 K after calibration on the model under fixed-seed mismatch of its block runs (30 samples at tt, model
-bench, model, CI): 30 samples from 1.1809 to 1.1988 us/pF, all inside the limits 1.176 ... 1.224
-(10 of the 30 under 1.188, the 1 % stretch bound). On transistors the comparators' offsets under
-mismatch span -28.8 ... +22.3 mV (hi) and -20.8 ... +28.0 mV (lo) (compcal, extracted, CI; the own
-rows of +-10 mV are pending), which move the window; the calibration takes that out with K.
+bench, model, CI): 30 samples from 1.189 to 1.203 us/pF, all inside the limits 1.176 ... 1.224. On
+transistors the comparators' offsets under mismatch span -8.04 ... +5.86 mV (hi) and -4.67 ... +6.65
+mV (lo) (compcal, extracted, CI; +-10 mV, met), which move the window; the calibration takes that out
+with K. Before the comparator issue they spanned -28.8 ... +28.0 mV.
 
 ![mismatch](datasheet-mismatch.png)
 
 ## Jitter
 
-Period jitter at 100 pF, an **estimate from .noise** (not a transient noise run): 1006 (tt), 897
-(ss_hot) and 660 ns rms (ff) (jitter bench, extracted, CI); at ss ngspice's noise analysis reports a sqrt error and the figure is void. Each comparator
-counts as its output noise over its gain (review Q4; the input-referred totals gave 1327, 1451 and
-893 ns); the ladder taps carry half or more of it, integrated from 1 kHz, which overstates a
-period-to-period figure. The specification's stretch figure is 100 ns.
+**Not measured for this comparator.** The jitter bench's runs (an estimate from .noise) were voided at
+every corner in CI: with the noisy kit resistors that only this bench sets, the new comparator's loads
+fail ngspice's operating point ("out of range for sqrt"), and the bench's method (each comparator's
+output noise over its gain at 1 kHz) does not describe the six-stage comparator. With the old
+comparator it gave 1006 ns rms at tt, and a first-order analysis of the period about 590 ns (design
+review T6). The bench is to be rebuilt; the specification's stretch figure is 100 ns.
 
 ## CAL_ERR: its causes
 
@@ -114,7 +124,7 @@ Which of these each bad pin gave is the rtl bench's record (model). An open SENS
 
 ## Area
 
-The drawn core's cells: ivr_mirror 85,667 um2, ivr_switch 2,333, two ivr_comp 3,796, ivr_latch 243
+The drawn core's cells: ivr_mirror 30,792 um2, ivr_switch 1,403, two ivr_comp 11,892, ivr_latch 98
 (docs/layout.md); ivr_ref and ivr_ladder are not drawn. The calibration logic routed by the kit's
 OpenROAD flow at 25 % utilisation: 25,985 um2 of core (flow bench, CI; docs/flow-ivr_cal.png), setup slack 37.58 ns and hold slack 0.095 ns at the slow and fast
 corners with a 5 % derate, no routing or antenna violation.

@@ -44,3 +44,19 @@ drawn core's, L1 the logic bench's.
 | D2 the drawn comparator's routing capacitance | 5 to 25 fF on nodes the schematic estimated at 1 to 2 fF | first drawing t_d 112 ns and comp_r6 87.4 ns at tt; the sensitivity of each node read by taking its extracted capacitors out of a scratch copy of the netlist | improved, not closed: rails, spines at their terminals, wider track pitch and rows ordered by stage gave 60.2 ns and 64.4 ns at tt; comp_r6 pending (docs/failures/comp-routing-capacitance.md) |
 | D3 the planted layout fault | a missing contact in the latch | tests/faults/latch_missing_contact.patch leaves out the licon of XP2's gate; [[fault]] latch_contact in signoff/ivr_latch.toml, build = "make layout", fails = "lvs" | caught by LVS (clean-clone CI runs on commits 9166336 and 0caa17b: faults 1 of 1) |
 | L1 the logic's bad pins | REF shorted or OUT stuck: the R7 wait restarted for ever (a hang); DUM open: valid with K about 25 % low | the rtl bench (model/tb_rtl.sv, scripts/rtl.tcl): 17 cases around the model, each ending valid with K within 2 % or cal_err; ivr_cal's R7 wait restarts at most 3 times, and its confirming trial checks DUM's count against REF's | fixed: 0 of 17 cases fail, reset_x 0 (`signoff sim signoff/invaric.toml rtl` on this tree); the planted search fault fails 9; docs/failures/logic-hang-and-open-dum.md |
+
+Review of the drawn core (T1 to T8) and of the plan beyond the specification (P1 to P5): the lines of
+the comparator issue. "CI" below is the clean-clone run named in the README (commit 0e02e84);
+"schematic" figures are the comparator helper's `signoff sim ... compcal --schematic` runs (runs
+cc2_4c and mm2, docs/failures/comp-offset-and-r6.md). T6, T7, P1, P3, P4, P5 belong to the next
+two issues.
+
+| finding | failing case | bench or test | status |
+|---|---|---|---|
+| T1 the layout script was a general router | draw.py placed rows and routed every net: y-z, z-z2, out-z2 coupled 1.2 to 1.5 fF across inverting stages, R6 64 ns | one placement script a cell, layout/ivr_latch.py, ivr_switch.py, ivr_mirror.py, ivr_comp.py (lib.py draws one device, contact, tap, ring, via, MIM or resistor at given coordinates); nothing reads a netlist; draw.py removed; DRC, LVS and extraction in each cell's configuration | built: the four configurations pass DRC, LVS and extraction (CI); the comparator's opposite-phase couplings between successive stages at most 0.22 fF (docs/layout.md) |
+| T2 R6 is not a layout problem alone | with every wiring capacitor removed the old drawn cell still gave 30.56 ns at tt | ivr_comp redesigned: six resistor-loaded stages (no slewing node before the OTA), a symmetric OTA, a replica stage and three inverters; nine attempts in docs/failures/comp-offset-and-r6.md; compcal at the four corners | met: schematic 6.56 / 6.52 / 6.12 / 7.40 ns (tt / ss / ss_hot / ff); drawn, straight load strips, 8.56 ... 12.2 ns (the redraw's compcal at four corners); CI: 8.56 / 8.96 / 8.72 / 12.20 ns (64.16 / 73.76 / 72.16 / 64.44 before). Current 4.97 uA per comparator with out low (3.14 before); power 27.96 uW at tt (the power bench on this tree; 21.56 before) |
+| T3 the offset is set by sizing | sigma 11.7 mV, 12 and 10 of 30 seeds outside +-10 mV | S1's loads are matched res_xhigh_po (0.45 mV of the old 10.6), its pair lvt W=10 L=1; each later stage's share divided by the gain before it | met: schematic -6.02 ... +4.34 / -7.17 ... +4.61 mV (hi / lo, 30 seeds, none outside); drawn with straight strips -8.04 ... +5.86 / -4.67 ... +6.65 mV (the redraw's run); CI: -8.04 ... +5.86 / -4.67 ... +6.65 mV, none outside (12 and 10 of 30 outside before) |
+| T4 comp_r6_mm counted the static offset as delay | Vos / S, 490 ns for 20 mV at the REF ramp | compcal measures each sample's delays from its own static trip point (a second 2 us run approaching the slow ramp's crossing at 0.6 mV/us, the two crossings extrapolated to zero slope); the old figure printed as dtd_r6_static_ns; the limit unchanged | met: at nominal the two figures within 0.25 ns (schematic); 30 seeds drawn 5.6 ... 14.96 ns (the redraw's run); CI: 5.6 ... 14.96 ns (the old figure -296.9 ... +518.6 ns) |
+| T5 no guard rings | pair and loads on in-row taps; the inverters on the gain stages' rails | every script: nfets in p+ rings with their own strap to VSS, pfets in n-wells with n+ rings to VDD; the comparator's S1 in its own ring, its inverters in their own rings and rails; the mirror's n-well with six tap strips (Magic's latch-up rule) | built (DRC, LVS in CI) |
+| T8 the transfer bends below 10 pF | the DUM-to-REF secant 0.6 % above the 10 ... 100 pF fit | the whole bench prints bend_k_pct (the confirming trial's K over k_cal, less one) and bend_t0_us (T(0 pF) less the fit's intercept) at every corner | printed. Before (the old comparator and draw.py's cells; whole at tt with 47 pF by make sim, at ss, ss_hot, ff with 100 pF, on the tree of commit 4fd3452): 0.641 / 0.710 / 0.669 / 0.671 % and -0.100 / -0.126 / -0.108 / -0.099 us. After (CI): 0.444 / 0.462 / 0.403 / 0.465 % and -0.075 / -0.082 / -0.074 / -0.073 us; K after calibration 1.1870 / 1.1831 / 1.1927 / 1.1893 us/pF |
+| P2 offset bought with area undoes R6 | 12.6 times the area extrapolated to 162 ns drawn | no area on high-impedance nodes: the offset from S1's resistor loads and a 10 um2 pair, R6 from gain before the first slewing node; offset and R6 shown together on the schematic before drawing (T2, T3) | met (T2, T3) |
