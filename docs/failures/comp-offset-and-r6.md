@@ -75,3 +75,18 @@ if used as the trip point); a DC sweep was tried first and not kept: about 370 N
 second 2 us run (alterparam and reset, same sample) holds each input 0.8 mV under its slow-ramp crossing
 and approaches at 0.6 mV/us; the two crossings extrapolate to zero slope. At nominal the new dtd_r6_ns
 is 6.56 / 6.52 / 6.12 / 7.40 ns against the old definition's 6.56 / 6.76 / 6.20 / 7.36 (run `cc2_4c`).
+
+**Under mismatch** (`signoff sim signoff/invaric.toml compcal --schematic --samples 30`, run `mm2`,
+figures read from each sample's log): offset hi -6.02 ... +4.34 mV (sd 2.64), lo -7.17 ... +4.61 mV
+(sd 2.67), none outside +-10 mV; dtd_r6_ns 5.36 ... 14.16 ns (the old figure, dtd_r6_static_ns,
+-284 ... +362 ns); latch_early 0 in every sample.
+
+**Open: the kit resistor's noise term voids every run under invaric.toml.** invaric.toml sets
+`enable_noisy_r`. With it, the first Newton attempt of the operating point drives the lo comparator's
+S6 loads past about 500 V, where the xhigh_po body factor 1 - bp2 + bp2*sqrt(1 + (bq2*|V|*Efac)^2)
+turns negative, and the noise term of the resistor takes the square root of a negative resistance:
+ngspice prints three "out of range for sqrt" errors, gmin stepping then converges and the run completes
+with the same figures as without the option, but signoff voids it (every row of `mm2` reads "not
+measured"; signoff/ivr_comp.toml, which does not set the option, runs clean). Tried on the operating
+point alone (`dev/nz`): no clamps, resistors at w=0.69, an lvt OTA pair, each load split into two halves
+in series, `noopiter`, `itl1=500`: 2 or 3 errors each; `gminsteps=20`: 355.
