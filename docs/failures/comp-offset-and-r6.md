@@ -90,3 +90,23 @@ with the same figures as without the option, but signoff voids it (every row of 
 measured"; signoff/ivr_comp.toml, which does not set the option, runs clean). Tried on the operating
 point alone (`dev/nz`): no clamps, resistors at w=0.69, an lvt OTA pair, each load split into two halves
 in series, `noopiter`, `itl1=500`: 2 or 3 errors each; `gminsteps=20`: 355.
+
+**Layout budget** (ss, the worst corner with the estimate; the kept comparator with the estimate, plus
+10 fF to ground on one node group in all three comparators of compcal, runs `dev/s_*`; R6 with the
+estimate 19.9 ns, t_d at the 100 pF ramp, from the slow ramp's lag, 88 ns against its 100 ns bound):
+
+| nodes (+10 fF each) | R6 (ns) | t_d at 100 pF (ns) |
+|---|---|---|
+| a1, b1 | 21.0 | 94.5 |
+| a2, b2 | 21.4 | 92.6 |
+| a3, b3 / a4, b4 | 22.1 / 22.1 | 92.6 / 92.6 |
+| a5, b5 / a6, b6 | 20.9 / 19.8 | 92.5 / 92.7 |
+| d1, d2 / n5 | 19.2 / 20.0 | 93.0 / 88.9 |
+| y / z / z1, z2 | 19.8 / 19.9 / 19.9 | 99.6 / 91.8 / 89.2 |
+| coupling 3 fF instead of 1.5 between opposite-phase successive outputs | 30.8 | 122.7 |
+
+R6 reaches 30 ns (linear in these runs) at about 97 fF on a1/b1, 68 on a2/b2, 48 on a3/b3 and a4/b4,
+103 on a5/b5; the OTA's nodes hardly move it. t_d at the 100 pF ramp binds first: about 0.45 ns per fF
+on any stage output, 1.1 ns per fF on y, 12 ns of margin in all. The coupling between a stage's
+output and the next stage's opposite-phase output (a_k with b_k+1, b_k with a_k+1, b6 with d1, a6
+with d2, and y with z) is what the drawing must keep under about 1.5 fF each: shield them.
