@@ -81,8 +81,9 @@ figures read from each sample's log): offset hi -6.02 ... +4.34 mV (sd 2.64), lo
 (sd 2.67), none outside +-10 mV; dtd_r6_ns 5.36 ... 14.16 ns (the old figure, dtd_r6_static_ns,
 -284 ... +362 ns); latch_early 0 in every sample.
 
-**Open: the kit resistor's noise term voids every run under invaric.toml.** invaric.toml sets
-`enable_noisy_r`. With it, the first Newton attempt of the operating point drives the lo comparator's
+**The kit resistor's noise term voided every run under invaric.toml** (fixed: invaric.toml no longer
+sets `enable_noisy_r`; only the jitter bench does, for its own run: docs/failures/compcal-noisy-r-sqrt.md).
+invaric.toml set `enable_noisy_r`. With it, the first Newton attempt of the operating point drives the lo comparator's
 S6 loads past about 500 V, where the xhigh_po body factor 1 - bp2 + bp2*sqrt(1 + (bq2*|V|*Efac)^2)
 turns negative, and the noise term of the resistor takes the square root of a negative resistance:
 ngspice prints three "out of range for sqrt" errors, gmin stepping then converges and the run completes
