@@ -43,8 +43,8 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from lib import (Cell, mos, ring, well, wire, via, contact_col, res_xhpo, SD, IMP, POLY_END, LIC,  # noqa: E402
-                 MCON_M1, LVT_ENC, XHPO_PITCH)
+from lib import (Cell, mos, diffusion, ring, well, wire, via, res_xhpo, SD, POLY_END, LIC,  # noqa: E402
+                 MCON_M1, XHPO_PITCH)
 
 c = Cell("ivr_comp")
 
@@ -73,9 +73,6 @@ XC = {k: 14.8 + 5.0 * (k - 2) for k in range(2, 8)}   # S2 ... S6, and 7 = the O
 XO = XC[7]
 
 
-
-
-
 def m1(x0, y0, x1, y1):
     c.box("m1", x0, y0, x1, y1)
 
@@ -97,20 +94,10 @@ def fingers(x, y, w, l, heads, model, side="top"):
     """one diffusion from (x, y) with a separate gate per finger (gates on different nets): heads[i] is
     how far past the diffusion's edge finger i's gate contact sits (0.25: next to it; more: its poly runs
     on). Returns the contact columns' x and the gates' head boxes (metal 1)."""
-    p = model.startswith("pfet")
-    nf = len(heads)
-    xe = x + SD * (nf + 1) + l * nf
-    c.box("diff", x, y, xe, y + w)
-    c.box("psdm" if p else "nsdm", x - IMP, y - IMP, xe + IMP, y + w + IMP)
-    if "lvt" in model:
-        c.box("lvtn", x + SD - LVT_ENC, y - LVT_ENC, xe - SD + LVT_ENC, y + w + LVT_ENC)
-    cols, boxes = [], []
-    for i in range(nf + 1):
-        xc = x + i * (SD + l) + SD / 2
-        contact_col(c, xc, y, y + w)
-        cols.append(xc)
-    for i, h in enumerate(heads):
-        gx = x + (i + 1) * SD + i * l + l / 2
+    _, cc, gxs = diffusion(c, x, y, w, l, len(heads), model)
+    cols = [xc for xc, _, _ in cc]
+    boxes = []
+    for gx, h in zip(gxs, heads):
         if side == "top":
             lic = y + w + h
             c.box("poly", gx - l / 2, y - POLY_END, gx + l / 2, lic + LIC + 0.08)

@@ -21,7 +21,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from lib import (Cell, mos, ring, well, wire, via, contact_col, SD, IMP, POLY_END, LIC, MCON_M1)  # noqa: E402
+from lib import (Cell, mos, diffusion, ring, well, wire, via, POLY_END, LIC, MCON_M1)  # noqa: E402
 
 L = 0.15                          # every device: L = 0.15 um
 PITCH = 1.3                       # gate column pitch: diffusion 0.27 apart, via pads 0.14 apart
@@ -40,16 +40,8 @@ def pfet_fingers(c, x, y, w, nf):
     """pfet of nf fingers (W = w each, L = 0.15) with its poly bar below the diffusion and no gate
     contact: the caller draws it (gate_contact). The same shapes as lib.mos(..., gate="bottom").
     Returns the source / drain column x's and the bar's licon row y."""
-    xe = x + SD * (nf + 1) + L * nf
-    c.box("diff", x, y, xe, y + w)
-    c.box("psdm", x - IMP, y - IMP, xe + IMP, y + w + IMP)
-    cols, gxs = [], []
-    for i in range(nf + 1):
-        xc = x + i * (SD + L) + SD / 2
-        contact_col(c, xc, y, y + w)
-        cols.append(xc)
-        if i < nf:
-            gxs.append(x + (i + 1) * SD + i * L + L / 2)
+    _, cc, gxs = diffusion(c, x, y, w, L, nf, "pfet")
+    cols = [xc for xc, _, _ in cc]
     b1 = y - 0.25 + 0.08
     b0 = b1 - (LIC + 0.16)
     for gx in gxs:

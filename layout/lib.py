@@ -167,6 +167,25 @@ class Mos:
         self.s, self.d, self.gate, self.diff, self.outline = [], [], None, None, None
 
 
+def diffusion(c, x, y, w, l, nf, model):
+    """The diffusion of nf fingers from (x, y), width w, gate length l, with its implant, lvtn for a
+    "_lvt" model, and a contact column in each source or drain region; no poly (mos() and the cells'
+    own multi-gate devices draw theirs). Returns the right edge, the columns [(x, y0, y1)] (metal-1
+    extents) and the gates' centre x's."""
+    xe = x + SD * (nf + 1) + l * nf
+    c.box("diff", x, y, xe, y + w)
+    c.box("psdm" if model.startswith("pfet") else "nsdm", x - IMP, y - IMP, xe + IMP, y + w + IMP)
+    if "lvt" in model:
+        c.box("lvtn", x - LVT_ENC + SD, y - LVT_ENC, xe - SD + LVT_ENC, y + w + LVT_ENC)
+    cols = []
+    for i in range(nf + 1):
+        xc = x + i * (SD + l) + SD / 2
+        y0, y1 = contact_col(c, xc, y, y + w)
+        cols.append((xc, y0, y1))
+    gxs = [x + (i + 1) * SD + i * l + l / 2 for i in range(nf)]
+    return xe, cols, gxs
+
+
 def mos(c, x, y, w, l, nf=1, model="nfet", gate="top", first="s", gate_x=None):
     """A MOS of nf fingers on one diffusion from (x, y): width w per finger, length l.
     model: nfet or pfet, with "_lvt" for the low-Vt flavour (the kit's nfet_01v8 / pfet_01v8 /
@@ -175,24 +194,12 @@ def mos(c, x, y, w, l, nf=1, model="nfet", gate="top", first="s", gate_x=None):
     (gate = "top") or below ("bottom") the diffusion, contacted at gate_x (default: over each finger),
     with a metal-1 strip along the contacts. Implant and lvtn are drawn here; the n-well is the
     cell's (see well()). Returns a Mos."""
-    p = model.startswith("pfet")
-    lvt = "lvt" in model
-    dx = SD * 2 + l if nf == 1 else SD * (nf + 1) + l * nf
-    xe = x + dx
-    c.box("diff", x, y, xe, y + w)
-    c.box("psdm" if p else "nsdm", x - IMP, y - IMP, xe + IMP, y + w + IMP)
-    if lvt:
-        c.box("lvtn", x - LVT_ENC + SD, y - LVT_ENC, xe - SD + LVT_ENC, y + w + LVT_ENC)
+    xe, cols, gxs = diffusion(c, x, y, w, l, nf, model)
     r = Mos()
     r.diff = (x, y, xe, y + w)
     names = ["s", "d"] if first == "s" else ["d", "s"]
-    gxs = []
-    for i in range(nf + 1):
-        xc = x + i * (SD + l) + SD / 2
-        y0, y1 = contact_col(c, xc, y, y + w)
+    for i, (xc, y0, y1) in enumerate(cols):
         getattr(r, names[i % 2]).append((snap(xc), y0, y1))
-        if i < nf:
-            gxs.append(x + (i + 1) * SD + i * l + l / 2)
     # gate poly and its bar
     gap = 0.25    # diffusion edge to the bar's licon: licon.14 (0.19), and licon.9 with psdm.5a (0.235)
     bar_h = LIC + 2 * 0.08            # licon with poly's 0.08 end enclosure (licon.8a)

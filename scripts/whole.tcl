@@ -30,7 +30,7 @@ puts $f ".include $root/benches/inc/calib.inc"
 file delete -force cosim_cal
 file link -symbolic cosim_cal [file join $root build rtl ivr_cal_cosim.vvp]
 puts $f ".model ivr_cal d_cosim simulation=\"ivlng\" sim_args=\[\"./cosim_cal\"\]"
-# largest step 30 ns (the fixed-code runs keep 10 ns): on the drawn core at tt the calibration gave the
+# largest step 30 ns (the fixed-code runs take 50 ns, runs::step): on the drawn core at tt the calibration gave the
 # same code (30), valid time (651.65 us), confirming-trial K (1.19707 against 1.19708 us/pF) and no
 # uncaused edge at 10, 20 and 30 ns, in 7.2 CPU-minutes at 30 ns and 8.1 at 20 (docs/cpu-time.md)
 # KLU in place of Sparse 1.3: the first 150 us of this deck at tt gave the same OUT edges (to 2 ps) for
