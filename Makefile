@@ -65,30 +65,43 @@ flowpng:
 	@test -f $(FLOWGDS) || { echo "flowpng: no $(FLOWGDS): run make flow first"; exit 1; }
 	klayout -zz -r layout/png.py -rd gds=$(FLOWGDS) -rd png=docs/flow-ivr_cal.png
 
+# the tcltest suites: the measurement scripts (period.test) and the run slots (slots.test)
+TCLTESTS := tests/period.test tests/slots.test
 tcltest:
 	@mkdir -p build
-	tclsh tests/period.test | tee build/tcltest.log
+	for t in $(TCLTESTS); do tclsh $$t || exit 1; done
 
 # make test: builds from source, runs the tcltest suite, then signoff run on each configuration, and
-# ends on one line 'N passed, N failed' (tcltest cases plus signoff configurations). The drawn cells'
-# configurations (short) run beside invaric.toml, each into its own log, printed when all have ended;
-# ALONE runs first, by itself: its fault copies the project, which must not be changing meanwhile.
+# ends on one line 'N passed, N failed' (tcltest cases plus signoff configurations). One limit on the
+# simulations at once covers both launchers (design review W4): the command benches' ngspice runs,
+# their fault copies' too, share NCORES run slots (scripts/slot.sh: a kernel lock that the ngspice
+# process itself holds), and signoff's own pools are set by -j: invaric.toml's at NCORES, the drawn
+# cells' configurations one after another on one core each, beside it, each into its own log, printed
+# when all have ended. ALONE runs first, by itself: its fault copies the project, which must not be
+# changing meanwhile.
+NCORES  := $(shell nproc)
+CELLCFG := $(filter-out $(ALONE) signoff/invaric.toml,$(CONFIGS))
+test: export INVARIC_SLOTS = $(CURDIR)/build/slots
+test: export INVARIC_SLOTS_N = $(NCORES)
 test: rtl layout
 	@mkdir -p build
 	@pass=0; fail=0; \
-	tclsh tests/period.test > build/tcltest.log 2>&1; cat build/tcltest.log; \
-	line=$$(grep -E '^period.test:[[:space:]]+Total' build/tcltest.log); \
-	if [ -z "$$line" ]; then echo "tcltest: no summary line: counted as one failure"; fail=$$((fail+1)); \
-	else p=$$(echo "$$line" | awk '{for(i=1;i<=NF;i++) if($$i=="Passed") print $$(i+1)}'); \
-	     f=$$(echo "$$line" | awk '{for(i=1;i<=NF;i++) if($$i=="Failed") print $$(i+1)}'); \
-	     pass=$$((pass+p)); fail=$$((fail+f)); fi; \
-	for c in $(ALONE); do \
-	  n=$$(basename $$c .toml); signoff run $$c > build/signoff-$$n.log 2>&1; echo $$? > build/signoff-$$n.rc; \
+	for t in $(TCLTESTS); do \
+	  n=$$(basename $$t); tclsh $$t > build/tcltest-$$n.log 2>&1; cat build/tcltest-$$n.log; \
+	  line=$$(grep -E "^$$n:[[:space:]]+Total" build/tcltest-$$n.log); \
+	  if [ -z "$$line" ]; then echo "tcltest $$n: no summary line: counted as one failure"; fail=$$((fail+1)); \
+	  else p=$$(echo "$$line" | awk '{for(i=1;i<=NF;i++) if($$i=="Passed") print $$(i+1)}'); \
+	       f=$$(echo "$$line" | awk '{for(i=1;i<=NF;i++) if($$i=="Failed") print $$(i+1)}'); \
+	       pass=$$((pass+p)); fail=$$((fail+f)); fi; \
 	done; \
-	for c in $(filter-out $(ALONE),$(CONFIGS)); do \
-	  n=$$(basename $$c .toml); \
-	  ( signoff run $$c > build/signoff-$$n.log 2>&1; echo $$? > build/signoff-$$n.rc ) & \
-	done; wait; \
+	for c in $(ALONE); do \
+	  n=$$(basename $$c .toml); signoff run -j $(NCORES) $$c > build/signoff-$$n.log 2>&1; echo $$? > build/signoff-$$n.rc; \
+	done; \
+	( signoff run -j $(NCORES) signoff/invaric.toml > build/signoff-invaric.log 2>&1; echo $$? > build/signoff-invaric.rc ) & \
+	( for c in $(CELLCFG); do \
+	    n=$$(basename $$c .toml); signoff run -j 1 $$c > build/signoff-$$n.log 2>&1; echo $$? > build/signoff-$$n.rc; \
+	  done ) & \
+	wait; \
 	for c in $(CONFIGS); do \
 	  n=$$(basename $$c .toml); \
 	  echo "== signoff run $$c"; cat build/signoff-$$n.log; \

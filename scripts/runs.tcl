@@ -8,16 +8,20 @@ namespace eval runs {
     variable live [dict create]   ;# name -> pid of each run still going
     variable cpu  [dict create]   ;# name -> CPU seconds, last read while it ran
     variable bench ""             ;# the bench's name, for its messages (runs::enter)
-    variable queue {}             ;# runs launched while every core had one, in launch order
 }
-# the cores this process may use (its affinity: 2 under taskset -c 0,1): at most that many of a bench's
-# runs at once, so that on a small machine its runs do not crowd each other out of the caches. nproc
-# without OMP_NUM_THREADS, which signoff sets to 1 for every bench (nproc would follow it)
+# the cores this process may use (its affinity: 2 under taskset -c 0,1). nproc without
+# OMP_NUM_THREADS, which signoff sets to 1 for every bench (nproc would follow it)
 proc runs::cores {} {
     if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} n] || ![string is integer -strict $n] || $n < 1} { return 1 }
     return $n
 }
-set runs::cap [runs::cores]
+# The run slots (scripts/slot.sh; design review W4, W5): every ngspice run of every command bench, its
+# fault copies' too, holds one of INVARIC_SLOTS_N slots in the folder INVARIC_SLOTS while it runs.
+# make test sets both for the whole of its run (one slot a core); by hand they default to the tree's
+# build/slots and the cores of this process, so that benches run at once from one tree share them.
+set runs::slots [expr {[info exists ::env(INVARIC_SLOTS)] ? $::env(INVARIC_SLOTS) : [file join $runs::root build slots]}]
+set runs::nslots [expr {[info exists ::env(INVARIC_SLOTS_N)] ? $::env(INVARIC_SLOTS_N) : [runs::cores]}]
+if {![string is integer -strict $runs::nslots] || $runs::nslots < 1} { error "runs: INVARIC_SLOTS_N '$runs::nslots' is not a count" }
 
 # a file's whole text
 proc runs::slurp {path} { set f [open $path]; set s [read $f]; close $f; return $s }
@@ -138,24 +142,38 @@ wrdata $name.dat $nodes
     close $f
 }
 
-# ---- runs side by side: each ngspice in the background, one thread
+# ---- runs side by side: each ngspice in the background, one thread, in a slot
 proc runs::stat_fields {pid} {
     # the fields of /proc/PID/stat after the command name: {} once the process is gone
     if {[catch {open /proc/$pid/stat} f]} { return {} }
     set stat [read $f]; close $f
     return [split [string range $stat [expr {[string last ")" $stat] + 2}] end] " "]
 }
-proc runs::launch {name} {
+# runs NAME.sp in the run folder once it holds a slot (PRIO 1: before every run of normal priority that
+# waits); output into NAME.log. The run starts at once and waits in scripts/slot.sh, which becomes
+# ngspice: the pid recorded here is the run's, waiting or running.
+proc runs::launch {name {prio 0}} {
     variable live
-    variable queue
-    file delete -force $name.dat
-    if {[dict size $live] >= $runs::cap} { lappend queue $name; return }
-    dict set live $name [exec sh -c "exec ngspice -b $name.sp > $name.log 2>&1" &]
+    file delete -force $name.dat $name.slot
+    dict set live $name [exec sh [file join $runs::root scripts slot.sh] $runs::slots $runs::nslots \
+                             $prio $name > $name.log 2>@1 &]
+}
+# seconds since NAME took its slot, or -1 while it waits (NAME.slot: slot number, time in seconds)
+proc runs::held {name} {
+    if {![file exists $name.slot] || [catch {runs::slurp $name.slot} s] || [llength $s] != 2} { return -1 }
+    return [expr {[clock seconds] - [lindex $s 1]}]
 }
 proc runs::kill {name} {
     variable live
     catch {exec kill -9 [dict get $live $name]}
     dict unset live $name
+}
+# every run still going or waiting is killed when the bench exits (an error's exit 1 included), so that
+# no orphan takes a slot after its bench has ended
+rename ::exit runs::_exit
+proc ::exit {{code 0}} {
+    foreach name [dict keys $runs::live] { runs::kill $name }
+    runs::_exit $code
 }
 # one look at every run: records CPU time while it lives, drops the ones that ended
 proc runs::poll {} {
@@ -171,18 +189,11 @@ proc runs::poll {} {
     }
     if {[dict size $still] < [dict size $live]} { catch {exec true} }   ;# lets Tcl reap the ended
     set live $still
-    # the queue's first runs take the cores that the ended ones left
-    variable queue
-    while {[llength $queue] > 0 && [dict size $live] < $runs::cap} {
-        set queue [lassign $queue name]
-        runs::launch $name
-    }
 }
-# polls every second until no run is left, queued or live; HOOK is evaluated at each poll
+# polls every second until no run is left; HOOK is evaluated at each poll
 proc runs::wait_all {{hook {}}} {
     variable live
-    variable queue
-    while {[dict size $live] > 0 || [llength $queue] > 0} {
+    while {[dict size $live] > 0} {
         after 1000
         runs::poll
         if {$hook ne {}} { uplevel #0 $hook }

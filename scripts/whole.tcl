@@ -64,18 +64,18 @@ wrdata cal.dat out xcore.s xcore.r sel_ref sel_dum sel_sens valid cal_err t5 t4 
 close $f
 
 # ---- 2. the calibration, with the code-29 runs beside it; once valid has risen, the picked code's
-# ---- six runs. The calibration run gets the d_cosim start-up watchdog
+# ---- six runs. The calibration is the chain's first link: it takes a run slot before any run of
+# ---- normal priority (scripts/slot.sh). It gets the d_cosim start-up watchdog
 # ---- (docs/failures/dcosim-startup-hang.md): see watch below; the run is started again, at most 3
 # ---- attempts.
 set cal_attempt 1
-set cal_t0 [clock seconds]
-runs::launch cal
+runs::launch cal 1
 foreach {name cs} {pre010 10e-12 pre100 100e-12} {
     runs::fixed_deck $name 29 $cs $vdd
     runs::launch $name
 }
 set code ""
-# the longest first: where cores are few (runs::cap), the 100 pF run, the chain's last link, starts first
+# the longest first: where slots are few, the 100 pF run, the chain's last link, asks first
 set fixed {c100 100e-12 c068 68e-12 c047 47e-12 c022 22e-12 c010 10e-12 c000 0}
 # progress for whoever watches the bench's log (make sim follows it): the logic's trials as the
 # co-simulation wrapper writes them (cal_progress.txt), then each run as it ends. Lines start with
@@ -127,19 +127,18 @@ proc watch {} {
             }
         }
     }
-    # the stall: after 120 s, under 10 s of CPU while a run started beside it has had five times as
-    # much (a loaded machine slows every run alike; a stalled d_cosim stays at 1 to 2 s)
-    set others 0.0
-    foreach n {pre010 pre100} { set others [expr {max($others, [runs::cpu_of $n])}] }
+    # the stall, judged by the run's own progress from the moment it holds its slot (a run that waits
+    # for one is not stalled): 120 s in its slot with under 10 s of CPU. A run in a slot has a core's
+    # share (one slot a core), so it gets far more than that even beside signoff's own runs; a stalled
+    # d_cosim stays at 1 to 2 s
+    set held [runs::held cal]
     set mine [runs::cpu_of cal]
-    if {[dict exists $runs::live cal] && [clock seconds] - $cal_t0 >= 120 && $mine < 10
-            && $others >= 5 * max($mine, 2.0)} {
-        puts "whole: attempt $cal_attempt of cal: $mine s of CPU after [expr {[clock seconds] - $cal_t0}] s, against $others s for the code-29 runs beside it: d_cosim start-up stall, killed"
+    if {[dict exists $runs::live cal] && $held >= 120 && $mine < 10} {
+        puts "whole: attempt $cal_attempt of cal: $mine s of CPU in its first $held s in a slot: d_cosim start-up stall, killed"
         runs::kill cal
         file rename -force cal.log cal.stall$cal_attempt.log
         if {[incr cal_attempt] > 3} { puts stderr "whole: the calibration stalled at start-up in 3 attempts"; exit 1 }
-        set cal_t0 [clock seconds]
-        runs::launch cal
+        runs::launch cal 1
     }
 }
 puts [format "whole: the calibration from power-up (%g pF on SENS from 0 V) and the code-29 runs start" [expr {$csens * 1e12}]]

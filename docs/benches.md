@@ -5,6 +5,19 @@ $SIGNOFF_HEADER (models, corner, options) and $SIGNOFF_NETLIST (the leaf cells),
 by side on one thread each (scripts/runs.tcl), and exits non-zero when a simulation or a measurement
 fails. The plain decks of benches/ say what they measure in their own opening lines.
 
+**Run slots** (design review W4, W5). Every ngspice run of a command bench starts at once and waits in
+scripts/slot.sh until it holds one of the machine's run slots, then becomes ngspice by exec: the slot is
+an exclusive lock (flock) on a file of the slot folder, held on a descriptor of the ngspice process
+itself, so the kernel frees it however the run ends, and no parent (no bench's tclsh) holds one while
+it waits. make test sets the folder and the count for its whole run (INVARIC_SLOTS = build/slots,
+INVARIC_SLOTS_N = the cores), so that every command bench of invaric.toml and of its fault copies shares
+one pool; signoff's own runs (the plain decks, DRC, LVS, extraction) are bounded by its `-j` (make test
+runs invaric.toml at one job a core and the drawn cells' configurations one after another at one job
+each, beside it). By hand the folder is the tree's build/slots and the count the cores of the process
+(2 under `taskset -c 0,1`). The whole bench's calibration asks with priority: while it waits, no run of
+normal priority takes a slot. A bench that exits kills its runs, waiting or running. Each run writes
+NAME.slot (slot and time) when it takes its slot.
+
 ## whole (scripts/whole.tcl)
 
 The whole circuit calibrates itself once with its logic acting (ivr_core with ivr_cal in Icarus by
@@ -13,6 +26,10 @@ the transfer is measured at the code it picked.
 
 1. cal: calibration from power-up (benches/inc/calib.inc), stopped one OUT rising edge after the edge
    that raised valid.
+   It asks for its run slot with priority, ahead of every other waiting run: it is the chain's first
+   link. Its stall watchdog (a d_cosim start-up hang, docs/failures/dcosim-startup-hang.md) judges
+   the run by its own progress from the moment it holds its slot: 120 s in the slot with under 10 s
+   of CPU ends the attempt and starts it again, at most three attempts.
 2. pre010, pre100: code 29 (m = 1) with 10 and 100 pF, started beside the calibration.
 3. cNNN: the picked code with 0, 10, 22, 47, 68 and 100 pF, started together once valid has risen (the
    calibration run writes its code at that moment and goes on to its SENS period).
