@@ -44,3 +44,16 @@ runs started beside it. The watchdog there judges a stall against them: after 12
 CPU while one of them has had five times as much, so that a healthy run on a loaded machine (CI ran 36
 ngspice runs on 8 cores, about a quarter of a core each) is not taken for a stall. Not tested on a
 real stall.
+
+## "time reversal in Icarus Shim VPI" (seen 2026-12-27, not a failure so far)
+
+Every calibration deck prints a few lines `Error: time reversal (A->B) in Icarus Shim VPI!` on its
+standard error: 2 in the whole bench's calibration at tt with the 30 ns largest step (at 384.895 and
+639.645 us, each on a clock edge of the d_source, B 8 to 12 ns before A): ngspice rejected a time step
+after the co-simulated logic had already run up to the clock edge, and the shim cannot take the logic
+back. The logic then sees the analog OUT edge of that step no earlier than the clock edge, which can
+move a count by one half-count at most. In the runs made (the calibration at tt with 30, 50 and 100 ns
+largest steps, by hand on CI's deck, and at ss, ss_hot and ff with 50 ns) every trial's D, the code and
+valid's time came out the same; the count of such lines grows with the step (2 at 30 ns, 9 and 11 in
+two runs at 50 ns, 17 at 100 ns), which is one reason the calibration keeps 30 ns (docs/cpu-time.md,
+levers). The bench does not fail on them: whole.tcl ends a calibration only on an ngspice ERROR line.
