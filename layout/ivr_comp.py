@@ -1,40 +1,43 @@
 #!/usr/bin/env python3
-"""ivr_comp: the continuous-time comparator (six resistor-loaded stages, symmetric OTA, replica stage,
+"""ivr_comp: the continuous-time comparator (five resistor-loaded stages, symmetric OTA, replica stage,
 three inverters), drawn at written coordinates.
 
 Usage: $PYTHON_EXE layout/ivr_comp.py OUTDIR  ->  OUTDIR/ivr_comp.gds
 
 Floor plan (um, origin at the lower left corner of S1's p+ ring), the signal flowing left to right:
 
-  y 15.9 ... 101.1  S1's loads (D A B D, 81 um)                  |           VDD rail 101.7 over S1,
-  y 15.9 ...  74.1                    S2 ... S6 loads (2 strips each, 54 um)    74.7 over S2 ... S6
-  y 17.5 ... 21.1                                                 OTA pfets (n-well, n+ ring)
-  y 14.2 ... 17.1                                                 OTA channel: y | VSS | n5 | z
-  y  0   ... 13.7   [S1 p+ ring: pair, dummies, tail]  [p+ ring: S2 ... S6, OTA pair, OTA nfets]  inverters
-                                                                                          (own rings)
-- Each gain stage is a column: tail (W=2 L=4, gate bar below, on the vbn line at y 1.165), pair above
-  it (tops at y 9.2, gate heads above), its two loads above the ring: each load is one straight strip
-  of res_xhigh_po w=0.35 of its full length, its output at the bottom head and VDD at the top. A pair's
-  outer columns are its outputs; each rises on metal 3 to its load and, on the way, meets its own
-  metal-2 line to the next stage's gates. The left output of a stage drives the next stage's left gate
-  (the pairs alternate A|B and B|A), so no lines cross.
-- Lines between stages (metal 2): stages 1, 3, 5 on y 10.9 / 11.4, stages 2, 4, 6 on y 12.4 / 12.9,
-  and a VSS line at y 11.9 between the two pairs of levels. Where two successive stages' lines run side
-  by side (over the later stage's pair), the grounded line stands between them: an output never runs
-  beside the next stage's output of the opposite phase.
+  y 15.9 ... 130.1  every load: one strip of 110 um (S1: D A B D; S2 ... S5: 2 each)   VDD rail 130.7
+  y 17.5 ... 21.1                                              OTA pfets (n-well, n+ ring)
+  y 14.2 ... 17.1                                              OTA channel: y | VSS | n5 | z
+  y  0   ... 13.7   [S1 p+ ring: pair, dummies, tail]  [p+ ring: S2 ... S5, OTA pair, OTA nfets]  inverters
+                                                                                       (own rings)
+- Each gain stage is a column (6 um apart): tail (L=4, gate bar below, on the vbn line at y 0.865),
+  pair above it (tops at y 9.2, gate heads above), its two loads above the ring: each load is one
+  straight strip of res_xhigh_po w=0.35 of its full length, its output at the bottom head and VDD at
+  the top. A pair's outer columns are its outputs; each rises on metal 3 to its load and, on the way,
+  meets its own metal-2 line to the next stage's gates. The left output of a stage drives the next
+  stage's left gate (the pairs alternate A|B and B|A), so no lines cross.
+- Lines between stages (metal 2): stages 1, 3, 5 on y 10.1 / 11.0, stages 2, 4 on y 12.4 / 13.1, and a
+  VSS line at y 11.9 between the two pairs of levels. Where two successive stages' lines run side by
+  side (over the later stage's pair), the grounded line stands between them: an output never runs
+  beside the next stage's output of the opposite phase. A stage's own two lines are 0.7 to 0.9 apart
+  (their coupling counts twice for the difference the next stage amplifies).
 - S1 in its own p+ ring, strapped to VSS at its own corner: pair A B B A in fingers of W=5 L=1 (inp on
-  the outer gates, inn on the inner ones), a shorted dummy each side, tail of two fingers below.
-  Its loads XRA1/XRB1: one strip of 81 um each, side by side in the order A B (with one strip each, A
+  the outer gates, inn on the inner ones), a shorted dummy each side, tail of two fingers W=1.2 below.
+  Its loads XRA1/XRB1: one strip of 110 um each, side by side in the order A B (with one strip each, A
   B B A is not possible), between two dummy strips of the same length whose heads are all on VDD (the
-  bottom ones on a VDD line under the heads, the top ones on the rail). B stands over the pair's middle
-  column, so b1 rises straight; a1 jogs in from the pair's left column. Each load is one device: the
-  extracted comparator holds 12 res_xhigh_po plus these 2 dummies, not a chain of strips in series
-  (each of the kit's res_xhigh_po is a behavioural body, and every strip costs simulation time).
-- S2 ... S6: each load one strip of 54 um, the two side by side over their pair's middle, without
-  dummies; the outputs jog inwards from the pair's outer columns to the strips' bottom heads.
-- OTA: pair XO1/XO2 as a seventh column; its pfets (XO5|XO3, XZ1|XZ2, XO6|XO4) in an n-well with
-  its n+ ring above the p+ ring; its nfets (XO8|XO7, XC2|XC1, XZ3) right of the pair. y, n5 and z meet
-  in a channel of metal-2 tracks between the two rings, with a VSS track between y and z.
+  bottom ones on a VDD line under the heads, the top ones on the rail), 2.5 um apart. B stands over the
+  pair's middle column, so b1 rises straight; a1 jogs in from the pair's left column. Each load is one
+  device: the extracted comparator holds 10 res_xhigh_po plus these 2 dummies (each of the kit's
+  res_xhigh_po is a behavioural body, and every strip costs simulation time).
+- S2 ... S5: each load one strip of 110 um, 1.5 um left and right of its pair's middle (a 3 um pitch
+  across the whole row: a strip's neighbours are its stage's other output and, across columns, an
+  output of the same phase), without dummies; the outputs jog outwards from the pair's outer columns
+  to the strips' bottom heads.
+- OTA: pair XO2/XO1 as a sixth column (XO2, gate a5, on the left); its pfets (XO5, XO3, XZ1|XZ2, XO4,
+  XO6, each its own diffusion) in an n-well with its n+ ring above the p+ ring; its nfets (XO8|XO7,
+  XZ3) right of the pair. y, n5 and z meet in a channel of metal-2 tracks between the two rings, with a
+  VSS track between y and z.
 - The inverters (XI1 ... XI6) in their own p+ ring and n-well ring, with their own source rails, each
   ring joined to the supply at one point.
 Nothing here reads the schematic; LVS compares the result with cells/ivr_comp.spice.
@@ -43,7 +46,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from lib import (Cell, mos, diffusion, ring, well, wire, via, res_xhpo, SD, POLY_END, LIC,  # noqa: E402
+from lib import (Cell, mos, diffusion, ring, well, wire, via, res_xhpo, SD, POLY_END, LIC, DIFF_SP,  # noqa: E402
                  MCON_M1, XHPO_PITCH)
 
 c = Cell("ivr_comp")
@@ -56,21 +59,20 @@ W3 = 0.3             # metal-3 risers
 Y_VBN = 0.865        # the vbn line (metal 2) over the tails' gate contacts
 Y_TAIL = 1.2         # tails' diffusion bottom (W=2)
 Y_PTOP = 9.2         # every pair's diffusion top; gate heads above it
-LV = {1: 10.9, 2: 11.4, 3: 12.4, 4: 12.9}   # stage lines: odd stages 1/2, even stages 3/4
+LV = {1: 10.1, 2: 11.0, 3: 12.4, 4: 13.1}   # stage lines: odd stages 1/2, even stages 3/4 (a stage's two 0.7 to 0.9 apart)
 Y_SH = 11.9          # grounded line between the two pairs of levels
 RING_TOP = 13.74     # the p+ rings' top edge
 Y_JOG = 14.3         # metal-3 jogs from the pairs' drains to the loads
 Y_RB = 18.0          # load bodies' bottom
-L1 = 81.0            # S1's loads XRA1/XRB1: one strip each
-L_RES = 54.0         # S2 ... S6 loads: one strip each
-Y_VDD = Y_RB + L1 + 2.7         # VDD rail over S1's top heads (101.7)
-Y_VDD2 = Y_RB + L_RES + 2.7     # and over those of S2 ... S6 (74.7)
-X_VSTEP = 10.5                  # where the rail steps down, between S1's loads and S2's
+L_RES = 110.0        # every load (S1 ... S5, and S1's dummies): one strip each
+Y_VDD = Y_RB + L_RES + 2.7      # VDD rail over every top head (130.7)
+P_S1 = 2.5           # S1's four strips (D A B D): centre to centre (1.15 um of field between A and B)
+P_ST = 1.5           # S2 ... S5: each load 1.5 um left or right of its column (3 um pitch throughout)
 
 # ---- columns (x of each pair's middle column, the tail's drain)
 XC1 = 6.4            # S1
-XC = {k: 14.8 + 5.0 * (k - 2) for k in range(2, 8)}   # S2 ... S6, and 7 = the OTA pair
-XO = XC[7]
+XC = {k: 14.8 + 6.0 * (k - 2) for k in range(2, 7)}   # S2 ... S5, and 6 = the OTA pair
+XO = XC[6]
 
 
 def m1(x0, y0, x1, y1):
@@ -108,15 +110,15 @@ def fingers(x, y, w, l, heads, model, side="top"):
     return cols, boxes
 
 
-def tail(xc, name, nf=1):
-    """a tail W=2 L=4 per finger with its drain column at xc (S1's: two fingers, drain in the middle);
-    gate bar below on the vbn line, sources down onto the ring"""
+def tail(xc, name, w, nf=1):
+    """a tail of width w and L=4 per finger with its drain column at xc (S1's: two fingers, drain in the
+    middle); gate bar below on the vbn line, sources down onto the ring"""
     if nf == 1:                  # drain | gate | source: the column's tail reaches right
         x = xc - SD / 2
-        t = mos(c, x, Y_TAIL, 2.0, 4.0, 1, "nfet", "bottom", "d")
+        t = mos(c, x, Y_TAIL, w, 4.0, 1, "nfet", "bottom", "d")
     else:                        # source | gate | drain | gate | source
         x = xc - SD / 2 - 4.0 - SD
-        t = mos(c, x, Y_TAIL, 2.0, 4.0, nf, "nfet", "bottom", "s")
+        t = mos(c, x, Y_TAIL, w, 4.0, nf, "nfet", "bottom", "s")
     gx = x + SD + 2.0
     via(c, gx, Y_VBN, "m1", "m2")
     for col in t.s:
@@ -151,8 +153,9 @@ wire(c, "m2", [(-1.0, Y_VBN), (XO + 2.145, Y_VBN)], W2)
 c.port("vbn", "m2", -0.9, Y_VBN)
 
 # ================================================================ S1 (its own p+ ring)
-# tail XT1: W=4 as two fingers of W=2 L=4, drain in the middle (t1)
-tail(XC1, "t1", nf=2)
+# tail XT1A/XT1B: two fingers of W=1.2 L=4, drain in the middle (t1)
+W_T1, W_T = 1.2, 1.5             # tails: S1's fingers; S2 ... S5 and the OTA
+tail(XC1, "t1", W_T1, nf=2)
 # pair XA1/XB1: one diffusion of four fingers W=5 L=1, a1 | A | t1 | B | b1 | B | t1 | A | a1
 YP1 = Y_PTOP - 5.0
 px = XC1 - 2 * (SD + 1.0) - SD / 2
@@ -175,7 +178,7 @@ c.port("inn", "m2", -0.9, yb)
 m1(r1 - 0.115, YP1 - 0.46, r3 + 0.115, YP1 - 0.23)
 m1(r1 - 0.115, YP1 - 0.46, r1 + 0.115, YP1 + 0.4)
 m1(r3 - 0.115, YP1 - 0.46, r3 + 0.115, YP1 + 0.4)
-m1(XC1 - 0.115, Y_TAIL + 1.8, XC1 + 0.115, YP1 - 0.23)
+m1(XC1 - 0.115, Y_TAIL + W_T1 - 0.2, XC1 + 0.115, YP1 - 0.23)
 # dummies: W=5 L=1 lvt each side, gate bar below, every terminal on the ring's side (shorted)
 for xd, outer in ((px - 0.27 - (2 * SD + 1.0), 0), (r4 + SD / 2 + 0.27, 1)):
     d = mos(c, xd, YP1, 5.0, 1.0, 1, "nfet_lvt", "bottom", "s")
@@ -191,8 +194,8 @@ for xd, outer in ((px - 0.27 - (2 * SD + 1.0), 0), (r4 + SD / 2 + 0.27, 1)):
 via(c, r4, YP1 + 1.0, "m1", "m2")
 wire(c, "m2", [(r0, YP1 + 1.0), (r4, YP1 + 1.0)], 0.32)
 # S1's loads: dummy | A | B | dummy, B over the pair's middle column (b1 rises straight up to it)
-rx = {p: XC1 + (p - 2) * XHPO_PITCH for p in range(4)}   # 0, 3 dummies; 1 = XRA1; 2 = XRB1 (x = r2)
-hd = {p: res_xhpo(c, rx[p], Y_RB, L1) for p in range(4)}
+rx = {p: XC1 + (p - 2) * P_S1 for p in range(4)}   # 0, 3 dummies; 1 = XRA1; 2 = XRB1 (x = r2)
+hd = {p: res_xhpo(c, rx[p], Y_RB, L_RES) for p in range(4)}
 ymid_b = Y_RB - 1.0
 rise(r0, YP1 + 1.0, [LV[1]], rx[1], ymid_b)       # a1 -> XRA1's bottom head
 via(c, r2, YP1 + 3.5, "m1", "m3")                                # b1 -> XRB1's bottom head, straight up
@@ -201,7 +204,7 @@ wire(c, "m3", [(r2, YP1 + 3.5), (rx[2], ymid_b)], W3)
 via(c, rx[2], ymid_b, "m1", "m3")
 c.label("a1", "m2", r0 + 1.0, LV[1])
 c.label("b1", "m2", r2 + 1.0, LV[2])
-yt_top = Y_RB + L1 + 2.08                         # top heads' end
+yt_top = Y_RB + L_RES + 2.08                         # top heads' end
 yb_bot = Y_RB - 2.08
 # top heads (both loads' VDD ends, the dummies' tops) up onto the rail; the dummies' bottom heads onto a
 # VDD line under the heads
@@ -213,29 +216,28 @@ for p in (0, 3):
     m1(rx[p] - 0.125, Y_V1, rx[p] + 0.125, yb_bot + 0.2)
 wire(c, "m1", [(-0.6, Y_V1), (-0.6, Y_VDD)], 0.3)               # S1's VDD line up to the rail
 
-# ================================================================ S2 ... S6 and the OTA pair
+# ================================================================ S2 ... S5 and the OTA pair
 # each pair: left column | left gate | t | right gate | right column; the left output drives the next
 # stage's left gate. Stage k: (left device, left output, right device, right output, W, L)
 STAGES = {
     2: ("XB2", "b2", "XA2", "a2", 2.0, 1.0),
-    3: ("XA3", "a3", "XB3", "b3", 1.0, 0.5),
-    4: ("XB4", "b4", "XA4", "a4", 1.0, 0.5),
-    5: ("XA5", "a5", "XB5", "b5", 1.0, 0.5),
-    6: ("XB6", "b6", "XA6", "a6", 1.0, 0.5),
-    7: ("XO1", "d1", "XO2", "d2", 1.0, 0.5),
+    3: ("XA3", "a3", "XB3", "b3", 0.5, 0.5),
+    4: ("XB4", "b4", "XA4", "a4", 0.5, 0.5),
+    5: ("XA5", "a5", "XB5", "b5", 0.5, 0.5),
+    6: ("XO2", "d2", "XO1", "d1", 0.5, 0.5),
 }
 # the previous stage's outputs (x of their via on the line, level): S1's a1 and b1 first
 prev = {"left": (r0, LV[1]), "right": (r2, LV[2])}
 drain_x = {}
-for k in range(2, 8):
+for k in range(2, 7):
     ldev, lnet, rdev, rnet, w, l = STAGES[k]
     xc = XC[k]
-    tail(xc, "t%d" % k if k < 7 else "to")      # XT2 ... XT6, XOT
+    tail(xc, "t%d" % k if k < 6 else "to", W_T)      # XT2 ... XT5, XOT
     yp = Y_PTOP - w
     px = xc - SD / 2 - l - SD
-    cols, hb = fingers(px, yp, w, l, [0.25, 0.25], "nfet_lvt" if k < 7 else "nfet")
+    cols, hb = fingers(px, yp, w, l, [0.25, 0.25], "nfet_lvt" if k < 6 else "nfet")
     cl, ct, cr = cols
-    m1(xc - 0.115, Y_TAIL + 1.8, xc + 0.115, yp + 0.3)        # t: straight down to the tail's drain
+    m1(xc - 0.115, Y_TAIL + W_T - 0.2, xc + 0.115, yp + 0.3)   # t: straight down to the tail's drain
     # gates: metal 1 up from each head to the previous stage's line, via1 there
     for side, hbx in (("left", hb[0]), ("right", hb[1])):
         gx = (hbx[0] + hbx[2]) / 2
@@ -245,55 +247,61 @@ for k in range(2, 8):
         wire(c, "m2", [(x0, lv), (gx, lv)], W2)
     # outputs: levels 3/4 for even stages, 1/2 for odd ones (the OTA's d1, d2 go up to the pfets)
     ll, lr = (LV[3], LV[4]) if k % 2 == 0 else (LV[1], LV[2])
-    if k < 7:
-        rl = {0: xc - XHPO_PITCH / 2, 1: xc + XHPO_PITCH / 2}    # left load, right load
+    if k < 6:
+        rl = {0: xc - P_ST, 1: xc + P_ST}    # left load, right load
         for p in (0, 1):
             res_xhpo(c, rl[p], Y_RB, L_RES)
         rise(cl, yp + w / 2, [ll], rl[0], ymid_b)
         rise(cr, yp + w / 2, [lr], rl[1], ymid_b)
         ytop = Y_RB + L_RES + 2.08
         for p in (0, 1):                                     # VDD ends: top heads up to the rail
-            m1(rl[p] - 0.125, ytop - 0.5, rl[p] + 0.125, Y_VDD2)
+            m1(rl[p] - 0.125, ytop - 0.5, rl[p] + 0.125, Y_VDD)
         c.label(lnet, "m2", cl + 0.6, ll)
         c.label(rnet, "m2", cr + 0.6, lr)
         prev = {"left": (cl, ll), "right": (cr, lr)}
     else:
         via(c, cl, yp + w / 2, "m1", "m3")
         via(c, cr, yp + w / 2, "m1", "m3")
-        drain_x = {"d1": cl, "d2": cr}
-# the VDD rail over every load (stepping down from S1's to the shorter loads'), down to the OTA's n+ ring
-wire(c, "m1", [(-0.6, Y_VDD), (X_VSTEP, Y_VDD), (X_VSTEP, Y_VDD2), (XO - 1.5, Y_VDD2),
-               (XO - 1.5, 20.75)], 0.4)
+        drain_x = {"d2": cl, "d1": cr}
+# the VDD rail over every load's top head, down to the OTA's n+ ring
+wire(c, "m1", [(-0.6, Y_VDD), (XO - 1.5, Y_VDD), (XO - 1.5, 20.75)], 0.4)
 c.port("VDD", "m1", 3.0, Y_VDD)
 
 # ================================================================ OTA: pfets (n-well, n+ ring)
 YPP = 19.0                       # pfet diffusions' bottom (gate bars below)
 XP = XO - SD / 2                 # P1's left edge: y's column right over the OTA pair's middle
-NR = (XP - 0.94, 17.68, XP + 6.15 + 0.94, 20.94)
+# the row, left to right (each device its own diffusion, 0.27 apart; gate bars below):
+#   y | XO5 (W=0.7) | VDD    VDD | XO3 (W=1, the d1 diode) | d1    VDD | XZ1 | z | XZ2 | VDD (W=0.42 L=1)
+#   d2 | XO4 (W=1, the d2 diode) | VDD    VDD | XO6 (W=0.7) | n5
+xa5 = XP
+pa5 = mos(c, xa5, YPP, 0.7, 0.5, 1, "pfet_lvt", "bottom", "d")          # XO5: y | VDD
+xa3 = xa5 + 2 * SD + 0.5 + DIFF_SP
+pa3 = mos(c, xa3, YPP, 1.0, 0.5, 1, "pfet_lvt", "bottom", "s")          # XO3: VDD | d1
+xz = xa3 + 2 * SD + 0.5 + DIFF_SP
+p2c, p2h = fingers(xz, YPP, 0.42, 1.0, [0.25, 0.25], "pfet_lvt", side="bottom")   # XZ1 | XZ2
+xa4 = xz + 3 * SD + 2 * 1.0 + DIFF_SP
+pa4 = mos(c, xa4, YPP, 1.0, 0.5, 1, "pfet_lvt", "bottom", "d")          # XO4: d2 | VDD
+xa6 = xa4 + 2 * SD + 0.5 + DIFF_SP
+pa6 = mos(c, xa6, YPP, 0.7, 0.5, 1, "pfet_lvt", "bottom", "s")          # XO6: VDD | n5
+xp_end = xa6 + 2 * SD + 0.5
+NR = (XP - 0.94, 17.68, xp_end + 0.94, 20.94)
 well(c, NR[0] - 0.18, NR[1] - 0.18, NR[2] + 0.18, NR[3] + 0.18)
 ring(c, *NR, kind="n")
 m1(XO - 1.6, 20.6, NR[0] + 0.3, 20.85)            # the VDD rail's drop onto the ring
-# P1: y | XO5 | VDD | XO3 | d1 (both gates d1; XO3 the diode)
-p1 = mos(c, XP, YPP, 1.0, 0.5, 2, "pfet_lvt", "bottom", "d", gate_x=[XP + 1.33])
-# P2: VDD | XZ1 (d1) | z | XZ2 (d2) | VDD
-p2c, p2h = fingers(XP + 2.14, YPP, 0.5, 0.5, [0.25, 0.25], "pfet_lvt", side="bottom")
-# P3: d2 | XO4 | VDD | XO6 | n5 (both gates d2; XO4 the diode)
-p3 = mos(c, XP + 4.28, YPP, 1.0, 0.5, 2, "pfet_lvt", "bottom", "d", gate_x=[XP + 4.82])
-xy_p, xd1_p = p1.d[0][0], p1.d[1][0]
+xy_p, xd1_p = pa5.d[0][0], pa3.d[0][0]
 xz_p = p2c[1]
-xd2_p, xn5_p = p3.d[0][0], p3.d[1][0]
+xd2_p, xn5_p = pa4.d[0][0], pa6.d[0][0]
 # sources up onto the ring
-for x in (p1.s[0][0], p2c[0], p2c[2], p3.s[0][0]):
+for x in (pa5.s[0][0], pa3.s[0][0], p2c[0], p2c[2], pa4.s[0][0], pa6.s[0][0]):
     m1(x - 0.115, YPP + 0.3, x + 0.115, NR[3] - 0.1)
-# d1: XO3's drain to the gate strip, on to XZ1's gate; d2 likewise to XZ2's
-g = p1.gate
-m1(g[0], g[1], xd1_p + 0.115, g[3])
-m1(xd1_p - 0.115, g[1], xd1_p + 0.115, YPP + 0.3)
-m1(g[0], g[1], p2h[0][2], g[3])
-g = p3.gate
-m1(xd2_p - 0.115, g[1], g[2], g[3])
-m1(xd2_p - 0.115, g[1], xd2_p + 0.115, YPP + 0.3)
-m1(p2h[1][0], g[1], g[2], g[3])
+# d1: XO5's and XO3's gate strips joined, on to XZ1's gate, and up to XO3's drain (the diode);
+# d2 likewise: XZ2's gate, XO4's and XO6's gate strips, XO4's drain
+g5, g3 = pa5.gate, pa3.gate
+m1(g5[0], g5[1], p2h[0][2], g5[3])
+m1(xd1_p - 0.115, g3[1], xd1_p + 0.115, YPP + 0.3)
+g4, g6 = pa4.gate, pa6.gate
+m1(p2h[1][0], g4[1], g6[2], g4[3])
+m1(xd2_p - 0.115, g4[1], xd2_p + 0.115, YPP + 0.3)
 for x in (xy_p, xd1_p, xz_p, xd2_p, xn5_p):
     via(c, x, YPP + 0.5 if x != xz_p else YPP + 0.25, "m1", "m3")
 
@@ -314,41 +322,31 @@ YNN = 8.2
 # the OTA tail's source column
 xn1 = XO + 4.29 - (SD + 0.5 + SD / 2)
 n1 = mos(c, xn1, YNN, 0.5, 0.5, 2, "nfet_lvt", "top", "d", gate_x=[xn1 + 0.54])
-# N2: n5 | XC2 (n5) | VSS | XC1 (y) | y (regular Vt W=0.42 L=0.5)
-xn2 = xn1 + 1.87 + 0.4
-n2c, n2h = fingers(xn2, YNN, 0.42, 0.5, [0.25, 0.25], "nfet")
 # N3: VSS | XZ3 (y) | z (lvt W=0.5 L=0.5)
-xn3 = xn2 + 1.87 + 0.4
+xn3 = xn1 + 1.87 + 0.7            # z's riser clear of d2's (XO4's drain)
 n3 = mos(c, xn3, YNN, 0.5, 0.5, 1, "nfet_lvt", "top", "s")
-# sources: N1's onto the tail's source column, N2's and N3's down onto the ring
-m1(n1.s[0][0] - 0.115, Y_TAIL + 1.8, n1.s[0][0] + 0.115, YNN + 0.3)
-for x in (n2c[1], n3.s[0][0]):
-    m1(x - 0.115, 0.1, x + 0.115, YNN + 0.3)
+# sources: N1's onto the tail's source column, N3's down onto the ring
+m1(n1.s[0][0] - 0.115, Y_TAIL + W_T - 0.2, n1.s[0][0] + 0.115, YNN + 0.3)
+m1(n3.s[0][0] - 0.115, 0.1, n3.s[0][0] + 0.115, YNN + 0.3)
 Y_N5L, Y_YL = 9.9, 10.4          # local n5 and y lines (metal 2)
-# n5: N1's drain column and gate strip (diode), N2's left column and left gate (diode)
+# n5: N1's drain column and gate strip (the diode), a metal-2 jog left (its riser clear of z's)
 xa = n1.d[0][0]
 g = n1.gate
 m1(xa - 0.115, g[1], g[2], g[3])
 m1(xa - 0.115, YNN + 0.2, xa + 0.115, Y_N5L)
 via(c, xa, Y_N5L, "m1", "m2")
-xb = n2c[0]
-m1(xb - 0.115, n2h[0][1], n2h[0][2], n2h[0][3])
-m1(xb - 0.115, YNN + 0.2, xb + 0.115, Y_N5L)
-via(c, xb, Y_N5L, "m1", "m3")
-wire(c, "m2", [(xa, Y_N5L), (xb, Y_N5L)], W2)
-# y: N1's right column, N2's right column and right gate (diode), N3's gate
-xa = n1.d[1][0]
-m1(xa - 0.115, YNN + 0.2, xa + 0.115, Y_YL)
-via(c, xa, Y_YL, "m1", "m2")
-xb = n2c[2]
-m1(n2h[1][0], n2h[1][1], xb + 0.115, n2h[1][3])
-m1(xb - 0.115, YNN + 0.2, xb + 0.115, Y_YL)
-via(c, xb, Y_YL, "m1", "m3")
+xn5_n = xa - 0.7
+wire(c, "m2", [(xn5_n, Y_N5L), (xa, Y_N5L)], W2)
+via(c, xn5_n, Y_N5L, "m2", "m3")
+# y: N1's right column (up to metal 3) and N3's gate, on a local metal-2 line
+xy_n = n1.d[1][0]
+m1(xy_n - 0.115, YNN + 0.2, xy_n + 0.115, Y_YL)
+via(c, xy_n, Y_YL, "m1", "m3")
 g = n3.gate
 xg3 = (g[0] + g[2]) / 2
 m1(xg3 - 0.115, g[1], xg3 + 0.115, Y_YL)
 via(c, xg3, Y_YL, "m1", "m2")
-wire(c, "m2", [(xa, Y_YL), (xg3, Y_YL)], W2)
+wire(c, "m2", [(xy_n, Y_YL), (xg3, Y_YL)], W2)
 xz_n = n3.d[0][0]
 via(c, xz_n, YNN + 0.25, "m1", "m3")
 
@@ -356,21 +354,25 @@ via(c, xz_n, YNN + 0.25, "m1", "m3")
 Y_TY, Y_TS, Y_TN, Y_TZ = 14.2, 14.75, 15.3, 15.85
 XI0 = XO + 10.4                   # the inverters' rings' left edge
 XG = [XI0 + 1.2 + 2.0 * k for k in range(3)]
-# y: N2's right column rises, the track, XO5's drain comes down
-wire(c, "m3", [(n2c[2], Y_YL), (n2c[2], Y_TY)], W3)
-via(c, n2c[2], Y_TY, "m2", "m3")
-wire(c, "m2", [(xy_p, Y_TY), (n2c[2], Y_TY)], W2)
+# y: N1's right column rises, the track, XO5's drain comes down
+wire(c, "m3", [(xy_n, Y_YL), (xy_n, Y_TY)], W3)
+via(c, xy_n, Y_TY, "m2", "m3")
+wire(c, "m2", [(xy_p, Y_TY), (xy_n, Y_TY)], W2)
 via(c, xy_p, Y_TY, "m2", "m3")
 wire(c, "m3", [(xy_p, Y_TY), (xy_p, YPP + 0.5)], W3)
-c.label("y", "m2", (xy_p + n2c[2]) / 2, Y_TY)
+c.label("y", "m2", (xy_p + xy_n) / 2, Y_TY)
 # VSS track between y and z, down onto the p+ ring's top side at both ends
 wire(c, "m2", [(XO - 1.0, Y_TS), (R2[2] - 0.5, Y_TS)], W2)
 for x in (XO - 1.0, R2[2] - 0.5):
     m1(x - 0.115, RING_TOP - 0.25, x + 0.115, Y_TS)
     via(c, x, Y_TS, "m1", "m2")
-# n5: N2's left column rises, XO6's drain comes down
-wire(c, "m3", [(n2c[0], Y_N5L), (n2c[0], Y_TN), (xn5_p, Y_TN), (xn5_p, YPP + 0.5)], W3)
-c.label("n5", "m3", n2c[0], Y_TN - 1.0)
+# n5: N1's left column rises to its track (metal 2, under z's riser), XO6's drain comes down
+wire(c, "m3", [(xn5_n, Y_N5L), (xn5_n, Y_TN)], W3)
+via(c, xn5_n, Y_TN, "m2", "m3")
+wire(c, "m2", [(xn5_n, Y_TN), (xn5_p, Y_TN)], W2)
+via(c, xn5_p, Y_TN, "m2", "m3")
+wire(c, "m3", [(xn5_p, Y_TN), (xn5_p, YPP + 0.5)], W3)
+c.label("n5", "m2", (xn5_n + xn5_p) / 2, Y_TN)
 # z: XZ3's drain rises, XZ1/XZ2's drain comes down, the track on to the first inverter's gate
 wire(c, "m3", [(xz_n, YNN + 0.25), (xz_n, Y_TZ)], W3)
 via(c, xz_n, Y_TZ, "m2", "m3")

@@ -18,7 +18,7 @@ of its GDS, the scripts' from `signoff run signoff/CELL.toml` on the helpers' tr
 | ivr_latch | 12.9 x 18.9, 243, 34 | 12.2 x 8.0, 97.8, 23.2 | latch_sr 0 errors at all four |
 | ivr_switch | 35.8 x 65.2, 2,333, 208 | 31.8 x 44.1, 1,402.8, 160.9 | switch_charge 2.93 / 5.34 / 7.08 / 0.80 fC |
 | ivr_mirror | 388.1 x 220.7, 85,667, 5,898 | 225.5 x 136.5, 30,792, 5,758 | mirror_monotonic 1 at all four |
-| ivr_comp | 49.6 x 38.2, 1,898, 115 (the old three-stage comparator) | 58.3 x 102.0, 5,946, 118.0 (the six-stage comparator, one strip a load) | comp_r6 8.56 / 8.96 / 8.72 / 12.20 ns |
+| ivr_comp | 49.6 x 38.2, 1,898, 115 (the old three-stage comparator) | 57.3 x 131.0, 7,505, 113.5 (the five-stage comparator at 2.8 uA; the six-stage one: 58.3 x 102.0, 5,946, 118.0) | comp_r6 9.96 / 12.96 / 12.16 / 10.36 ns (six stages: 8.56 / 8.96 / 8.72 / 12.20) |
 
 Every cell: DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and netgen) and C
 extraction pass in its own configuration (signoff/CELL.toml). The planted layout fault latch_contact
@@ -134,81 +134,80 @@ about 3 fF to each seg_b line.
 
 ## ivr_comp: its own placement script (design review T1, T5)
 
-`layout/ivr_comp.py` draws the six-stage comparator (cells/ivr_comp.spice) in 58.3 x 102.0 um (5946 um2,
-signoff's figure; 118.0 fF of extracted wiring in all). The signal runs left to right; the cell is tall
-because each load resistor is one straight strip of its full length (81 or 54 um):
+`layout/ivr_comp.py` draws the five-stage comparator (cells/ivr_comp.spice, 2.78 uA out low and 2.42 uA
+out high at tt: docs/failures/comp-3ua.md) in 57.3 x 131.0 um (7,505 um2, signoff's figure; 113.5 fF of
+extracted wiring in all; run `signoff_full` of the 3 uA issue). The signal runs left to right; the cell
+is tall because each load resistor is one straight strip of its full length (110 um, every load):
 
-- **Stages in columns.** Each gain stage is one column: its tail (W=2 L=4, gate bar below, on one vbn
-  line), its pair above it (every pair's top at the same height, gate contacts above), its two loads
-  above the p+ ring, the output at the strip's bottom head and VDD at its top. Each output rises from its pair's outer column on metal 3 to its load's bottom
-  head, and meets on the way its own metal-2 line to the next stage's gates, 5 um to the right. The
-  pairs alternate A|B and B|A, so that each stage's left output drives the next stage's left gate and no
-  lines cross.
+- **Stages in columns.** Each gain stage is one column, 6 um apart: its tail (L=4, gate bar below, on
+  one vbn line), its pair above it (every pair's top at the same height, gate contacts above), its two
+  loads above the p+ ring, the output at the strip's bottom head and VDD at its top. Each output rises
+  from its pair's outer column on metal 3 to its load's bottom head, and meets on the way its own
+  metal-2 line to the next stage's gates, 6 um to the right. The pairs alternate A|B and B|A, so that
+  each stage's left output drives the next stage's left gate and no lines cross.
 - **A grounded line between successive stages.** Stages 1, 3, 5 put their outputs on two metal-2
-  levels, stages 2, 4, 6 on two levels above, and a VSS line runs between the two pairs of levels over
-  the whole chain. Over each pair, where the lines coming in and the lines going out overlap, the VSS
-  line stands between them: no output runs beside the next stage's output of the opposite phase.
+  levels (y 10.1, 11.0), stages 2, 4 on two levels above (12.4, 13.1), and a VSS line runs between the
+  two pairs of levels over the whole chain (11.9). Over each pair, where the lines coming in and the
+  lines going out overlap, the VSS line stands between them: no output runs beside the next stage's
+  output of the opposite phase. A stage's own two lines are 0.7 to 0.9 um apart: their coupling
+  counts twice in the difference that the next stage amplifies, and the late stages' lag sets R6.
 - **S1.** Its own p+ ring, strapped to VSS at its own corner. Pair XA1/XB1: one diffusion of four
   fingers W=5 L=1, A B B A (inp on the outer gates, on a poly bar above inn's contacts), a shorted lvt
-  dummy of the same size on each side. Loads XRA1/XRB1: one strip of res_xhigh_po w=0.35 and 81 um
-  each, side by side in the order A B (with one strip a load, A B B A is not possible), between two
-  dummy strips of the same length whose four heads are all on VDD (the bottom ones on a VDD line under
-  the heads, the top ones on the rail). XRB1 stands over the pair's middle column, so b1 rises
-  straight; a1 jogs in from the pair's left column. S2 ... S6: one strip of 54 um a load, the two side
-  by side over their pair's middle, no dummies; the outputs jog inwards to the bottom heads. The VDD
-  rail runs over S1's top heads (y 101.7) and steps down to run over the others' (y 74.7), then down
-  to the OTA's n+ ring.
-- **OTA and replica stage.** XO1/XO2 are the seventh column; their pfets (XO5|XO3, XZ1|XZ2, XO6|XO4,
-  lvt) stand in an n-well with its n+ ring to VDD above the p+ ring, their nfets (XO8|XO7, XC2|XC1, XZ3)
-  right of the pair. y, n5 and z meet in a channel of metal-2 tracks between the two rings, with a VSS
-  track between y and z.
+  dummy of the same size on each side; tail two fingers W=1.2 L=4. Loads XRA1/XRB1: one strip of
+  res_xhigh_po w=0.35 and 110 um each, side by side in the order A B (with one strip a load, A B B A is
+  not possible), between two dummy strips of the same length whose four heads are all on VDD (the
+  bottom ones on a VDD line under the heads, the top ones on the rail), 2.5 um centre to centre.
+  XRB1 stands over the pair's middle column, so b1 rises straight; a1 jogs in from the pair's left
+  column.
+- **S2 ... S5.** One strip of 110 um a load, 1.5 um left and right of the pair's middle: a 3 um pitch
+  across the row, so that each strip's neighbours are its stage's other output and, across columns,
+  an output of the same phase; no dummies. The outputs jog outwards to the bottom heads. The VDD rail
+  runs straight over every top head (y 130.7), then down to the OTA's n+ ring.
+- **OTA and replica stage.** XO2/XO1 are the sixth column (XO2, gate a5, on the left, so d2 leaves on
+  the left); their pfets (XO5, XO3, XZ1|XZ2, XO4, XO6: each its own diffusion, since the copies are
+  W=0.7 against the diodes' W=1) stand in an n-well with its n+ ring to VDD above the p+ ring, their
+  nfets (XO8|XO7, XZ3) right of the pair. y, n5 and z meet in a channel of metal-2 tracks between the
+  two rings, with a VSS track between y and z; n5 jogs 0.7 um left on metal 2 before its riser so
+  that its via clears z's.
 - **Inverters.** XI1 ... XI6 in their own p+ ring and n-well ring with their own source rails, like
   ivr_latch; each ring joins the supply at one point. Gate columns 2 um apart.
 - **Resistor.** lib.res_xhpo draws one straight res_xhigh_po of w = 0.35 um as the kit's device
   generator draws it (poly, the body marker 66/13, the 0.19 x 2.0 um contact slots, li, mcons, metal 1;
   npc, psdm and urpm around it). Each load is one such strip, so the extracted comparator holds the
-  schematic's 12 res_xhigh_po (l = 81 and 54) plus S1's 2 dummies, 14 in all. The first version of
-  this script drew each load as strips in series (six of 13.5 um for S1's, three of 18 um for the
-  others'), 44 res_xhigh_po in all; each of the kit's res_xhigh_po is a behavioural body with
-  voltage-dependent terms, and every bench that holds the comparators ran 2 to 3 times slower for it.
+  schematic's 10 res_xhigh_po (l = 110) plus S1's 2 dummies, 12 in all (14 for the six-stage
+  comparator). Drawn as strips in series, each strip would be a kit instance of its own and every
+  bench that holds the comparators would run 2 to 3 times slower (docs/failures/comp-resistor-strips-sim-cost.md).
 
-Checks (one strip a load): `signoff run signoff/ivr_comp.toml --only drawn`: DRC (KLayout and Magic),
-LVS (50 devices and 6 ports match) and extraction pass; the extracted netlist holds 14 res_xhigh_po
-(12 loads, 2 dummies). `signoff sim signoff/ivr_comp.toml compcal` at tt, ss, ss_hot, ff: comp_r6 on
-the extracted comparator and latch is 8.56, 8.96, 8.72 and 12.20 ns (8.88 / 9.44 / 9.08 / 12.40 ns with
-the loads as strips in series; 6.56 / 6.76 / 6.20 / 7.36 ns on the schematic; bar 30); inrange_ok 1
-and latch_early 0 at all four; offsets on the ramps 0.26 to 0.34 mV, static ones 6 to 13 uV. Under
-mismatch (`signoff sim signoff/invaric.toml compcal --samples 30`): offsets -8.04 ... 5.86 mV (hi)
-and -4.67 ... 6.65 mV (lo) against +-10, comp_r6 5.6 ... 14.96 ns against 30, in all 30 samples. Simulation cost, the model bench at tt without samples
-(`signoff sim signoff/invaric.toml model --corner tt --samples 0 -j 1`, nothing else running, CPU
-seconds as the bench prints them): tdslope 28.4, swq 10.5, tnode 9.6 with one strip a load, against
-73.1, 23.2 and 23.1 with the strips in series (the same run on the earlier drawing);
-model_valid_time 671.2 us and model_k_1pct 1.1972 us/pF in both.
+Checks (the 3 uA issue's runs, extracted comparator and latch): `signoff run signoff/ivr_comp.toml`
+ends SIGNOFF PASS (DRC in KLayout and Magic, LVS: 49 devices match, extraction, comp_r6 at the four
+corners: run `signoff_full`). `signoff sim signoff/ivr_comp.toml compcal` at tt, ss, ss_hot, ff (run
+`drawn1_4c`): comp_r6 9.96 / 12.96 / 12.16 / 10.36 ns (7.04 / 8.60 / 8.08 / 7.60 ns on the schematic,
+run `sch1_mm`); inrange_ok 1 and latch_early 0 at all four; offsets on the slow ramp 0.29 to 0.44 mV,
+static ones 6 to 16 uV; t_d at the 100 pF ramp, from that ramp (5 mV/us), 68.4 / 84.6 / 75.0 / 57.6 ns
+against 100. Under mismatch (`signoff sim signoff/invaric.toml compcal --samples 30`, run
+`drawn1_mm`): offsets -6.09 ... 5.18 mV (hi) and -6.25 ... 8.17 mV (lo) against +-10, comp_r6 8.36 ...
+19.04 ns against 30, in all 30 samples. Simulation cost at tt, by hand with nothing else of the
+helper's running (runs `cpu/*`): compcal 51.7 CPU-s (58.6 for the six-stage cell, back to back), the
+100 pF fixed-code deck of the core (ksupply's s180_100.sp) 39.8 CPU-s (47.5).
 
 Extracted capacitance of the high-impedance nodes (fF): the sum of each net's extracted capacitors
-(`signoff extract signoff/ivr_comp.toml ivr_comp`), its largest couplings, and the devices' own at the
-operating point (ngspice op on the schematic at tt, Iref 0.5 uA, inp 1 mV under inn at 1.05 V: the sum
-of BSIM4 cgg of the gates on the node and cdb of the drains on it; the load resistors' own capacitance
-is not counted):
+(`signoff extract signoff/ivr_comp.toml ivr_comp`, run `lay2`) and its largest couplings; the
+six-stage cell's in brackets:
 
-| net | extracted | largest couplings | devices' own (gates + drains) |
-|---|---|---|---|
-| a1, b1 | 7.80, 5.84 | to VSS 3.36, 1.98; a1-b1 1.70; inp 0.85, inn 0.64 | 9.35, 9.24 (XB2's, XA2's gate W=2 L=1: 7.5) |
-| a2, b2 | 3.97, 4.36 | a2-b2 1.35; VSS 1.67, 2.20; a2-a3 0.42 (same phase) | 2.23, 2.17 |
-| a3, b3 | 3.60, 3.72 | a3-b3 1.40; VSS 1.32, 1.58; b3-b4 0.34 (same phase) | 1.99, 1.84 |
-| a4, b4 | 3.83, 4.05 | a4-b4 1.48; VSS 1.56, 1.77 | 2.02, 1.68 |
-| a5, b5 | 3.59, 3.72 | a5-b5 1.40; VSS 1.33, 1.58 | 2.03, 1.42 |
-| a6, b6 | 3.79, 4.00 | a6-b6 1.48; VSS 1.62, 1.78; a6-d1 0.28 | 2.22, 1.35 |
-| d1, d2 | 3.63, 3.75 | VDD 1.2 each; d1-y 0.55; d1-d2 0.46; d2-z 0.45 | 2.68, 4.30 |
-| y, n5 | 4.82, 3.10 | y to VSS 2.58; y-n5 0.72; y-d1 0.55 | 1.07, 3.51 |
-| z | 4.42 | VSS 2.00, VDD 0.96, d2 0.45, z1 0.40 | 0.73 |
-| z1, z2 | 2.19, 2.19 | z1-z2 0.42, z2-out 0.37 | 0.72, 0.95 |
+| net | extracted | largest couplings |
+|---|---|---|
+| a1, b1 | 7.02, 4.89 (7.80, 5.84) | to VSS 3.38, 1.97; a1-b1 1.01 (1.70); inp 1.00, inn 0.64 |
+| a2, b2 | 3.69, 4.08 (3.97, 4.36) | VSS 1.94, 2.41; a2-b2 0.90 (1.35); a2-a3 0.40 (same phase) |
+| a3, b3 | 3.01, 3.05 (3.60, 3.72) | VSS 1.47, 1.65; a3-b3 0.84 (1.40); b3-b4 0.33 (same phase) |
+| a4, b4 | 3.48, 3.71 (3.83, 4.05) | VSS 1.87, 2.06; a4-b4 1.01 (1.48); a4-a5 0.39 (same phase) |
+| a5, b5 | 3.01, 3.07 | VSS 1.47, 1.75; a5-b5 0.84; b5-d2 0.21 |
+| d1, d2 | 3.59, 4.22 (3.63, 3.75) | VDD 1.50, 1.54; d1-d2 0.52; d1-y 0.48 |
+| y, n5 | 3.45, 3.36 (4.82, 3.10) | y to VSS 1.86 (2.58); n5-z 0.57; y-d1 0.48 |
+| z | 4.36 (4.42) | VSS 1.66, VDD 0.90, n5 0.57, z1 0.40 |
+| z1, z2 | 2.18, 2.18 | z1-z2 0.42, z2-out 0.37 |
 
-Between successive stages' outputs of opposite phase (a_k with b_k+1, b_k with a_k+1) no coupling
-above 0.22 fF is extracted (a1-b2); the wire-load estimate of the design runs had 1.5 fF there. The
-largest couplings left are between the two outputs of one stage (1.4 to 1.7 fF: their lines on
-neighbouring levels and their load strips side by side; a1-b1 is 1.70 fF, 1.14 with the strips in
-series, since XRA1 and XRB1 and their last risers now stand side by side), which the next stage does
-not multiply.
+Between successive stages' outputs of opposite phase (a_k with b_k+1, b_k with a_k+1) no coupling above
+0.21 fF is extracted (a1-b2). The largest left are between the two outputs of one stage (0.84 to 1.01
+fF; 1.01 on a1-b1, whose strips are side by side as the matching asks).
 
 Picture: ![ivr_comp](layout-ivr_comp.png) (above).

@@ -111,3 +111,7 @@ R6 reaches 30 ns (linear in these runs) at about 97 fF on a1/b1, 68 on a2/b2, 48
 on any stage output, 1.1 ns per fF on y, 12 ns of margin in all. The coupling between a stage's
 output and the next stage's opposite-phase output (a_k with b_k+1, b_k with a_k+1, b6 with d1, a6
 with d2, and y with z) is what the drawing must keep under about 1.5 fF each: shield them.
+
+**Follow-up.** The six-stage comparator took 4.97 / 5.37 uA (out low / high); it was brought to 2.78 /
+2.42 uA with five stages, every load 110 um, small late pairs and no clamps: attempts, causes and the
+before-and-after table in the note "The comparator at 3 uA" (docs/failures/comp-3ua.md).

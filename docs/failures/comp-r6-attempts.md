@@ -34,3 +34,5 @@ revised by the specification's owner.
 and a replica stage): comp_r6 6.56 / 6.76 / 6.20 / 7.36 ns on the schematic, 17 to 20 ns with estimated
 wire loads; attempts and figures in the note "Comparator offset and R6: from the three-stage mirror
 comparator to resistor-loaded stages".
+The resistor-loaded comparator at the specification's current (five stages, 2.8 uA): the note "The
+comparator at 3 uA" (docs/failures/comp-3ua.md).
