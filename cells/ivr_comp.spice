@@ -8,15 +8,15 @@
 * - Five resistor-loaded differential stages (S1 ... S5), then a symmetric OTA, a replica stage and
 *   three inverters. A resistor-loaded stage has no slewing node: its outputs swing at most 2*I*R and
 *   follow the input with a fixed lag R*C, the same at every ramp slope. R6 comes from the stages whose
-*   input is neither a slow ramp nor a step at the calibration ramps (about 4 * 0.3 * R*C / ln(gain)
-*   summed over them), so the late stages keep a short R*C: less current paid by less capacitance
-*   (small pairs, no clamps) and not by more stages. Gain before the first slewing node (y), from ac
-*   runs at balance: ~5.5 (S1) * ~3.1^4 ~ 500 at tt, ~370 at ff; enough for the OTA to switch on a
-*   step at both calibration ramps at every corner (design review R6).
+*   input is neither a slow ramp (lag R*C) nor a step (R*C*ln 2) at the calibration ramps: about
+*   2 * R*C / ln(gain a stage) in all, so the late stages keep a short R*C: less current paid by less
+*   capacitance (small pairs, no clamps) and by fewer stages, not more. Gain before the first
+*   slewing node (y), ac at balance on the extracted cell: 5.6 (S1) * 3.5 (S2) * 3.2^3 = 620 at tt, 440 at ff, 690 at ss;
+*   enough for the OTA to switch on a step at both calibration ramps at every corner (design review R6).
 * - Offset (design review T3, P2): S1's loads are matched res_xhigh_po (one strip each, 110 um,
 *   ~1 % sigma between the two, ~0.4 mV input-referred), its pair is lvt W=10 L=1 (10 um2, ~2.4 mV
-*   sigma); S2's pair (W=2 L=1, ~5.5 mV) is divided by S1's gain (~5.5), S3's (W=0.5 L=0.5) by ~17.
-* - Systematic offset below 0.03 mV at every corner: the stages are symmetric; y balances at the n5
+*   sigma); S2's pair (W=2 L=1, ~5.5 mV) is divided by S1's gain (5.6), S3's (W=0.5 L=0.5, ~15 mV) by ~20.
+* - Systematic offset below 0.02 mV at every corner (drawn, static: 6 to 16 uV): the stages are symmetric; y balances at the n5
 *   diode's level by symmetry (XO5/XO7 copy XO6/XO8), and the replica stage z trips near y = n5.
 * - Headroom (op, schematic, inputs equal): S1's loads drop ~0.22 V at 27 C tt, 0.29 V at ss, 85 C, where
 *   a 1.30 V input on 1.62 V leaves S1's pair 0.51 V of Vds (a1 1.33 V, t1 0.81 V: R5); at the lo
@@ -34,7 +34,7 @@
 * Resistors: res_xhigh_po w=0.35, every load l=110 (~0.81 MOhm at 27 C tt): 10 loads (and S1's two
 * dummy strips in the layout).
 .subckt ivr_comp VDD VSS vbn inp inn out
-* ---- S1: input stage, sized for offset; its lag (~15 ns) is the same at every slope ----
+* ---- S1: input stage, sized for offset; its lag (~20 ns drawn, tt) is the same at every slope ----
 * tail: two fingers W=1.2 L=4 (as drawn): 2 x 0.55 Iref = 1.1 Iref ~ 0.55 uA
 XT1A t1 vbn VSS VSS sky130_fd_pr__nfet_01v8 W=1.2 L=4 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XT1B t1 vbn VSS VSS sky130_fd_pr__nfet_01v8 W=1.2 L=4 ad=0.348 as=0.348 pd=2.98 ps=2.98
@@ -42,10 +42,11 @@ XT1B t1 vbn VSS VSS sky130_fd_pr__nfet_01v8 W=1.2 L=4 ad=0.348 as=0.348 pd=2.98 
 * saturated at the lo comparator's 0.63 V input (ss, -20 C)
 XA1  a1 inp t1 VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XB1  b1 inn t1 VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* loads: ~0.81 MOhm each, ~0.22 V drop at 27 C, gain ~5.5
+* loads: ~0.81 MOhm each, ~0.22 V drop at 27 C, gain 5.6
 XRA1 VDD a1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=110
 XRB1 VDD b1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=110
-* ---- S2: 0.72 Iref (W=1.5 L=4), 0.81 MOhm loads (0.15 V drop, gain ~3.1); pair W=2 L=1 (its ~5.5 mV sigma / 5.5) ----
+* ---- S2: 0.72 Iref (W=1.5 L=4), 0.81 MOhm loads (0.15 V drop, gain 3.5; S3 ... S5 3.2);
+* ---- pair W=2 L=1 (its ~5.5 mV sigma / 5.6) ----
 XT2  t2 vbn VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XA2  a2 b1 t2 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XB2  b2 a1 t2 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

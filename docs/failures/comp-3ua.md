@@ -68,10 +68,14 @@ Causes and fixes, in order:
   nfets (d2) changed it. Removing the clamps (c6) took their capacitance off y and n5 and, with y
   then resting at VDD while out is high, the y branch's current off the out-high state.
 - d1 (kept with f1): the loads of S2 ... S5 lengthened from 88 to 110 um (0.15 V drop, gain ~3.1 a
-  stage): ~370 before the OTA at ff, and R6 at ff fell from 17.1 to 10.5 ns; t_d at ss fell too, the
+  stage): 440 before the OTA at ff on the drawn cell (ac at balance: 5.2 * 3.2 * 3.0^3; 620 at tt), and R6 at ff fell from 17.1 to 10.5 ns; t_d at ss fell too, the
   OTA switching sooner. Every load is now 110 um, S1's too (cell 131 um tall).
 - e1: S3's pair at W=1 L=0.5 (for a smaller offset of S3) cost 1.7 ns of R6 at ss and 14 ns of t_d at
   ss with the old layout's capacitances: kept at W=0.5 L=0.5 (its 15 mV sigma divided by ~17).
+
+Where R6 now comes from (drawn cell, tt, balance crossings at both ramps, `brk/drawn1_tt`): S4 3.1 and
+S5 4.1 ns of the 4 * difference, S1 1.1 (its static offset met as delay), the rest under 1 ns each;
+t_d at the 2.3 pF ramp 61 ns, of which S1 19.7, S2 7.4, S3 ... S5 4.3 to 5.4, OTA d2 5.5, y 8.6, z 4.4.
 
 **Layout** (layout/ivr_comp.py redrawn for the new sizes, runs `lay1`, `lay2`): the first drawing put
 z's and d2's metal-3 risers, and n5's and z's via pads, under 0.3 um apart (m3.2 in both DRC decks):
@@ -98,8 +102,17 @@ against 3 um pitch) gave 0.05 fF less and more to the same-phase neighbour, not 
 On the schematic the mismatch run (`sch1_mm`, 30 seeds) gave offsets -6.17 ... 5.73 mV (hi) and
 -5.61 ... 5.74 mV (lo), sd 2.67 and 2.65 mV (2.64 before), comp_r6_mm 5.56 ... 11.68 ns, comp_r6 7.04
 to 8.60 ns at the four corners. The lo offset's margin drawn is 1.8 mV in the worst seed: S1's pair
-(2.4 mV sigma) still dominates, S2 and S3 add about 1.0 and 0.9 mV sigma after S1's gain of ~5.5
+(2.4 mV sigma) still dominates, S2 and S3 add about 1.0 and 0.8 mV sigma after S1's gain of 5.6
 (against 0.7 and 0.6 mV before).
 
+Other rows that hold the comparators, at tt only, on this tree (drawn core; ivr_ref and ivr_ladder are
+schematics there): whole bench (`after_whole_tt`): function 1.1917 us/pF, k_cal 1.18681 (1.1870 in
+the last CI run), linearity 0.0128 % of T(100 pF), offset 7.12 us, valid_time_tr 632.3 us (630.6),
+0 unpulsed edges, code 30; model bench without samples (`after_model_tt`): model_valid_time 672.1 us
+(671.2), model_k_1pct 1.19713 us/pF (1.1972), cpu_s tdslope 23, swq 8, tnode 8 (28.4, 10.5, 9.6 in
+the last measure); power (`after_power_tt`): 20.41 uW (27.96 in CI), 0 unpulsed edges; ksupply
+(`after_ksupply_tt`): k_change_pct 0.0114 %, 0 unpulsed edges. All met.
+
 Not run: benches/comp.sp's five-slope table (t_d at 100 pF above is from compcal's slow ramp);
-ss, ss_hot and ff of the benches that hold the whole core.
+ss, ss_hot and ff of the benches that hold the whole core; the model bench's 30 samples; agree,
+refstart and jitter (jitter stays voided as in signoff/pending).
