@@ -15,7 +15,7 @@ stage's output and the next stage's output of the opposite phase (the coupling t
 gain multiplies, as T1 found between y, z, z2 and out).
 
 **Runs.** Scratch netlists and the compcal deck as signoff wrote it, run by ngspice by hand (one thread,
-same options), in the run folder `/work/runs/comp/dev/<attempt>/<corner>`; R6 here is the old figure
+same options), in the comparator helper's run folder, `dev/<attempt>/<corner>`; R6 here is the old figure
 (from the threshold), which equals the new one when the static offset is a few uV. Current: one
 comparator at tt, inputs 0.1 V apart, from a transient (`dev/idd_*`).
 
