@@ -3,9 +3,15 @@
 # at code 63 (its trim lines at VDD through the logic's 1 kOhm) with io and isink held at 0.9 V, inside
 # the window, and the two comparators on vbn, each with its threshold input on its ladder tap and the
 # other on a 0.9 V stand-in for the sensed node. Two VDD ramps from 0 V, run side by side (budget review
-# B5): 10 us (fast) and 1 ms (slow, its largest step 0.5 us, well under the reference's settling time
-# constants of a few us). Settled: Iref (the vbn diode's current), Io (the current into io) and both
-# taps within 1 % of their final values (the mean of the run's last 20 us), from VDD reaching 90 %.
+# B5): 10 us (fast) and 1 ms (slow). Settled: Iref (the vbn diode's current), Io (the current into io)
+# and both taps within 1 % of their final values (the mean of the run's last 20 us), from VDD reaching
+# 90 %. Steps and records (docs/cost-levers.md, each against the old deck at the four corners):
+#   fast: largest step 200 ns, record 120 us (VDD at 90 % by 9 us; the slowest settling seen is 43 us at
+#         ss_hot, and the test needs 40 us after the last excursion, so up to about 70 us is still read,
+#         beyond the row's 50). Against 20 ns over 250 us: t_settle within 0.18 us, the finals within
+#         0.02 mV and 0.01 nA, a fifth of the CPU time.
+#   slow: largest step 0.5 us (1 us moved t_settle_slow by 0.9 us at ss_hot), record 1.1 ms (200 us
+#         after VDD reaches 90 %): the same t_settle and finals as 1.25 ms.
 # Prints t_settle_us (the worse of the two ramps: the ref_startup row), t_settle_fast_us,
 # t_settle_slow_us, and each run's final iref_ua, io_ua, vl_v, vh_v. A run that never starts or never
 # settles within its record gives 1e6 us (it fails the row); a record that can't be read is an error.
@@ -52,10 +58,10 @@ wrdata $name.dat v(vdd) v(vh) v(vl) io iref
 .end"
     close $f
 }
-ramp_deck fast 10e-6 250e-6 20e-9
+ramp_deck fast 10e-6 120e-6 200e-9
 runs::launch fast
 if {$slow} {
-    ramp_deck slow 1e-3 1.25e-3 0.5e-6
+    ramp_deck slow 1e-3 1.1e-3 0.5e-6
     runs::launch slow
 }
 runs::wait_all
