@@ -33,7 +33,10 @@ Cvl vl 0 20f
 
 .control
 set num_threads=1
-tran 20n 300u
+* 200 ns largest step and 150 us (20 ns over 300 us before): every figure unchanged to the six digits
+* it prints at tt, for a fifth of the CPU time (docs/cost-levers.md); the reference settles within
+* about 45 us of the 10 us ramp, and the drift over the 20 us before the last 20 us shows it
+tran 200n 150u 0 200n
 let iref = @m.xref.xm1.msky130_fd_pr__nfet_01v8[id]
 let ivbp = @m.xref.xmvc.msky130_fd_pr__nfet_01v8[id]
 let ist = abs(@m.xref.xnd0.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xref.xne0.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xref.xpi.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xref.xpi2.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xref.xms.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xref.xmb.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xref.xms2.msky130_fd_pr__nfet_01v8[id])
@@ -42,22 +45,22 @@ let iddref = i(vsref)
 let iddlad = i(vslad)
 let vsdm = v(vdd) - v(xlad.sm)
 let vwin = v(vh) - v(vl)
-meas tran iref_a avg iref from=280u to=300u
-meas tran ivbp_a avg ivbp from=280u to=300u
-meas tran ist_a avg ist from=280u to=300u
-meas tran iddref_a avg iddref from=280u to=300u
-meas tran iddlad_a avg iddlad from=280u to=300u
-meas tran vl_a avg v(vl) from=280u to=300u
-meas tran vh_a avg v(vh) from=280u to=300u
-meas tran vwin_a avg vwin from=280u to=300u
-meas tran vsdm_a avg vsdm from=280u to=300u
-meas tran vbp_a avg v(vbp) from=280u to=300u
-meas tran vbpc_a avg v(vbpc) from=280u to=300u
-meas tran vbn_a avg v(vbn) from=280u to=300u
-meas tran vdd_a avg v(vdd) from=280u to=300u
-meas tran vhmax max v(vh) from=0 to=300u
+meas tran iref_a avg iref from=130u to=150u
+meas tran ivbp_a avg ivbp from=130u to=150u
+meas tran ist_a avg ist from=130u to=150u
+meas tran iddref_a avg iddref from=130u to=150u
+meas tran iddlad_a avg iddlad from=130u to=150u
+meas tran vl_a avg v(vl) from=130u to=150u
+meas tran vh_a avg v(vh) from=130u to=150u
+meas tran vwin_a avg vwin from=130u to=150u
+meas tran vsdm_a avg vsdm from=130u to=150u
+meas tran vbp_a avg v(vbp) from=130u to=150u
+meas tran vbpc_a avg v(vbpc) from=130u to=150u
+meas tran vbn_a avg v(vbn) from=130u to=150u
+meas tran vdd_a avg v(vdd) from=130u to=150u
+meas tran vhmax max v(vh) from=0 to=150u
 * drift over the last 20 us, to show the point has settled
-meas tran vl_b avg v(vl) from=260u to=280u
+meas tran vl_b avg v(vl) from=110u to=130u
 let iref_ua = iref_a*1e6
 let ivbp_ua = ivbp_a*1e6
 let i_startup_na = ist_a*1e9

@@ -1,7 +1,7 @@
 invaric swq: charge that the switch's steering edges move into the timing node
 * The timing node is held at VH by a voltage source whose current is integrated over each edge. The
-* 2Io sink (1 uA) hangs on isink; q rises at 1 us (sink joins the timing node: the VH crossing) and falls
-* at 3 us (sink parked on the dump diode: the VL side), with the latch's 0.2 ns edges, qb the inverse.
+* 2Io sink (1 uA) hangs on isink; q rises at 0.2 us (sink joins the timing node: the VH crossing; the
+* run starts from the operating point) and falls 2 us later (sink parked on the dump diode: the VL side), with the latch's 0.2 ns edges, qb the inverse.
 * REF is selected with its 10 pF pin. ts drives its real next stage: the two comparators (hi: inp = ts,
 * lo: inn = ts), biased by the bias stand-in of the compcal bench.
 * Figures (charge into the timing node, fC; the sink's steady 1 uA taken out): q_on_fc over 0.5 us from
@@ -21,7 +21,7 @@ XD vbn vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.
 .ends vbnsrc
 XB vdd 0 vbn vbnsrc
 
-.param t1=1u t2=3u e=0.2n
+.param t1=0.2u t2=2.2u e=0.2n
 VQ q 0 PWL(0 0 {t1} 0 {t1+e} {vdd} {t2} {vdd} {t2+e} 0)
 VQB qb 0 PWL(0 {vdd} {t1} {vdd} {t1+e} 0 {t2} 0 {t2+e} {vdd})
 * the timing node held at VH; its source's current is what the switch takes from the node
@@ -40,17 +40,19 @@ XCL vdd 0 vbn vl ts r ivr_comp
 set num_threads=1
 * 1 ns largest step: q_on and q_off within 0.0006 fC of their 0.2 ns figures at tt (3.4699 and -3.1678
 * against 3.4703 and -3.1673 fC), for 4.2 CPU-s against 12.8 (ngspice by hand on the model bench's deck;
-* docs/cpu-time.md)
-tran 1n 4u 0 1n
+* docs/cpu-time.md); 2 ns moved q_off by 0.04 fC, not taken. Stopped 0.55 us after the second edge
+* (2.75 us in place of 4: the edges at 0.2 and 2.2 us in place of 1 and 3 gave the same charges to
+* 0.00001 fC; 1 us between them moved q_off by 0.011 fC: docs/cost-levers.md)
+tran 1n 2.75u 0 1n
 * i(VTN): current from tnh into tn, i.e. what the node gives to the switch
 let tw = 0.5u
-meas tran ion find i(VTN) at=1.5u
-meas tran ioff find i(VTN) at=3.5u
-meas tran qa integ i(VTN) from=0.995u to=1.5u
-meas tran qb integ i(VTN) from=2.995u to=3.5u
+meas tran ion find i(VTN) at=0.7u
+meas tran ioff find i(VTN) at=2.7u
+meas tran qa integ i(VTN) from=0.195u to=0.7u
+meas tran qb integ i(VTN) from=2.195u to=2.7u
 * charge into the node (positive: the node gains) beyond the steady currents
-let q_on_fc = -(qa - ion*(1.5u - 0.995u))*1e15
-let q_off_fc = -(qb - ioff*(3.5u - 2.995u))*1e15
+let q_on_fc = -(qa - ion*(0.7u - 0.195u))*1e15
+let q_off_fc = -(qb - ioff*(2.7u - 2.195u))*1e15
 let q_edge_max_fc = abs(q_on_fc)
 if abs(q_off_fc) gt q_edge_max_fc
   let q_edge_max_fc = abs(q_off_fc)

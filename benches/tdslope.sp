@@ -74,12 +74,13 @@ XSWL vdd 0 ql qbl iskl tnl tsxl 0 0 0 snl rnl dnl ivr_switch
 .save v(vdd) v(s) v(r) v(tshi) v(tslo) v(vh) v(vl) v(qh) v(ql)
 .control
 set num_threads=1
-* 10 ns largest step: on the drawn comparators at tt every delay within 0.13 ns of its 2 ns figure and
-* the offsets within 0.002 mV, for 13.0 CPU-s against 40.6 (ngspice by hand on the model bench's deck;
-* docs/cpu-time.md); the model takes t_d in 1/S, where 0.13 ns is 1e-6 of a 100 pF period. Stopped at
+* 50 ns largest step: the comparators' edges are set by the step control, not by the cap. On the six-stage
+* comparator at tt every delay and offset as at 10 ns to the printed digits (0.01 ns, 0.001 mV), for
+* 14 CPU-s against 21 (docs/cost-levers.md; 10 ns held the old comparator's delays within 0.13 ns of
+* 2 ns, docs/cpu-time.md); the model takes t_d in 1/S, where 0.13 ns is 1e-6 of a 100 pF period. Stopped at
 * the end of the slowest ramp (63.7 us: 60 mV past the threshold, room for a mismatch sample's offset of
 * up to 45 mV at 3.8 mV/us)
-tran 10n 64u 0 10n
+tran 50n 64u 0 50n
 let half = v(vdd)[0]/2
 meas tran tos_h when v(s)=$&half rise=1
 meas tran tos_l when v(r)=$&half rise=1

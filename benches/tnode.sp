@@ -5,8 +5,9 @@ invaric tnode: the timing node's own capacitance Cs and its leakage If, for the 
 * selected, whose pin carries nothing of its own (no capacitor, no pad stray): everything the node moves
 * besides the pin is on it, Cint, the gates' and the mirror's junctions, the two comparators on ts (their
 * real loads, biased by the compcal stand-in), the core's wire estimates on tn and ts. A source holds tn:
-* at 0.9 V for 4 us, then a ramp of 0.05 V/us to 1.0 V, held; at 7 us q rises (the sink joins the node,
-* as while OUT is high), held at 1.0 V to 10 us, then a ramp of -0.05 V/us back to 0.9 V. Its current
+* at 0.9 V for 1.5 us (the run starts from the operating point), then a ramp of 0.05 V/us to 1.0 V, held;
+* at 4.5 us q rises (the sink joins the node, as while OUT is high), held at 1.0 V to 7.5 us (3 us after
+* the edge: 1 us gave csdis 1.5 % high), then a ramp of -0.05 V/us back to 0.9 V. Its current
 * is Io - If at 0.9 V (the net charging current the node would get) and the node's capacitance times the
 * slope on top during each ramp:
 *   cs_pf     = the charging phase's: (held current - current during the ramp) / slope
@@ -43,10 +44,10 @@ RS6 seg6 0 1k
 RB1 bin1 0 1k
 * the node's mirror: io onto tn; isink held near where the sink's switch holds it
 XM vdd 0 vbp vbpc seg0 seg1 seg2 seg3 seg4 seg5 seg6 bin0 bin1 bin2 tn isk ivr_mirror
-* ---- the switch: q low until 7 us, then high (5 ns edges, through the latch's drive as 1 kOhm); REF
+* ---- the switch: q low until 4.5 us, then high (5 ns edges, through the latch's drive as 1 kOhm); REF
 * ---- selected, its pin bare
-VQ q0 0 PWL(0 0 7u 0 7.005u {vdd})
-VQB qb0 0 PWL(0 {vdd} 7u {vdd} 7.005u 0)
+VQ q0 0 PWL(0 0 4.5u 0 4.505u {vdd})
+VQB qb0 0 PWL(0 {vdd} 4.5u {vdd} 4.505u 0)
 RQ q0 q 1k
 RQB qb0 qb 1k
 ESR sr 0 vdd 0 1
@@ -68,18 +69,19 @@ XB vdd 0 nb vbnsrc
 XCH vdd 0 nb ts vh s ivr_comp
 XCL vdd 0 nb vl ts r ivr_comp
 * ---- the source on tn
-VTN tn 0 PWL(0 0.9 4u 0.9 6u 1.0 10u 1.0 12u 0.9)
+VTN tn 0 PWL(0 0.9 1.5u 0.9 3.5u 1.0 7.5u 1.0 9.5u 0.9)
 .save i(VTN) v(tn) v(pinr)
 .control
 set num_threads=1
-* 20 ns largest step: cs_pf and csdis_pf within 0.007 % of their 5 ns figures at tt, for 14.5 CPU-s
-* against 24.0 (ngspice by hand on the model bench's deck; docs/cpu-time.md)
-tran 20n 12u 0 20n
+* 50 ns largest step over 9.5 us (20 ns over 12 us before, its first hold 2.5 us longer): cs_pf within
+* 0.007 %, csdis_pf within 0.02 % of the 20 ns figures at tt, inet_na unchanged, for 4.7 CPU-s against
+* 8.7 (docs/cost-levers.md; 20 ns was within 0.007 % of 5 ns, docs/cpu-time.md)
+tran 50n 9.5u 0 50n
 * the current that the source takes from tn (positive: the node gives it): -i(VTN) is what flows in
-meas tran ihold avg i(VTN) from=3u to=4u
-meas tran iramp avg i(VTN) from=5u to=6u
-meas tran ihold2 avg i(VTN) from=9u to=10u
-meas tran iramp2 avg i(VTN) from=11u to=12u
+meas tran ihold avg i(VTN) from=1u to=1.5u
+meas tran iramp avg i(VTN) from=2.5u to=3.5u
+meas tran ihold2 avg i(VTN) from=6.5u to=7.5u
+meas tran iramp2 avg i(VTN) from=8.5u to=9.5u
 let cs_pf = (-(iramp - ihold)) / 0.05e6 * 1e12
 let csdis_pf = (iramp2 - ihold2) / 0.05e6 * 1e12
 echo "csdis_pf = $&csdis_pf"
