@@ -95,10 +95,14 @@ CQBR qbr 0 30f
 .save v(vdd) v(s) v(r) v(tshi) v(tslo) v(vh) v(vl) v(qh) v(ql) v(ro) v(qr)
 .control
 set num_threads=1
-* 2 ns largest step: the delays are read from interpolated crossings of smooth edges. Measured on the
-* drawn core against 0.5 ns (docs/cpu-time.md): every delay within 0.1 ns at tt and 0.05 ns at ss_hot
-* (the R6 figure within 0.3 ns), offsets within 0.001 mV, inrange_ok and latch_early unchanged, for a quarter of the CPU time
-tran 2n 37u 0 2n
+* 10 ns largest step in both runs: the delays are read from interpolated crossings of smooth edges,
+* whose steps the step control sets, not the cap. On the six-stage comparator against 2 ns at the four
+* corners and on five mismatch seeds (docs/cost-levers.md): dtd_r6_ns within 0.12 ns, the offsets within
+* 0.0005 mV and the static trip points within 0.0002 mV, inrange_ok and latch_early unchanged, for a
+* third of the CPU time. (2 ns against 0.5 ns on the old comparator: every delay within 0.1 ns,
+* docs/cpu-time.md.) The second run is about a tenth of the whole: 10 and 20 ns there saved nothing
+* measurable on their own
+tran 10n 37u 0 10n
 let half = v(vdd)[0]/2
 * ---- offset: input difference where the output crosses VDD/2 on the slow ramp
 meas tran tos_h when v(s)=$&half rise=1
@@ -164,7 +168,7 @@ alterparam f0h = $&f0hv
 alterparam f0l = $&f0lv
 alterparam ph2 = 1
 reset
-tran 2n 2u 0 2n
+tran 10n 2u 0 10n
 let half2 = v(vdd)[0]/2
 meas tran tsh2 when v(s)=$&half2 rise=1 td=0.5u
 meas tran tsl2 when v(r)=$&half2 rise=1 td=0.5u
