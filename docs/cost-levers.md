@@ -15,8 +15,8 @@ that load the same deck's CPU time spread widely between runs: the fast refstart
 and 118 CPU-s in four runs alone, and compcal's nominal deck 54.7, 61.0 and 64.0. So a time is given
 with its repeats, and the number of time points (deterministic) beside it where the lever is a step.
 The figure checks at the other corners and on mismatch seeds ran two at a time (this worker's
-allowance); their CPU times are not used for the budget. Run folders are named in each table; all are
-this worker's (runs/h-cost). Every figure here is from the schematic of ivr_ref and ivr_ladder and the
+allowance); their CPU times are not used for the budget. Run folders are named in each table, all
+in this worker's run folder. Every figure here is from the schematic of ivr_ref and ivr_ladder and the
 extracted drawn cells, as signoff's runs say ("on the schematic" while any block is undrawn).
 
 ## refstart (scripts/refstart.tcl)
@@ -99,6 +99,9 @@ Levers measured and not taken (each by hand on the nominal deck at tt):
   of repeats, so not taken; each code's point needs gmin stepping about one time in five either way.
   KLU: 10.8 CPU-s, but the DC-sweep variant with KLU took 64 CPU-s (43 gmin steppings): not taken.
 
+The model's own calibration in Icarus and its two fixed-code periods take 0.1 CPU-s a run (vvp by
+hand on new-model-tt's parameters); not counted.
+
 Runs: base-model-tt (before, one core), base-model-all (before: four corners, five samples at each
 corner, and refblk's), lev-model/tt (the variants by hand), new-model-4c, new-model-mm (after: four
 corners; five samples at tt with refblk's), new-model-tt (after, one core).
@@ -130,7 +133,7 @@ new-compcal-mm (after, signoff: the same figures as the variant by hand), new-iv
 ## mirror.sp and refblk.sp as benches
 
 mirror's 30 samples (and its four corners, and ivr_mirror.toml's four) run the same deck as the model's
-mirror run: 21.2 CPU-s a run, unchanged (above). refblk's 30 samples run the model's refblk deck:
+mirror run: 18.9 CPU-s a run (the mean of six one-core runs of the same deck, 13.9 to 23.5), unchanged (above). refblk's 30 samples run the model's refblk deck:
 7.7 CPU-s before, 1.0 after (1.6 by hand); vwin_mv of seeds 1 to 5 unchanged to 0.001 mV
 (303.766, 287.690, 289.583, 267.778, 285.152).
 
