@@ -32,50 +32,48 @@ ivr_ref and ivr_ladder, not drawn yet, from their schematics; the calibration lo
 through Icarus. signoff calls such a figure "on the schematic" while any block of the bench is
 undrawn. Every figure below names its run.
 
-"CI" is `.ci/run` on a clean clone of commit 0e02e84 beside a copy of shared/ (empty HOME, this
-machine, 2026-12-26; `make test`, which runs `signoff run` on signoff/invaric.toml and on the four drawn
-cells' configurations): SIGNOFF OPEN for invaric.toml (every failed item on the pending list), SIGNOFF
-PASS for ivr_comp.toml, ivr_latch.toml, ivr_switch.toml and ivr_mirror.toml, the planted faults caught
-(in invaric.toml the reference start-up, the search's sign and the mirror's segments, 3 of 3; the
-latch contact in ivr_latch.toml), "27 passed, 0 failed", exit 0, in 3071 s (51.2 minutes) of wall time on 8 cores and 360.6 CPU-minutes, with about three
-cores' worth of the comparator helpers' runs beside it in its first minutes (docs/cpu-time.md). Later
-commits change comments, docs and the shape of the layout scripts' code, not their GDS (compared by
-KLayout's LayoutDiff) nor any bench. The datasheet (docs/datasheet.md) collects the figures with their
-curves. CI's time is over its budget: 51.2 minutes on 8 cores against 45, and 360.6 CPU-minutes, at
-least three hours on 2 cores against 100 minutes: the new comparator's kit poly resistors slowed every
-bench that holds the comparators (pending rows ci-8core and ci-2core; the levers taken and measured in
-docs/cpu-time.md).
+"CI" is `.ci/run` on a clean clone of commit c476d63 beside a copy of shared/ (empty HOME, CI=true,
+this machine with nothing else running, 2026-12-27; `make test`, which runs the tcltest suites and
+`signoff run` on signoff/invaric.toml and on the four drawn cells' configurations): SIGNOFF OPEN for
+invaric.toml (every failed item on the pending list: ref_window_mm), SIGNOFF PASS for ivr_comp.toml,
+ivr_latch.toml, ivr_switch.toml and ivr_mirror.toml, the planted faults caught (in invaric.toml the
+reference start-up, the search's sign and the mirror's segments, 3 of 3; the latch contact in
+ivr_latch.toml), "31 passed, 0 failed", exit 0, in **1219 s (20.3 minutes)** of wall time on 8 cores
+and **146.4 CPU-minutes** (user and system under /usr/bin/time): inside the specification's 30 minutes
+and the 180 CPU-minutes that fit 100 minutes on 2 cores (docs/cpu-time.md: the run slots that bound
+every simulation at once, the calibrations first, each bench's levers, the budget per bench). Later
+commits change docs only. The datasheet (docs/datasheet.md) collects the figures with their curves.
 
 | row | figure | limit | tt | ss | ss_hot | ff | status |
 |---|---|---|---|---|---|---|---|
-| function_tt, function | whole.k_us_per_pf (confirming trial) | 1.176 ... 1.224 us/pF | 1.1923 | 1.1886 | 1.1975 | 1.1948 | met (CI) |
-| k_cal | whole.k_cal_us_per_pf (10 ... 100 pF fit at the picked code) | 1.176 ... 1.224 us/pF | 1.1870 | 1.1831 | 1.1927 | 1.1893 | met (CI) |
-| linearity | whole.lin_pct_fs | <= 0.25 % | 0.016 | 0.023 | 0.018 | 0.012 | met (CI) |
-| offset | whole.t0_us | <= 10 us | 7.08 | 7.25 | 7.17 | 6.85 | met (CI) |
-| valid_time_tr (own, B2) | whole.t_valid_us, 100 pF on SENS from 0 V | <= 720 us | 630.6 | 658.2 | 659.5 | 599.2 | met (CI) |
-| (whole, printed) | code; t_sens_us, first SENS period after valid at 100 pF (R11) | | 30; 125.84 | 45; 125.62 | 44; 126.50 | 16; 125.84 | (CI) |
-| (whole, printed, T8) | bend_k_pct, the confirming trial's K over k_cal less one; bend_t0_us, T(0 pF) less the fit's intercept | | 0.444 %; -0.075 us | 0.462; -0.082 | 0.403; -0.074 | 0.465; -0.073 | (CI); before this issue 0.641; -0.100 / 0.710; -0.126 / 0.669; -0.108 / 0.671; -0.099 (old comparator and cells, whole bench on the tree of 4fd3452) |
-| k_pretrim (stretch) | whole.k_pretrim_us_per_pf (code 29) | 1.176 ... 1.224 | 1.1995 | 1.3802 | 1.3791 | 1.0271 | printed, gates nothing: Rw's spread, which the trim takes out (CI) |
-| k_supply | ksupply.k_change_pct (code 29) | <= 0.3 % | 0.012 | 0.026 | 0.004 | 0.110 | met (CI) |
+| function_tt, function | whole.k_us_per_pf (confirming trial) | 1.176 ... 1.224 us/pF | 1.1917 | 1.1878 | 1.1971 | 1.1943 | met (CI) |
+| k_cal | whole.k_cal_us_per_pf (10 ... 100 pF fit at the picked code) | 1.176 ... 1.224 us/pF | 1.1868 | 1.1828 | 1.1926 | 1.1892 | met (CI) |
+| linearity | whole.lin_pct_fs | <= 0.25 % | 0.013 | 0.016 | 0.015 | 0.010 | met (CI) |
+| offset | whole.t0_us | <= 10 us | 7.12 | 7.33 | 7.24 | 6.87 | met (CI) |
+| valid_time_tr (own, B2) | whole.t_valid_us, 100 pF on SENS from 0 V | <= 720 us | 632.3 | 661.8 | 661.2 | 599.3 | met (CI) |
+| (whole, printed) | code; t_sens_us, first SENS period after valid at 100 pF (R11) | | 30; 125.86 | 45; 125.66 | 44; 126.55 | 16; 125.85 | (CI) |
+| (whole, printed, T8) | bend_k_pct, the confirming trial's K over k_cal less one; bend_t0_us, T(0 pF) less the fit's intercept | | 0.411 %; -0.066 us | 0.422; -0.069 | 0.379; -0.066 | 0.429; -0.065 | (CI); 0.444 / 0.462 / 0.403 / 0.465 % with the six-stage comparator (CI of 0e02e84); 0.641 / 0.710 / 0.669 / 0.671 before the comparator issue (whole bench on the tree of 4fd3452) |
+| k_pretrim (stretch) | whole.k_pretrim_us_per_pf (code 29) | 1.176 ... 1.224 | 1.1993 | 1.3798 | 1.3789 | 1.0270 | printed, gates nothing: Rw's spread, which the trim takes out (CI) |
+| k_supply | ksupply.k_change_pct (code 29) | <= 0.3 % | 0.011 | 0.024 | 0.005 | 0.110 | met (CI) |
 | (ksupply, printed) | force_drop_mv at 1.62 V (R1) | | 1.12 | 0.99 | 1.33 | 1.26 | left out of K by the sense gates (CI) |
-| power | power.p_uw (47 pF, 1.8 V, 27 C) | <= 36 uW | 27.96 | | | | met (CI); 21.56 with the old comparator |
-| ref_startup | refstart.t_settle_us, worse of 10 us and 1 ms ramps, mirror and comparators as loads | <= 50 us | 28.0 | 41.1 | 43.1 | 21.0 | met (CI) |
-| ref_startup_fast (own, B5) | the 10 us ramp alone | <= 50 us | 26.8 | 36.0 | 43.1 | 21.0 | met (CI) |
+| power | power.p_uw (47 pF, 1.8 V, 27 C) | <= 36 uW | 20.41 | | | | met (CI); 27.96 with the six-stage comparator, 21.56 with the three-stage one |
+| ref_startup | refstart.t_settle_us, worse of 10 us and 1 ms ramps, mirror and comparators as loads | <= 50 us | 28.1 | 41.1 | 42.8 | 20.8 | met (CI) |
+| ref_startup_fast (own, B5) | the 10 us ramp alone | <= 50 us | 26.4 | 35.6 | 42.8 | 20.8 | met (CI) |
 | whole_unpulsed, ksupply_unpulsed, power_unpulsed, comp_latch_early (own, Q1) | OUT edges without their s or r pulse | 0 | 0 | 0 | 0 | 0 | met (CI) |
-| model_k_mismatch | model.k_us_per_pf, 30 seeds at tt (model, its block runs under mismatch) | 1.176 ... 1.224 us/pF | 1.189 ... 1.203 | | | | met (CI) |
-| model_k_1pct (stretch) | model.k_us_per_pf (model) | 1.188 ... 1.212 us/pF | 1.1972 | 1.1910 | 1.1882 | 1.1916 | met, gates nothing (CI) |
-| model_valid_time | model.t_valid_us, 100 pF on SENS from 0 V, the reference's start-up from refstart (model) | <= 800 us | 671.2 | 707.1 | 715.8 | 611.6 | met (CI) |
-| model_agreement | agree.dt_pct: model against ivr_core at 47 pF, code 29 (extracted) | <= 1 % | 0.21 | 0.10 | 0.04 | 0.97 | met (CI); 0.75 at ff with the old comparator: little margin left there |
+| model_k_mismatch | model.k_us_per_pf, 30 seeds at tt (model, its block runs under mismatch) | 1.176 ... 1.224 us/pF | 1.186 ... 1.202 | | | | met (CI) |
+| model_k_1pct (stretch) | model.k_us_per_pf (model) | 1.188 ... 1.212 us/pF | 1.1971 | 1.1910 | 1.1881 | 1.1916 | met, gates nothing (CI); ss_hot 0.0001 inside |
+| model_valid_time | model.t_valid_us, 100 pF on SENS from 0 V, the reference's start-up from refstart (model) | <= 800 us | 671.8 | 708.7 | 717.2 | 611.8 | met (CI) |
+| model_agreement | agree.dt_pct: model against ivr_core at 47 pF, code 29 (extracted) | <= 1 % | 0.17 | 0.04 | 0.07 | 0.95 | met (CI); 0.97 at ff with the six-stage comparator: little margin left there (the next issue, V4) |
 | model_dnl (own, R10, B3) | modeltable.dnl_max_step, the model's Io table (the mirror-segments fault's row) | <= 0.35 | 0.0045 | 0.0061 | 0.0033 | 0.0040 | met (CI) |
 | logic_bench, logic_reset | rtl.failures over 17 cases around the model; rtl.reset_x (Icarus) | 0; 0 | 0; 0 | | | | met (CI) |
-| comp_r6 (own, R6) | compcal.dtd_r6_ns, drawn comparators and latches | <= 30 ns | 8.56 | 8.96 | 8.72 | 12.20 | met (CI); 64.16 / 73.76 / 72.16 / 64.44 before this issue |
+| comp_r6 (own, R6) | compcal.dtd_r6_ns, drawn comparators and latches | <= 30 ns | 9.88 | 12.68 | 12.04 | 10.32 | met (CI); 8.56 / 8.96 / 8.72 / 12.20 with the six-stage comparator |
 | comp_inrange (own, R5) | compcal.inrange_ok | = 1 | 1 | 1 | 1 | 1 | met (row at ss_hot) (CI) |
 | mirror_dnl, mirror_monotonic (own, R3) | mirror.dnl_max_step; monotonic, drawn mirror | <= 0.35; 1 | 0.0044; 1 | 0.0061; 1 | 0.0032; 1 | 0.0038; 1 | met (CI) |
 | mirror_dnl_mm, mirror_monotonic_mm (own) | 30 seeds at tt, drawn mirror | <= 0.35; 1 | 0.060 ... 0.210; all 1 | | | | met (CI) |
-| ref_window_mm (own) | refblk.vwin_mv, 30 seeds at tt (schematic blocks) | 270 ... 330 mV | 267.8 ... 312.5 | | | | pending: ivr_ref's sizing, the next issue (CI) |
-| comp_offset_hi_mm, comp_offset_lo_mm (own) | compcal offsets, 30 seeds at tt, drawn comparators | +-10 mV | -8.04 ... +5.86; -4.67 ... +6.65 | | | | met (CI); 12 and 10 of 30 outside before |
-| comp_r6_mm (own, T4) | compcal.dtd_r6_ns from each sample's own static trip point, 30 seeds at tt | <= 30 ns | 5.6 ... 14.96 | | | | met (CI); the old figure (dtd_r6_static_ns, from the threshold) spans -296.9 ... +518.6 ns |
-| jitter (stretch) | jitter.sigma_ns, from .noise | <= 100 ns | (void) | (void) | (void) | (void) | not measured, gates nothing: every run voided by "out of range for sqrt" (noisy kit resistors with the new comparator's loads), and the bench's estimate does not describe the new comparator; to be rebuilt (design review T6, the next issue) (CI) |
+| ref_window_mm (own) | refblk.vwin_mv, 30 seeds at tt (schematic blocks) | 270 ... 330 mV | 267.8 ... 312.5 | | | | pending: ivr_ref's sizing, the issue "The reference's noise and spread" (CI) |
+| comp_offset_hi_mm, comp_offset_lo_mm (own) | compcal offsets, 30 seeds at tt, drawn comparators | +-10 mV | -6.09 ... +5.18; -6.25 ... +8.17 | | | | met (CI); -8.04 ... +5.86 and -4.67 ... +6.65 with the six-stage comparator |
+| comp_r6_mm (own, T4) | compcal.dtd_r6_ns from each sample's own static trip point, 30 seeds at tt | <= 30 ns | 8.24 ... 19.00 | | | | met (CI); 5.6 ... 14.96 with the six-stage comparator |
+| jitter (stretch) | jitter.sigma_ns, from .noise | <= 100 ns | (void) | (void) | (void) | (void) | not measured, gates nothing: every run voided by "out of range for sqrt" (noisy kit resistors with the comparators' loads), and the bench's estimate does not describe the resistor-loaded comparator; to be rebuilt (design review T6, the issue "The reference's noise and spread") (CI) |
 
 The calibration logic through the kit's stock OpenROAD flow (flow bench: scripts/flow.tcl drives ORFS
 on rtl/ivr_cal.sv for sky130hd at 8 MHz with flow/ivr_cal/config.mk, the clock gate mapped to the kit's
@@ -99,24 +97,45 @@ The drawn cells' own configurations (extracted, four corners; the same CI run):
 | signoff/ivr_latch.toml | pass | latch_sr (latchsr bench: set and reset pulses, loaded by ivr_switch) | sr_errors | 0 | 0 | 0 | 0 | 0 | SIGNOFF PASS; planted fault latch_contact caught by LVS |
 | signoff/ivr_switch.toml | pass | switch_charge (swq bench: one steering edge into the timing node held at VH, ts loaded by both comparators) | max of q_on, q_off (fC) | <= 100 | 2.9 | 5.3 | 7.1 | 0.8 | SIGNOFF PASS |
 | signoff/ivr_mirror.toml | pass | mirror_monotonic (mirror bench, 64 codes) | monotonic | 1 | 1 | 1 | 1 | 1 | SIGNOFF PASS |
-| signoff/ivr_comp.toml | pass | comp_r6 (compcal bench) | dtd_r6_ns | <= 30 | 8.56 | 8.96 | 8.72 | 12.20 | SIGNOFF PASS |
+| signoff/ivr_comp.toml | pass | comp_r6 (compcal bench) | dtd_r6_ns | <= 30 | 9.88 | 12.68 | 12.04 | 10.32 | SIGNOFF PASS |
 
 Layout pictures (rendered from the scripts' GDS by `make png`): docs/layout-ivr_comp.png,
 docs/layout-ivr_latch.png, docs/layout-ivr_switch.png, docs/layout-ivr_mirror.png; sizes, matching
 and extracted capacitances in docs/layout.md.
 
-**The comparator** (cells/ivr_comp.spice, the comparator issue): six resistor-loaded differential
-stages, a symmetric OTA, a replica stage and three inverters, every bias from vbn. It takes 4.97 uA
-with its output low (where both comparators sit almost all the time) and 5.37 uA with it high, against
-3.14 and 1.98 uA for the three-stage comparator before it (one comparator at tt, from a transient; the
-comparator helper's runs, schematic). What the current bought: the input stage keeps the old first
-stage's 1 uA and takes the offset (its matched res_xhigh_po loads leave 0.45 mV of the old loads'
-10.6 mV sigma); the five further stages (2.5 uA) give a gain of about 600 before the first slewing
-node, so the OTA switches on a step at both calibration ramps and R6 falls from 27 to 36 ns to 6 to
-7 ns (schematic); the sixth stage alone (+0.5 uA) took R6 with estimated wiring from 25.6 to 18.1 ns at
-ff; the OTA and the replica stage (1.0 uA) replace the old stages 2 and 3, their limiters and bias
-(2.1 uA). Together about +3.7 uA for the two comparators: the power row's 21.56 uW became 27.96 uW
-(CI), against 36.
+**The comparator** (cells/ivr_comp.spice; the comparator-current issue, docs/failures/comp-3ua.md):
+five resistor-loaded differential stages, a symmetric OTA, a replica stage and three inverters, every
+bias from vbn, every load one straight 110 um res_xhigh_po strip (12 kit resistors a cell with S1's two
+dummies, 14 before). It takes **2.78 uA** with its output low (where both comparators sit almost all
+the time) and 2.42 uA with it high, against 4.85 / 5.25 uA for the six-stage comparator before it (one
+comparator at tt from a transient, extracted; the comparator helper's runs `idd/after_drawn`,
+`idd/before_drawn`). Halving the stages' currents with their loads doubled, as first planned, doubled
+R6 and took t_d at the 100 pF ramp to 99 ns at ss: R6 comes from the late stages' R*C, so those stages
+got smaller pairs and shorter strips than proportion, one stage fewer, S1 at 1.1 Iref and the rest at
+0.72 Iref; the OTA's copies now carry their diode's current and its clamps are gone. Gain before the
+first slewing node 620 at tt (440 at ff, 690 at ss, ac at balance, extracted). Paid: R6 9.9 to 12.7 ns
+drawn (8.6 to 12.2 before), t_d at the 100 pF ramp 58 to 85 ns (from compcal's slow ramp; 100 allowed),
+the cell 57.3 x 131.0 um (58.3 x 102.0). Bought: 4.2 uA off the converter, and a 100 pF fixed-code deck
+16 % cheaper (39.8 against 47.5 CPU-s alone).
+
+**Current by block** (the power bench's one run, which now prints each block's current through a 0 V
+source in its supply: tt, 1.8 V, 27 C, 47 pF, code 29, clock stopped, one whole period; before: the
+cost helper's run on commit 11a7919; after: CI on c476d63; uA):
+
+| block | before | after |
+|---|---|---|
+| ivr_comp (hi) | 4.93 | 2.83 |
+| ivr_comp (lo) | 4.92 | 2.83 |
+| ivr_ref | 2.90 | 2.90 |
+| ivr_mirror | 1.31 | 1.31 |
+| ivr_ladder | 0.97 | 0.97 |
+| ivr_switch | 0.49 | 0.49 |
+| ivr_latch | 0.004 | 0.004 |
+| converter (p_uw / 1.8 V) | 15.53 (27.96 uW) | 11.34 (20.41 uW) |
+
+The comparators in the core read 2.83 uA against 2.78 in the comparator's own transient: the latch's
+input and the switching over each period. The plan's 11.7 uA after the comparators is met; the
+specification's "about 10 uA" waits for ivr_ref's start-up state (design review W3).
 
 Every row of the lock now has its bench and runs; signoff/pending lists the rows that miss. ivr_ref and ivr_ladder are
 outside the drawn core that the specification names.
@@ -150,6 +169,10 @@ Design failures met, each with its note in docs/failures/:
   while VDD was still ramping (r at 0.86 V, under the final VDD/2) and a release of s and r together:
   both counted as uncaused. The count now asks for the pulse against half of the moment's VDD and
   accepts a pulse that is still high (runt-set-pulse-at-slow-ramps.md).
+- **The comparator at 3 uA.** Halving the six stages' currents with their loads doubled doubled R6
+  (19 to 23 ns) and took t_d at the 100 pF ramp to 99 ns at ss: R6 comes from the late stages' R*C.
+  Five stages with small late pairs and S1 at 1.1 Iref met every comparator row at 2.78 uA
+  (comp-3ua.md).
 - Earlier: slow reference start-up at ss and ss_hot (ref-startup-slow.md), a co-simulation stall at
   the calibration's start (dcosim-startup-hang.md), the first cut's switch on-resistance
   (switch-ron-midrail.md) and others in docs/failures/.
@@ -195,8 +218,9 @@ the model's block decks tdslope and tnode;
 inc/ holds the core's surroundings that
 the command benches share) · scripts/ (Tcl: the command benches whole, ksupply, power, refstart,
 ktemp, flow, model, modeltable, agree, jitter and rtl, described in docs/benches.md; runs.tcl, what they
-share; period.tcl, fit.tcl and calfig.tcl, the measurements; follow.sh, make sim's progress) · tests/
-(tcltest; cases/ written here; faults/, planted bugs) · signoff/ (invaric.toml, the drawn cells'
+share; slot.sh, the run slots that every command bench's ngspice run holds; period.tcl, fit.tcl and calfig.tcl, the measurements; follow.sh, make sim's progress) · tests/
+(tcltest: period.test, the measurements; slots.test, the run slots; cases/ written here; faults/,
+planted bugs) · signoff/ (invaric.toml, the drawn cells'
 configurations, the locked limits files, pending) · docs/ (datasheet.md and its curves; review.md, the review table; layout.md and
 the layout pictures; logic.md, the calibration logic; benches.md; cpu-time.md; temperature.md; failures/, one note per design
 failure) · Makefile · .ci/run.

@@ -4,8 +4,8 @@ Capacitance-to-period converter for a capacitive pressure sensor, SKY130 (sky130
 calibration against the sensor die's 10 pF reference. Analog core at transistor level; calibration
 logic in synthesisable SystemVerilog (rtl/ivr_cal.sv).
 
-**Where the figures come from.** "CI" is the clean-clone run of `.ci/run` on commit 0e02e84
-(2026-12-26, this machine, 8 cores), whose records drew the curves (`make datasheet`:
+**Where the figures come from.** "CI" is the clean-clone run of `.ci/run` on commit c476d63
+(2026-12-27, this machine, 8 cores), whose records drew the curves (`make datasheet`:
 scripts/datasheet.py, which names each picture's bench and view in its title). Views: *extracted* = the four drawn cells
 (ivr_comp, ivr_latch, ivr_switch, ivr_mirror) simulated from their extracted netlists, ivr_ref and
 ivr_ladder from their schematics, the logic co-simulated in Icarus; *model* = the real-number model
@@ -31,8 +31,15 @@ its schematic. The corners are the lock's: tt (1.80 V, 27 C), ss (1.62 V, -20 C)
 ## Operating range
 
 Supply 1.62 to 1.98 V; -20 to 85 C; sensor 10 to 100 pF. Supply power at 1.8 V, 27 C, 47 pF, clock
-stopped: **27.96 uW** (15.53 uA; power bench, extracted, CI), limit 36 uW. Each comparator takes
-about 5 uA (README, "The comparator").
+stopped: **20.41 uW** (11.34 uA; power bench, extracted, CI), limit 36 uW. By block (the same run,
+each block's supply through a 0 V source), uA:
+
+| ivr_comp (hi) | ivr_comp (lo) | ivr_ref | ivr_mirror | ivr_ladder | ivr_switch | ivr_latch | total |
+|---|---|---|---|---|---|---|---|
+| 2.83 | 2.83 | 2.90 | 1.31 | 0.97 | 0.49 | 0.004 | 11.34 |
+
+Before the comparator-current issue the comparators took 4.93 and 4.92 uA and the converter 15.53 uA
+(27.96 uW; README, "The comparator").
 
 ## Transfer after calibration (extracted, CI)
 
@@ -40,37 +47,38 @@ The calibration picks a trim code at power-up; then, at that code:
 
 | corner | code | K, best fit 10 ... 100 pF (us/pF) | linearity (% of T(100 pF)) | T with the pin stray only, t0 (us) | T(100 pF) (us) |
 |---|---|---|---|---|---|
-| tt | 30 | 1.1870 | 0.016 | 7.077 | 125.84 |
-| ss | 45 | 1.1831 | 0.023 | 7.250 | 125.62 |
-| ss_hot | 44 | 1.1927 | 0.018 | 7.172 | 126.50 |
-| ff | 16 | 1.1893 | 0.012 | 6.848 | 125.84 |
+| tt | 30 | 1.1868 | 0.013 | 7.125 | 125.86 |
+| ss | 45 | 1.1828 | 0.016 | 7.330 | 125.66 |
+| ss_hot | 44 | 1.1926 | 0.015 | 7.237 | 126.55 |
+| ff | 16 | 1.1892 | 0.010 | 6.873 | 125.85 |
 
 Limits: K 1.176 ... 1.224 us/pF (1.2 within 2 %), linearity 0.25 %, t0 10 us.
 
 ![T(C)](datasheet-transfer.png)
 
-**K before trim and after calibration.** At code 29 (m = 1), before trim, K is 1.1995 (tt), 1.3802 (ss),
-1.3791 (ss_hot) and 1.0271 us/pF (ff): the window resistor's spread (whole bench, extracted, CI). The
-calibration takes it out: K from the confirming trial 1.1923, 1.1886, 1.1975, 1.1948 us/pF.
+**K before trim and after calibration.** At code 29 (m = 1), before trim, K is 1.1993 (tt), 1.3798 (ss),
+1.3789 (ss_hot) and 1.0270 us/pF (ff): the window resistor's spread (whole bench, extracted, CI). The
+calibration takes it out: K from the confirming trial 1.1917, 1.1878, 1.1971, 1.1943 us/pF.
 
 **The small-C bend** (design review T8; whole bench, extracted, CI): the calibration measures K
 between DUM (3.3 pF) and REF (13.3 pF), and below 10 pF the transfer bends, so the confirming trial's K
-sits above the 10 ... 100 pF fit by 0.444 (tt), 0.462 (ss), 0.403 (ss_hot) and 0.465 % (ff), and T(0 pF)
-under the fit's intercept by 0.075, 0.082, 0.074 and 0.073 us. Before the comparator issue (the old
+sits above the 10 ... 100 pF fit by 0.411 (tt), 0.422 (ss), 0.379 (ss_hot) and 0.429 % (ff), and T(0 pF)
+under the fit's intercept by 0.066, 0.069, 0.066 and 0.065 us. With the six-stage comparator (CI of
+0e02e84): 0.444, 0.462, 0.403, 0.465 %. Before the comparator issue (the old
 comparator and cells, the whole bench on the tree of commit 4fd3452): 0.641, 0.710, 0.669, 0.671 % and
 0.100, 0.126, 0.108, 0.099 us. K after calibration sits that much under the confirming trial's.
 
 **K against supply** (code 29, before trim; ksupply bench, extracted, CI): the change over 1.62,
-1.80 and 1.98 V is 0.012 % (tt), 0.026 % (ss), 0.004 % (ss_hot), 0.110 % (ff); limit 0.3 %.
+1.80 and 1.98 V is 0.011 % (tt), 0.024 % (ss), 0.005 % (ss_hot), 0.110 % (ff); limit 0.3 %.
 
 ![K against supply](datasheet-ksupply.png)
 
 ## Power-up to VALID
 
 With 100 pF on SENS and every pin from 0 V, a 10 us supply ramp and RST_N 10 us after VDD reaches
-1.62 V: VALID rises 630.6 (tt), 658.2 (ss), 659.5 (ss_hot) and 599.2 us (ff) after VDD reaches 90 %
+1.62 V: VALID rises 632.3 (tt), 661.8 (ss), 661.2 (ss_hot) and 599.3 us (ff) after VDD reaches 90 %
 (whole bench, extracted, CI; the project's own bound 720 us). On the model, with the reference's
-start-up taken from the transistor run: 671.2 (tt), 707.1 (ss), 715.8 (ss_hot) and 611.6 us (ff)
+start-up taken from the transistor run: 671.8 (tt), 708.7 (ss), 717.2 (ss_hot) and 611.8 us (ff)
 (model bench, model, CI; limit 800 us). The model reaches VALID 2.1 to 8.5 % later than the transistors.
 
 The sequence: SENS selected at the top code through reset and a 100 us wait (the reference settles in
@@ -94,19 +102,20 @@ bench at tt, model, CI).
 ## Mismatch
 
 K after calibration on the model under fixed-seed mismatch of its block runs (30 samples at tt, model
-bench, model, CI): 30 samples from 1.189 to 1.203 us/pF, all inside the limits 1.176 ... 1.224. On
-transistors the comparators' offsets under mismatch span -8.04 ... +5.86 mV (hi) and -4.67 ... +6.65
+bench, model, CI): 30 samples from 1.186 to 1.202 us/pF, all inside the limits 1.176 ... 1.224. On
+transistors the comparators' offsets under mismatch span -6.09 ... +5.18 mV (hi) and -6.25 ... +8.17
 mV (lo) (compcal, extracted, CI; +-10 mV, met), which move the window; the calibration takes that out
-with K. Before the comparator issue they spanned -28.8 ... +28.0 mV.
+with K. With the six-stage comparator they spanned -8.04 ... +5.86 and -4.67 ... +6.65 mV; before the
+comparator issue -28.8 ... +28.0 mV.
 
 ![mismatch](datasheet-mismatch.png)
 
 ## Jitter
 
 **Not measured for this comparator.** The jitter bench's runs (an estimate from .noise) were voided at
-every corner in CI: with the noisy kit resistors that only this bench sets, the new comparator's loads
+every corner in CI: with the noisy kit resistors that only this bench sets, the comparator's loads
 fail ngspice's operating point ("out of range for sqrt"), and the bench's method (each comparator's
-output noise over its gain at 1 kHz) does not describe the six-stage comparator. With the old
+output noise over its gain at 1 kHz) does not describe the resistor-loaded comparator. With the old
 comparator it gave 1006 ns rms at tt, and a first-order analysis of the period about 590 ns (design
 review T6). The bench is to be rebuilt; the specification's stretch figure is 100 ns.
 
@@ -124,7 +133,7 @@ Which of these each bad pin gave is the rtl bench's record (model). An open SENS
 
 ## Area
 
-The drawn core's cells: ivr_mirror 30,792 um2, ivr_switch 1,403, two ivr_comp 11,892, ivr_latch 98
+The drawn core's cells: ivr_mirror 30,792 um2, ivr_switch 1,403, two ivr_comp 15,010 (7,505 each), ivr_latch 98
 (docs/layout.md); ivr_ref and ivr_ladder are not drawn. The calibration logic routed by the kit's
 OpenROAD flow at 25 % utilisation: 25,985 um2 of core (flow bench, CI; docs/flow-ivr_cal.png), setup slack 37.58 ns and hold slack 0.095 ns at the slow and fast
 corners with a 5 % derate, no routing or antenna violation.

@@ -46,7 +46,7 @@ drawn core's, L1 the logic bench's.
 | L1 the logic's bad pins | REF shorted or OUT stuck: the R7 wait restarted for ever (a hang); DUM open: valid with K about 25 % low | the rtl bench (model/tb_rtl.sv, scripts/rtl.tcl): 17 cases around the model, each ending valid with K within 2 % or cal_err; ivr_cal's R7 wait restarts at most 3 times, and its confirming trial checks DUM's count against REF's | fixed: 0 of 17 cases fail, reset_x 0 (`signoff sim signoff/invaric.toml rtl` on this tree); the planted search fault fails 9; docs/failures/logic-hang-and-open-dum.md |
 
 Review of the drawn core (T1 to T8) and of the plan beyond the specification (P1 to P5): the lines of
-the comparator issue. "CI" below is the clean-clone run named in the README (commit 0e02e84);
+the comparator issue. "CI" below is the clean-clone run of that issue (commit 0e02e84);
 "schematic" figures are the comparator helper's `signoff sim ... compcal --schematic` runs (runs
 cc2_4c and mm2, docs/failures/comp-offset-and-r6.md). T6, T7, P1, P3, P4, P5 belong to the next
 two issues.
@@ -60,3 +60,16 @@ two issues.
 | T5 no guard rings | pair and loads on in-row taps; the inverters on the gain stages' rails | every script: nfets in p+ rings with their own strap to VSS, pfets in n-wells with n+ rings to VDD; the comparator's S1 in its own ring, its inverters in their own rings and rails; the mirror's n-well with six tap strips (Magic's latch-up rule) | built (DRC, LVS in CI) |
 | T8 the transfer bends below 10 pF | the DUM-to-REF secant 0.6 % above the 10 ... 100 pF fit | the whole bench prints bend_k_pct (the confirming trial's K over k_cal, less one) and bend_t0_us (T(0 pF) less the fit's intercept) at every corner | printed. Before (the old comparator and draw.py's cells; whole at tt with 47 pF by make sim, at ss, ss_hot, ff with 100 pF, on the tree of commit 4fd3452): 0.641 / 0.710 / 0.669 / 0.671 % and -0.100 / -0.126 / -0.108 / -0.099 us. After (CI): 0.444 / 0.462 / 0.403 / 0.465 % and -0.075 / -0.082 / -0.074 / -0.073 us; K after calibration 1.1870 / 1.1831 / 1.1927 / 1.1893 us/pF |
 | P2 offset bought with area undoes R6 | 12.6 times the area extrapolated to 162 ns drawn | no area on high-impedance nodes: the offset from S1's resistor loads and a 10 um2 pair, R6 from gain before the first slewing node; offset and R6 shown together on the schematic before drawing (T2, T3) | met (T2, T3) |
+
+Review of the redesigned comparator (V1 to V4) and of the plan's next section (W1 to W5): the lines
+of the comparator-current issue (V1, V2, W1, W4, W5). "CI" below is the clean-clone run of commit
+c476d63 named in the README (1219 s, 146.4 CPU-minutes, 31 passed); V3, V4 and W2 belong to the next
+issue ("K centred on the fit"), W3 to the reference's issue.
+
+| finding | failing case | bench or test | status |
+|---|---|---|---|
+| V1 the comparators take two thirds of the current | tt, 1.8 V, 47 pF: each comparator 4.93 uA, the converter 15.53 uA against "about 3 uA each" and "about 10 uA" | cells/ivr_comp.spice: five resistor-loaded stages (one 110 um strip a load), S1 at 1.1 Iref and S2 ... S5, the OTA tail at 0.72 Iref, small late pairs, the OTA's copies at their diode's current, no clamps (docs/failures/comp-3ua.md, with the attempts that did not work); layout/ivr_comp.py redrawn; the power bench prints each block's current through a 0 V source in its supply | met: 2.78 uA out low, 2.42 out high, one comparator at tt from a transient (extracted; the comparator helper's run idd/after_drawn); in the core 2.83 and 2.83 uA of 11.34 (power bench, CI; 20.41 uW); comp_r6 9.88 / 12.68 / 12.04 / 10.32 ns drawn in both configurations, offsets -6.09 ... +5.18 / -6.25 ... +8.17 mV and comp_r6_mm 8.24 ... 19.00 ns over 30 seeds, comp_inrange 1, comp_latch_early 0, every other row as before (CI) |
+| V2 CI's time | the clean-clone run of 11a7919: 45.9 minutes on 8 cores, 329 CPU-minutes; up to 21 ngspice on 8 cores, the calibration 763 CPU-s alone and about 1000 in CI | run slots (W4, W5), the calibrations first, the comparator's 12 kit resistors in place of 14, each bench's own levers measured on its figures (docs/cpu-time.md) | met: 1219 s (20.3 minutes) on 8 cores and 146.4 CPU-minutes (CI); the calibrations 551 to 621 CPU-s. The 2-core run of the same commit: docs/cpu-time.md |
+| W1 the CPU budget did not follow from the levers | 190 CPU-minutes planned where contention and the resistors alone left 230 to 260 | a budget per bench at one run a core, each lever measured alone before it was taken (docs/cpu-time.md, "Levers of the comparator-current issue": refstart 26.8 to 6.6 CPU-minutes, the model's samples 39.2 to 22.9, compcal 37.0 to 13.0, refblk 3.9 to 0.7; the calibration's 50 ns step measured and not taken) | met: about 138 CPU-minutes of benches counted before the run (the cost helper's table), 146.4 for the whole CI run |
+| W4 a run limit that sees only the benches' own runs | make test's first minutes: four calibrations under the limit, signoff's pools for the four cell configurations and invaric.toml's decks beside them | one pool of run slots for every command bench and fault copy (INVARIC_SLOTS, one a core, set by make test); signoff's pools by `-j`: invaric.toml at one job a core, the cell configurations one after another at one job each; no stand-in for any tool that signoff runs | met: 8 to 9 ngspice at once in CI (seen at its third and tenth minutes) where 40 ran before; tests/slots.test (one run a slot, a count of three) |
+| W5 slots that leak or deadlock, and a watchdog without its yardstick | a slot kept as a file leaks on a kill of the process group; a tclsh holding a slot while its ngspice waits deadlocks on 2 cores; the stall watchdog compared a calibration with the code-29 runs beside it | scripts/slot.sh: a slot is an flock held on a descriptor of the ngspice process itself (the shell that waits becomes ngspice by exec); no parent holds one; a bench that exits kills its runs; the calibration asks with priority; whole.tcl's watchdog: 120 s in its slot with under 10 s of CPU, counted from NAME.slot | met: tests/slots.test (a run killed with kill -9 in its slot frees it at once; a priority run goes before a waiting normal one); the calibrations took their slots 31 to 34 s into the signoff runs (CI); no stall seen, so the watchdog's restart was not exercised on a real stall |
