@@ -354,25 +354,28 @@ via(c, xz_n, YNN + 0.25, "m1", "m3")
 Y_TY, Y_TS, Y_TN, Y_TZ = 14.2, 14.75, 15.3, 15.85
 XI0 = XO + 10.4                   # the inverters' rings' left edge
 XG = [XI0 + 1.2 + 2.0 * k for k in range(3)]
+
+
+def ota_track(net, x_n, y_n, x_p, y_t):
+    """net's metal-2 track at y_t: a metal-3 riser from the nfet column (x_n, from y_n), the track,
+    and a metal-3 drop onto the pfet column's drain (x_p, down from YPP + 0.5)"""
+    wire(c, "m3", [(x_n, y_n), (x_n, y_t)], W3)
+    via(c, x_n, y_t, "m2", "m3")
+    wire(c, "m2", [(x_n, y_t), (x_p, y_t)], W2)
+    via(c, x_p, y_t, "m2", "m3")
+    wire(c, "m3", [(x_p, y_t), (x_p, YPP + 0.5)], W3)
+    c.label(net, "m2", (x_n + x_p) / 2, y_t)
+
+
 # y: N1's right column rises, the track, XO5's drain comes down
-wire(c, "m3", [(xy_n, Y_YL), (xy_n, Y_TY)], W3)
-via(c, xy_n, Y_TY, "m2", "m3")
-wire(c, "m2", [(xy_p, Y_TY), (xy_n, Y_TY)], W2)
-via(c, xy_p, Y_TY, "m2", "m3")
-wire(c, "m3", [(xy_p, Y_TY), (xy_p, YPP + 0.5)], W3)
-c.label("y", "m2", (xy_p + xy_n) / 2, Y_TY)
+ota_track("y", xy_n, Y_YL, xy_p, Y_TY)
 # VSS track between y and z, down onto the p+ ring's top side at both ends
 wire(c, "m2", [(XO - 1.0, Y_TS), (R2[2] - 0.5, Y_TS)], W2)
 for x in (XO - 1.0, R2[2] - 0.5):
     m1(x - 0.115, RING_TOP - 0.25, x + 0.115, Y_TS)
     via(c, x, Y_TS, "m1", "m2")
 # n5: N1's left column rises to its track (metal 2, under z's riser), XO6's drain comes down
-wire(c, "m3", [(xn5_n, Y_N5L), (xn5_n, Y_TN)], W3)
-via(c, xn5_n, Y_TN, "m2", "m3")
-wire(c, "m2", [(xn5_n, Y_TN), (xn5_p, Y_TN)], W2)
-via(c, xn5_p, Y_TN, "m2", "m3")
-wire(c, "m3", [(xn5_p, Y_TN), (xn5_p, YPP + 0.5)], W3)
-c.label("n5", "m2", (xn5_n + xn5_p) / 2, Y_TN)
+ota_track("n5", xn5_n, Y_N5L, xn5_p, Y_TN)
 # z: XZ3's drain rises, XZ1/XZ2's drain comes down, the track on to the first inverter's gate
 wire(c, "m3", [(xz_n, YNN + 0.25), (xz_n, Y_TZ)], W3)
 via(c, xz_n, Y_TZ, "m2", "m3")
