@@ -42,7 +42,7 @@ ivr_latch.toml), "31 passed, 0 failed", exit 0, in **1219 s (20.3 minutes)** of 
 and **146.4 CPU-minutes** (user and system under /usr/bin/time): inside the specification's 30 minutes
 and the 180 CPU-minutes that fit 100 minutes on 2 cores (docs/cpu-time.md: the run slots that bound
 every simulation at once, the calibrations first, each bench's levers, the budget per bench). Later
-commits change docs only. The datasheet (docs/datasheet.md) collects the figures with their curves.
+commits change docs and the shape of layout/ivr_comp.py's code, not its GDS (KLayout's LayoutDiff). The datasheet (docs/datasheet.md) collects the figures with their curves.
 
 | row | figure | limit | tt | ss | ss_hot | ff | status |
 |---|---|---|---|---|---|---|---|
