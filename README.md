@@ -40,7 +40,8 @@ ivr_latch.toml, ivr_switch.toml and ivr_mirror.toml, the planted faults caught (
 reference start-up, the search's sign and the mirror's segments, 3 of 3; the latch contact in
 ivr_latch.toml), "31 passed, 0 failed", exit 0, in **1219 s (20.3 minutes)** of wall time on 8 cores
 and **146.4 CPU-minutes** (user and system under /usr/bin/time): inside the specification's 30 minutes
-and the 180 CPU-minutes that fit 100 minutes on 2 cores (docs/cpu-time.md: the run slots that bound
+and the 180 CPU-minutes that fit 100 minutes on 2 cores; the same clone pinned to 2 cores (`taskset -c
+0,1`) took 4829 s (80.5 minutes) and 159.3 CPU-minutes, green, with the same figures (docs/cpu-time.md: the run slots that bound
 every simulation at once, the calibrations first, each bench's levers, the budget per bench). Later
 commits change docs and the shape of layout/ivr_comp.py's code, not its GDS (KLayout's LayoutDiff). The datasheet (docs/datasheet.md) collects the figures with their curves.
 

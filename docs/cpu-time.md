@@ -8,9 +8,21 @@ no standard input, on this machine (8 cores, nothing else running: the helpers h
 failed"), user 8606 s and system 178 s, **146.4 CPU-minutes**, 720 % of a core on average. Both bars
 of the issue are met: 30 minutes on 8 cores (the specification's aim) and 180 CPU-minutes, which at
 half the CPU time plus the tail puts a 2-core run near 80 minutes, inside 100 (the 2-core run of the
-same commit: below). signoff's spec check of invaric.toml took 1151 s and its fault check 40 s; the
+same commit, below: 80.5 minutes). signoff's spec check of invaric.toml took 1151 s and its fault check 40 s; the
 cell configurations, one after another on one job each beside it, passed in 91 s (ivr_comp's spec),
 88 s (ivr_mirror's spec, 57 s of DRC), 26 s (ivr_switch's) and 8 s (ivr_latch's, alone, first).
+
+**On 2 cores.** The same commit's `.ci/run` on a clean clone pinned to two cores (`taskset -c 0,1`,
+beside a copy of shared/, empty HOME, CI=true, the other six cores idle but for the docs being written),
+2026-12-27, under `/usr/bin/time -v`: **4829 s (80.5 minutes)**, green ("31 passed, 0 failed"), user
+9387 s and system 169 s, **159.3 CPU-minutes** (197 % of a core): inside the 100 minutes that the
+issue asks of a 2-core machine and CI's 120. make test took two slots and ran invaric.toml at -j 2;
+signoff's spec check of invaric.toml took 4715 s and its fault check 79 s, the cell configurations
+(one after another at -j 1 beside it) 159 s (ivr_comp's spec), 191 s (ivr_mirror's), 53 s
+(ivr_switch's) and 15 s (ivr_latch's). Every one of invaric.toml's 295 figures (values.csv) equals the
+8-core run's. The 9 % more CPU than on 8 cores is the runs sharing two cores with signoff's decks and
+the cell chain (three ngspice on two cores while the cell configurations ran, in the run's first
+minutes; two at the later looks).
 
 What changed against the run of 0e02e84 (51.2 minutes, 360.6 CPU-minutes):
 - **One limit for both launchers** (design review W4, W5; scripts/slot.sh, docs/benches.md): every

@@ -69,7 +69,7 @@ issue ("K centred on the fit"), W3 to the reference's issue.
 | finding | failing case | bench or test | status |
 |---|---|---|---|
 | V1 the comparators take two thirds of the current | tt, 1.8 V, 47 pF: each comparator 4.93 uA, the converter 15.53 uA against "about 3 uA each" and "about 10 uA" | cells/ivr_comp.spice: five resistor-loaded stages (one 110 um strip a load), S1 at 1.1 Iref and S2 ... S5, the OTA tail at 0.72 Iref, small late pairs, the OTA's copies at their diode's current, no clamps (docs/failures/comp-3ua.md, with the attempts that did not work); layout/ivr_comp.py redrawn; the power bench prints each block's current through a 0 V source in its supply | met: 2.78 uA out low, 2.42 out high, one comparator at tt from a transient (extracted; the comparator helper's run idd/after_drawn); in the core 2.83 and 2.83 uA of 11.34 (power bench, CI; 20.41 uW); comp_r6 9.88 / 12.68 / 12.04 / 10.32 ns drawn in both configurations, offsets -6.09 ... +5.18 / -6.25 ... +8.17 mV and comp_r6_mm 8.24 ... 19.00 ns over 30 seeds, comp_inrange 1, comp_latch_early 0, every other row as before (CI) |
-| V2 CI's time | the clean-clone run of 11a7919: 45.9 minutes on 8 cores, 329 CPU-minutes; up to 21 ngspice on 8 cores, the calibration 763 CPU-s alone and about 1000 in CI | run slots (W4, W5), the calibrations first, the comparator's 12 kit resistors in place of 14, each bench's own levers measured on its figures (docs/cpu-time.md) | met: 1219 s (20.3 minutes) on 8 cores and 146.4 CPU-minutes (CI); the calibrations 551 to 621 CPU-s. The 2-core run of the same commit: docs/cpu-time.md |
+| V2 CI's time | the clean-clone run of 11a7919: 45.9 minutes on 8 cores, 329 CPU-minutes; up to 21 ngspice on 8 cores, the calibration 763 CPU-s alone and about 1000 in CI | run slots (W4, W5), the calibrations first, the comparator's 12 kit resistors in place of 14, each bench's own levers measured on its figures (docs/cpu-time.md) | met: 1219 s (20.3 minutes) on 8 cores and 146.4 CPU-minutes (CI); the calibrations 551 to 621 CPU-s. On 2 cores (taskset -c 0,1, a clean clone of the same commit): 4829 s (80.5 minutes), 159.3 CPU-minutes, green, every figure the same (docs/cpu-time.md) |
 | W1 the CPU budget did not follow from the levers | 190 CPU-minutes planned where contention and the resistors alone left 230 to 260 | a budget per bench at one run a core, each lever measured alone before it was taken (docs/cpu-time.md, "Levers of the comparator-current issue": refstart 26.8 to 6.6 CPU-minutes, the model's samples 39.2 to 22.9, compcal 37.0 to 13.0, refblk 3.9 to 0.7; the calibration's 50 ns step measured and not taken) | met: about 138 CPU-minutes of benches counted before the run (the cost helper's table), 146.4 for the whole CI run |
 | W4 a run limit that sees only the benches' own runs | make test's first minutes: four calibrations under the limit, signoff's pools for the four cell configurations and invaric.toml's decks beside them | one pool of run slots for every command bench and fault copy (INVARIC_SLOTS, one a core, set by make test); signoff's pools by `-j`: invaric.toml at one job a core, the cell configurations one after another at one job each; no stand-in for any tool that signoff runs | met: 8 to 9 ngspice at once in CI (seen at its third and tenth minutes) where 40 ran before; tests/slots.test (one run a slot, a count of three) |
 | W5 slots that leak or deadlock, and a watchdog without its yardstick | a slot kept as a file leaks on a kill of the process group; a tclsh holding a slot while its ngspice waits deadlocks on 2 cores; the stall watchdog compared a calibration with the code-29 runs beside it | scripts/slot.sh: a slot is an flock held on a descriptor of the ngspice process itself (the shell that waits becomes ngspice by exec); no parent holds one; a bench that exits kills its runs; the calibration asks with priority; whole.tcl's watchdog: 120 s in its slot with under 10 s of CPU, counted from NAME.slot | met: tests/slots.test (a run killed with kill -9 in its slot frees it at once; a priority run goes before a waiting normal one); the calibrations took their slots 31 to 34 s into the signoff runs (CI); no stall seen, so the watchdog's restart was not exercised on a real stall |
