@@ -12,6 +12,11 @@ same commit, below: 80.5 minutes). signoff's spec check of invaric.toml took 115
 cell configurations, one after another on one job each beside it, passed in 91 s (ivr_comp's spec),
 88 s (ivr_mirror's spec, 57 s of DRC), 26 s (ivr_switch's) and 8 s (ivr_latch's, alone, first).
 
+**Repeated on the final tree.** `.ci/run` on a clean clone of commit ca5a6f5 (the docs from these runs
+and a layout-script refactor with the same GDS; the same conditions, 8 cores): 1356 s (22.6 minutes),
+user 9801 s and system 184 s, 166.4 CPU-minutes, green ("31 passed, 0 failed"): inside both bars; the
+spread between the two runs of the same benches is 11 % in CPU time.
+
 **On 2 cores.** The same commit's `.ci/run` on a clean clone pinned to two cores (`taskset -c 0,1`,
 beside a copy of shared/, empty HOME, CI=true, the other six cores idle but for the docs being written),
 2026-12-27, under `/usr/bin/time -v`: **4829 s (80.5 minutes)**, green ("31 passed, 0 failed"), user
