@@ -97,10 +97,11 @@ CQBR qbr 0 30f
 set num_threads=1
 * 10 ns largest step in both runs: the delays are read from interpolated crossings of smooth edges,
 * whose steps the step control sets, not the cap. On the six-stage comparator against 2 ns at the four
-* corners and on five mismatch seeds (docs/cost-levers.md): dtd_r6_ns within 0.12 ns, the offsets within
+* corners and on five mismatch seeds (docs/cpu-time.md, levers of the comparator-current issue): dtd_r6_ns within 0.12 ns, the offsets within
 * 0.0005 mV and the static trip points within 0.0002 mV, inrange_ok and latch_early unchanged, for a
-* third of the CPU time. (2 ns against 0.5 ns on the old comparator: every delay within 0.1 ns,
-* docs/cpu-time.md.) The second run is about a tenth of the whole: 10 and 20 ns there saved nothing
+* third of the CPU time; rechecked on the five-stage comparator at the four corners: dtd_r6_ns within
+* 0.28 ns of 2 ns (ss), the static trip points within 0.0001 mV. (2 ns against 0.5 ns on the old
+* comparator: every delay within 0.1 ns, docs/cpu-time.md.) The second run is about a tenth of the whole: 10 and 20 ns there saved nothing
 * measurable on their own
 tran 10n 37u 0 10n
 let half = v(vdd)[0]/2

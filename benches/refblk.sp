@@ -35,7 +35,7 @@ Cvl vl 0 20f
 set num_threads=1
 * 200 ns largest step and 150 us (20 ns over 300 us before): every figure unchanged to the six digits
 * it prints at tt, vh within 0.01 mV at ss_hot, vwin_mv of five mismatch seeds unchanged, for a fifth of
-* the CPU time (docs/cost-levers.md); the drift over the 20 us before the last 20 us shows the settling
+* the CPU time (docs/cpu-time.md, levers of the comparator-current issue); the drift over the 20 us before the last 20 us shows the settling
 tran 200n 150u 0 200n
 let iref = @m.xref.xm1.msky130_fd_pr__nfet_01v8[id]
 let ivbp = @m.xref.xmvc.msky130_fd_pr__nfet_01v8[id]

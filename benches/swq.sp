@@ -42,7 +42,7 @@ set num_threads=1
 * against 3.4703 and -3.1673 fC), for 4.2 CPU-s against 12.8 (ngspice by hand on the model bench's deck;
 * docs/cpu-time.md); 2 ns moved q_off by 0.04 fC, not taken. Stopped 0.55 us after the second edge
 * (2.75 us in place of 4: the edges at 0.2 and 2.2 us in place of 1 and 3 gave the same charges to
-* 0.00001 fC; 1 us between them moved q_off by 0.011 fC: docs/cost-levers.md)
+* 0.00001 fC; 1 us between them moved q_off by 0.011 fC: docs/cpu-time.md, levers of the comparator-current issue)
 tran 1n 2.75u 0 1n
 * i(VTN): current from tnh into tn, i.e. what the node gives to the switch
 let tw = 0.5u

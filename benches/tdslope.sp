@@ -76,7 +76,7 @@ XSWL vdd 0 ql qbl iskl tnl tsxl 0 0 0 snl rnl dnl ivr_switch
 set num_threads=1
 * 50 ns largest step: the comparators' edges are set by the step control, not by the cap. On the six-stage
 * comparator at tt every delay and offset as at 10 ns to the printed digits (0.01 ns, 0.001 mV), for
-* 14 CPU-s against 21 (docs/cost-levers.md; 10 ns held the old comparator's delays within 0.13 ns of
+* 14 CPU-s against 21 (docs/cpu-time.md, levers of the comparator-current issue; 10 ns held the old comparator's delays within 0.13 ns of
 * 2 ns, docs/cpu-time.md); the model takes t_d in 1/S, where 0.13 ns is 1e-6 of a 100 pF period. Stopped at
 * the end of the slowest ramp (63.7 us: 60 mV past the threshold, room for a mismatch sample's offset of
 * up to 45 mV at 3.8 mV/us)

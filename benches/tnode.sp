@@ -75,7 +75,7 @@ VTN tn 0 PWL(0 0.9 1.5u 0.9 3.5u 1.0 7.5u 1.0 9.5u 0.9)
 set num_threads=1
 * 50 ns largest step over 9.5 us (20 ns over 12 us before, its first hold 2.5 us longer): cs_pf within
 * 0.01 %, csdis_pf within 0.05 % of the old deck's figures at the four corners and on five seeds,
-* inet_na unchanged, for 4.7 CPU-s against 8.7 at tt (docs/cost-levers.md; 20 ns was within 0.007 % of
+* inet_na unchanged, for 4.7 CPU-s against 8.7 at tt (docs/cpu-time.md, levers of the comparator-current issue; 20 ns was within 0.007 % of
 * 5 ns, docs/cpu-time.md)
 tran 50n 9.5u 0 50n
 * the current that the source takes from tn (positive: the node gives it): -i(VTN) is what flows in

@@ -5,7 +5,7 @@
 # other on a 0.9 V stand-in for the sensed node. Two VDD ramps from 0 V, run side by side (budget review
 # B5): 10 us (fast) and 1 ms (slow). Settled: Iref (the vbn diode's current), Io (the current into io)
 # and both taps within 1 % of their final values (the mean of the run's last 20 us), from VDD reaching
-# 90 %. Steps and records (docs/cost-levers.md, each against the old deck at the four corners):
+# 90 %. Steps and records (docs/cpu-time.md, levers of the comparator-current issue, each against the old deck at the four corners):
 #   fast: largest step 200 ns, record 120 us (VDD at 90 % by 9 us; the slowest settling seen is 43 us at
 #         ss_hot, and the test needs 40 us after the last excursion, so up to about 70 us is still read,
 #         beyond the row's 50). Against 20 ns over 250 us: t_settle within 0.18 us, the finals within
