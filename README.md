@@ -21,8 +21,9 @@ K = 2*Rw/m follows neither the supply nor Iref, and the 6-bit trim of m takes ou
    ivr_cal (SystemVerilog): CLK 8 MHz, RST_N, OUT ──> trim lines, sel_sens/ref/dum, VALID, CAL_ERR
 ```
 
-Pins: VDD VSS, SENS, REF, DUM (REF's pad and route without a capacitor), OUT, CLK (8 MHz), RST_N (from
-the system's power-on reset, high only once VDD >= 1.62 V), VALID, CAL_ERR, TRIM[5:0] (read-back).
+Pins: VDD VSS, SENS, REF, DUM (REF's pad and route without a capacitor), OUT, CLK (8 MHz; K after
+calibration scales as 8 MHz / f_CLK, so its frequency error adds to K's), RST_N (from the system's
+power-on reset, high only once VDD >= 1.62 V), VALID, CAL_ERR, TRIM[5:0] (read-back).
 
 ## Results
 

@@ -22,7 +22,7 @@ its schematic. The corners are the lock's: tt (1.80 V, 27 C), ss (1.62 V, -20 C)
 | REF | analog | as SENS | the sensor die's 10 pF reference |
 | DUM | analog | as SENS | REF's pad and route with no capacitor: its stray cancels REF's |
 | OUT | out | CMOS, VDD | period T = K (C + Cs) + t0 terms; high while the node discharges |
-| CLK | in | CMOS | 8 MHz calibration clock; gated off inside once calibration ends |
+| CLK | in | CMOS | 8 MHz calibration clock; gated off inside once calibration ends. K after calibration scales as 8 MHz / f_CLK, so CLK's frequency error adds to K's (the K figures here are for exactly 8 MHz) |
 | RST_N | in | CMOS | from the system's power-on reset, high only once VDD >= 1.62 V; a low pulse calibrates again |
 | VALID | out | CMOS | high once calibrated and SENS has given one OUT edge |
 | CAL_ERR | out | CMOS | high when calibration failed (see below); VALID stays low |
