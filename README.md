@@ -44,7 +44,7 @@ and **146.4 CPU-minutes** (user and system under /usr/bin/time): inside the spec
 and the 180 CPU-minutes that fit 100 minutes on 2 cores; the same clone pinned to 2 cores (`taskset -c
 0,1`) took 4829 s (80.5 minutes) and 159.3 CPU-minutes, green, with the same figures (docs/cpu-time.md: the run slots that bound
 every simulation at once, the calibrations first, each bench's levers, the budget per bench). Later
-commits change docs and the shape of layout/ivr_comp.py's code, not its GDS (KLayout's LayoutDiff). A later clean-clone run of the same benches (commit 78f6c0f) was green in 1675 s but took 205.8 CPU-minutes, over the 180 (pending: ci-cpu). The datasheet (docs/datasheet.md) collects the figures with their curves.
+commits change docs and the shape of layout/ivr_comp.py's code, not its GDS (KLayout's LayoutDiff). Two later clean-clone runs of the same benches (commits 78f6c0f and 9093310) were green in 1675 and 1751 s but took 205.8 and 216.3 CPU-minutes, over the 180 (pending: ci-cpu). The datasheet (docs/datasheet.md) collects the figures with their curves.
 
 | row | figure | limit | tt | ss | ss_hot | ff | status |
 |---|---|---|---|---|---|---|---|

@@ -17,13 +17,17 @@ and a layout-script refactor with the same GDS; the same conditions, 8 cores): 1
 user 9801 s and system 184 s, 166.4 CPU-minutes, green ("31 passed, 0 failed"): inside both bars; the
 spread between the two runs of the same benches is 11 % in CPU time.
 
-**A third run, over the CPU bar.** `.ci/run` on a clean clone of commit 78f6c0f (since ca5a6f5 only
+**Two more runs, over the CPU bar.** `.ci/run` on a clean clone of commit 78f6c0f (since ca5a6f5 only
 documents and bench comments changed; the same conditions, 8 cores, 2026-12-27): 1675 s (27.9 minutes),
 user 12140 s and system 205 s, **205.8 CPU-minutes**, green ("31 passed, 0 failed"); the figures of
-invaric.toml read for this (k_cal and k_supply at the four corners, power) equal c476d63's run's. Inside
-the 30 minutes, over the 180 CPU-minutes: signoff's spec check of invaric.toml took 1589 s (1151 s in
-c476d63's run). The same benches have now taken 146.4, 166.4 and 205.8 CPU-minutes; the cause of the
-spread was not looked into (pending: ci-cpu).
+invaric.toml read for this (k_cal and k_supply at the four corners, power) equal c476d63's run's;
+signoff's spec check of invaric.toml took 1589 s (1151 s in c476d63's run). Then on a clean clone of
+commit 9093310 (documents and signoff/pending changed since 78f6c0f; the same conditions): 1751 s (29.2
+minutes), user 12781 s and system 199 s, **216.3 CPU-minutes**, green ("31 passed, 0 failed"), the spec
+check 1663 s, and all 295 figures of invaric.toml's values.csv equal to those of 78f6c0f's run. Both are
+inside the 30 minutes, the second by 49 s, and over the 180 CPU-minutes. The same benches have now taken
+146.4, 166.4, 205.8 and 216.3 CPU-minutes; the cause of the spread was not looked into (pending:
+ci-cpu).
 
 **On 2 cores.** The same commit's `.ci/run` on a clean clone pinned to two cores (`taskset -c 0,1`,
 beside a copy of shared/, empty HOME, CI=true, the other six cores idle but for the docs being written),
